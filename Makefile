@@ -4,7 +4,7 @@ CONFIG := signoff/kulta.toml
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: all pulse tables trim speed test pytest signoff bench report clean
+.PHONY: all pulse tables trim speed test pytest signoff bench report clean crossed walk-mismatch
 
 all: pulse
 
@@ -24,8 +24,16 @@ trim:
 bench:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
+# Run each block's shortest bench at the crossed corners, outside CI
+crossed:
+	$(PYTHON) -m kulta.crossed --out build/crossed
+
+# Run walk over every band under mismatch at typical, outside CI
+walk-mismatch:
+	signoff sim $(CONFIG) walk --corner tt --samples 10
+
 # Write the echo shape
-benches/echo.inc benches/walk_echo.inc: kulta/echo.py
+benches/echo.inc: kulta/echo.py
 	$(PYTHON) -m kulta.echo
 
 pytest:

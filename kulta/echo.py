@@ -36,38 +36,13 @@ def write(path):
     print(f"wrote {path}")
 
 
+# Gain code and peak currents in uA of each walk band
 WALK_BANDS = [
-    ("walk_low", [2, 3, 5, 8, 12, 20, 30, 36]),
-    ("walk_mid", [40, 70, 120]),
-    ("walk_high", [150, 300, 600]),
+    ("00", [2, 3, 5, 8, 12, 20, 30, 36]),
+    ("01", [40, 70, 120]),
+    ("10", [150, 300, 600]),
 ]
-WALK_FIRST = 5e-9
-WALK_SPACING = 60e-9
-
-
-def walk_starts(count):
-    return [WALK_FIRST + index * WALK_SPACING for index in range(count)]
-
-
-def write_walk(path):
-    """Write one echo burst for each gain band of the walk bench."""
-    lines = [
-        "* Echo bursts of the walk bench, written by kulta/echo.py: one echo every",
-        f"* {WALK_SPACING * 1e9:.0f} ns, peak currents in uA as listed; the bench turns one burst on at a time.",
-    ]
-    for name, peaks in WALK_BANDS:
-        lines.append(f"* {name}: " + " ".join(str(peak) for peak in peaks) + " uA")
-        lines.append(f"i{name} inn inp pwl(")
-        lines.append("+ 0 0")
-        for start, peak in zip(walk_starts(len(peaks)), peaks):
-            for time, value in pwl_points():
-                lines.append(f"+ {(start + time) * 1e9:.3f}n {{{name}*{peak * value * 1e-6:.6e}}}")
-        lines.append("+ )")
-    lines.append("")
-    pathlib.Path(path).write_text("\n".join(lines))
-    print(f"wrote {path}")
 
 
 if __name__ == "__main__":
     write("benches/echo.inc")
-    write_walk("benches/walk_echo.inc")

@@ -73,24 +73,35 @@ def gainstep(folder):
     figure("gain_ratio_16", peaks["10"] / peaks["00"])
 
 
-def walk_delays(folder):
-    """Delay of each echo of the walk bursts, in order of amplitude."""
+def walk_delays(folder, bands=None):
+    """Delay of each walk echo, in order of amplitude."""
     delays = []
-    for name, peaks in echo.WALK_BANDS:
-        vectors = rawfile.read(folder / f"{name}.raw")
-        for start, peak in zip(echo.walk_starts(len(peaks)), peaks):
-            value = measure.first_rising(vectors["time"], output(vectors), start) - start
-            if value > echo.WALK_SPACING:
-                raise ValueError(f"no timing edge for the {peak} uA echo")
-            delays.append((peak, value))
+    for _, peaks in bands or echo.WALK_BANDS:
+        for peak in peaks:
+            delays.append((peak, delay(folder, f"walk_{peak}u.raw")))
     return delays
 
 
-def walk(folder):
-    delays = walk_delays(folder)
+def walk(folder, bands=None):
+    delays = walk_delays(folder, bands)
     for peak, value in delays:
         print(f"{peak} uA: delay {value * 1e12:.1f} ps")
     figure("walk_ps", measure.half_spread(value for _, value in delays) * 1e12)
+
+
+def walk_gain1(folder):
+    walk(folder, echo.WALK_BANDS[:1])
+
+
+def quad_offset(folder):
+    reference = delay(folder, "top_00.raw")
+    large = delay(folder, "large_10.raw")
+    print(f"36 uA at gain 1: delay {reference * 1e12:.1f} ps; 600 uA at gain 1/16: delay {large * 1e12:.1f} ps")
+    devices = netlist.bipolars(folder / "quad_offset_listing.txt")
+    vectors = rawfile.read(folder / "large_10.raw")
+    vce_max = max(float((voltage(vectors, collector) - voltage(vectors, emitter)).max()) for collector, _, emitter in devices.values())
+    figure("walk_ps", measure.half_spread([reference, large]) * 1e12)
+    figure("vce_max_v", vce_max)
 
 
 def ac(folder):
@@ -198,6 +209,8 @@ BENCHES = {
     "mc": mc,
     "gainstep": gainstep,
     "walk": walk,
+    "walk_gain1": walk_gain1,
+    "quad_offset": quad_offset,
     "ac": ac,
     "headroom": headroom,
     "linearity": linearity,

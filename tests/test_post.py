@@ -13,19 +13,18 @@ def write_raw(path, time, outp, outn):
     path.write_bytes(header.encode() + data.tobytes())
 
 
-def burst(delays, width=3e-9):
-    """OUTP - OUTN of a burst whose echo k rises delays[k] after its start."""
-    starts = echo.walk_starts(len(delays))
-    time = np.arange(0, starts[-1] + echo.WALK_SPACING, 5e-12)
-    value = np.full(time.shape, -0.4)
-    for start, delay in zip(starts, delays):
-        value[(time > start + delay) & (time < start + delay + width)] = 0.4
+def echo_output(delay, width=3e-9):
+    """OUTP and OUTN of one echo that rises delay after its start."""
+    time = np.arange(0, 24e-9, 5e-12)
+    start = post.ECHO_START
+    value = np.where((time > start + delay) & (time < start + delay + width), 0.4, -0.4)
     return time, value / 2, -value / 2
 
 
 def write_walk(folder, delays_by_band):
-    for (name, _), delays in zip(echo.WALK_BANDS, delays_by_band):
-        write_raw(folder / f"{name}.raw", *burst(delays))
+    for (_, peaks), delays in zip(echo.WALK_BANDS, delays_by_band):
+        for peak, value in zip(peaks, delays):
+            write_raw(folder / f"walk_{peak}u.raw", *echo_output(value))
 
 
 def test_walk_is_half_the_delay_spread(tmp_path, capsys):
@@ -38,14 +37,35 @@ def test_walk_is_half_the_delay_spread(tmp_path, capsys):
     assert "walk_ps = 40" in printed
 
 
+def test_walk_takes_the_worst_in_either_order(tmp_path, capsys):
+    low = [8.00e-9] * 8
+    low[-1] = 8.05e-9
+    write_walk(tmp_path, [low, [8.0e-9] * 3, [7.97e-9, 8.0e-9, 8.0e-9]])
+    post.walk(tmp_path)
+    assert "walk_ps = 40" in capsys.readouterr().out
+
+
 def test_walk_fails_when_an_echo_gives_no_edge(tmp_path):
-    low = [8e-9] * 8
-    write_walk(tmp_path, [low, [8e-9] * 3, [8e-9] * 3])
-    name = echo.WALK_BANDS[1][0]
-    time, outp, outn = burst([8e-9] * 3)
-    write_raw(tmp_path / f"{name}.raw", time, -np.ones_like(time) * 0.2, np.ones_like(time) * 0.2)
+    write_walk(tmp_path, [[8e-9] * 8, [8e-9] * 3, [8e-9] * 3])
+    time, _, _ = echo_output(8e-9)
+    write_raw(tmp_path / "walk_70u.raw", time, -np.ones_like(time) * 0.2, np.ones_like(time) * 0.2)
     with pytest.raises(ValueError):
         post.walk(tmp_path)
+
+
+def test_walk_fails_when_an_echo_is_missing(tmp_path):
+    write_walk(tmp_path, [[8e-9] * 8, [8e-9] * 3, [8e-9] * 3])
+    (tmp_path / "walk_600u.raw").unlink()
+    with pytest.raises(FileNotFoundError):
+        post.walk(tmp_path)
+
+
+def test_walk_gain1_reads_only_the_gain_1_band(tmp_path, capsys):
+    low = [8.0e-9] * 8
+    low[3] = 8.02e-9
+    write_walk(tmp_path, [low, [], []])
+    post.walk_gain1(tmp_path)
+    assert "walk_ps = 10" in capsys.readouterr().out
 
 
 def test_pulse_counts_each_correct_code(tmp_path, capsys):
@@ -56,3 +76,37 @@ def test_pulse_counts_each_correct_code(tmp_path, capsys):
     write_raw(tmp_path / "pulse_11.raw", time, -good, good)
     post.pulse(tmp_path)
     assert "pulses_ok = 3" in capsys.readouterr().out
+
+
+def write_vectors(path, time, vectors):
+    names = list(vectors)
+    header = (
+        f"Title: test\nPlotname: Transient Analysis\nFlags: real\nNo. Variables: {len(names) + 1}\n"
+        f"No. Points: {len(time)}\nVariables:\n\t0\ttime\ttime\n"
+        + "".join(f"\t{index + 1}\tv({name})\tvoltage\n" for index, name in enumerate(names))
+        + "Binary:\n"
+    )
+    data = np.column_stack([time] + [vectors[name] for name in names]).astype("<f8")
+    path.write_bytes(header.encode() + data.tobytes())
+
+
+def test_quad_offset_spreads_two_delays_and_takes_the_largest_vce(tmp_path, capsys):
+    write_raw(tmp_path / "top_00.raw", *echo_output(8.00e-9))
+    time, outp, outn = echo_output(8.06e-9)
+    collector = np.full(time.shape, 2.0)
+    collector[100] = 2.3
+    write_vectors(tmp_path / "large_10.raw", time, {"outp": outp, "outn": outn, "c1": collector, "e1": np.full(time.shape, 0.9), "c2": np.full(time.shape, 1.5)})
+    (tmp_path / "quad_offset_listing.txt").write_text(
+        "    12 : q.xk.xtia.xq1.qnpn13g2 c1 b1 e1 s1 t1 model\n    13 : q.xk.xtia.xq2.qnpn13g2 c2 b2 0 s2 t2 model\n"
+    )
+    post.quad_offset(tmp_path)
+    printed = capsys.readouterr().out
+    assert "walk_ps = 30" in printed
+    assert "vce_max_v = 1.5" in printed
+
+
+def test_quad_offset_fails_without_its_listing(tmp_path):
+    write_raw(tmp_path / "top_00.raw", *echo_output(8.00e-9))
+    write_raw(tmp_path / "large_10.raw", *echo_output(8.06e-9))
+    with pytest.raises(FileNotFoundError):
+        post.quad_offset(tmp_path)

@@ -1,0 +1,20 @@
+* KULTA walk over the gain 1 band
+.include cells/kulta.sp
+.param amp=0 echo_start=5n gain1_code=0 gain0_code=0
+.include benches/trim.inc
+.include benches/channel.inc
+.include benches/supplies.inc
+.save v(outp) v(outn)
+
+.control
+set filetype=binary
+
+* gain 1, 2 to 36 uA, each echo from the operating point
+foreach peak 2u 3u 5u 8u 12u 20u 30u 36u
+  alterparam amp=$peak
+  reset
+  tran 20p 24n 0 100p
+  write walk_{$peak}.raw v(outp) v(outn)
+end
+.endc
+.end
