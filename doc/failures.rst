@@ -115,3 +115,22 @@ The mc bench gives 13.1, 9.5, 6.9 and 7.8 ps of delay sigma at 20 uA at tt,
 ss_hot, ss_cold and ff_cold (limit 5 ps) over the samples that ran. The post-amplifier's own offset is nulled by the loop in
 the discriminator, so the spread comes from later in the chain or from the
 loop's own integrator; the contributions have not been separated yet.
+
+Walk echoes were not at rest
+----------------------------
+The walk bench gave 8471.3 ps for a 5 uA echo at gain 1 and tt, and the
+gainstep bench 8477.0 ps for the same echo. Single-echo runs of the whole
+channel at tt (scratch decks, 2026-12-20) gave 8477.05 ps with the echo 5 ns
+after the operating point, 8476.99 ps with a 10 ps time step and 8477.03 ps
+with the echo 125 ns in, and 8471.31 ps as the third echo of the walk burst.
+So neither the time step nor settling after the operating point was the
+cause. The earlier echoes of the burst, 60 ns apart, left the post output
+1.8 mV (0.18 mV at the post input) away from rest when the next echo
+arrived. The bias network of the discriminator's CR shunts, 2.5 kOhm per
+side against a 10 pF differential bypass, has a time constant of about
+50 ns by hand, which fits that slow return; it was not isolated in a run of
+its own. Every walk echo now starts from the
+operating point in a run of its own, and the 5 uA echo at gain 1 gives
+8477.0 ps in both benches at tt (`signoff sim signoff/kulta.toml walk
+--corner tt`, 2026-12-20). The short runs also need less simulated time
+than the bursts did.
