@@ -20,13 +20,29 @@ reset
 tran 20p 60n 0 100p
 write echo_10.raw
 
+* code changes 00 to 10 and 10 to 00, without an echo, each from its settled state
+alterparam amp=0
+alterparam gain1_code=0
+alterparam gain1_next=1
+alterparam gain1_at=100n
+reset
+tran 1n 5.1u 0 5n
+write step_00_10.raw
+alterparam gain1_code=1
+alterparam gain1_next=0
+reset
+tran 1n 5.1u 0 5n
+write step_10_00.raw
+
 * idle at codes 01 and 11
 alterparam gain1_code=0
+alterparam gain1_next=0
 alterparam gain0_code=1
 reset
 op
 write op_01.raw
 alterparam gain1_code=1
+alterparam gain1_next=1
 reset
 op
 write op_11.raw

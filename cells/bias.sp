@@ -102,16 +102,19 @@ xmfollow VSS servo_gate top top sg13_hv_pmos w=60u l=0.5u ng=1 as=22.8p ad=22.8p
 xmladder_sink bottom sink_gate VSS VSS sg13_hv_nmos w=80u l=2u ng=1 as=30.4p ad=30.4p ps=160.8u pd=160.8u $ 200 uA
 
 * Divide Vc ladder
-xrladder_a bottom tap16 VSS rsil w=10u l=21.85u $ 16 Ohm, VT ln(17/15) at 200 uA
+* The taps count down from the top, because VCP stays on the top at every code.
+xrladder_a top tap16 VSS rsil w=10u l=21.85u $ 16 Ohm, VT ln(17/15) at 200 uA
 xrladder_b tap16 tap4 VSS rsil w=10u l=70u
-xrladder_c tap4 top VSS rsil w=2u l=86u b=3
+xrladder_c tap4 bottom VSS rsil w=2u l=86u b=3
 
-* Select VCP tap
-* The VCN switch is always on. It copies the VCP switch so that the equal base currents at gain 1/16 drop equal voltages.
-xmswitch_vcn VCN VSS bottom top sg13_hv_pmos w=200u l=0.5u ng=1 as=76p ad=76p ps=400.8u pd=400.8u $ about 100 Ohm on
-xmswitch16 VCP select16_n tap16 top sg13_hv_pmos w=200u l=0.5u ng=1 as=76p ad=76p ps=400.8u pd=400.8u
-xmswitch4 VCP select4_n tap4 top sg13_hv_pmos w=200u l=0.5u ng=1 as=76p ad=76p ps=400.8u pd=400.8u
-xmswitch1 VCP select1_n top top sg13_hv_pmos w=200u l=0.5u ng=1 as=76p ad=76p ps=400.8u pd=400.8u
+* Select VCN tap
+* Only VCN steps, so the conducting base and the quad's emitters move by at
+* most VT ln 2 on a code change. The VCP switch is always on and copies the
+* VCN switches, so that equal base currents at gain 1/16 drop equal voltages.
+xmswitch_vcp VCP VSS top top sg13_hv_pmos w=200u l=0.5u ng=1 as=76p ad=76p ps=400.8u pd=400.8u $ about 100 Ohm on
+xmswitch16 VCN select16_n tap16 top sg13_hv_pmos w=200u l=0.5u ng=1 as=76p ad=76p ps=400.8u pd=400.8u
+xmswitch4 VCN select4_n tap4 top sg13_hv_pmos w=200u l=0.5u ng=1 as=76p ad=76p ps=400.8u pd=400.8u
+xmswitch1 VCN select1_n bottom top sg13_hv_pmos w=200u l=0.5u ng=1 as=76p ad=76p ps=400.8u pd=400.8u
 
 * Shift code levels
 xshift_gain1 GAIN1 gain1_high gain1_low VDD DVDD VSS bias_level_shift

@@ -102,6 +102,6 @@ xre_p4 INP VSS VSS rsil w=2u l=98u b=3
 * About 3 pF each, so the base resistance of the bias taps does not add a
 * pole to the common-base input.
 xcb_p VCP VSS cap_cmim w=45u l=45u
-xcb_n VCN VSS cap_cmim w=45u l=45u
+xcb_n VCN VCP cap_cmim w=45u l=45u
 
 .ends quad

@@ -76,27 +76,68 @@ xmtrs trimref IBT VSS VSS sg13_hv_nmos w=1.4u l=1u ng=1 as=0.532p ad=0.532p ps=3
 xrtf trimref trimfilter VSS rppd w=0.5u l=192u
 xctf trimfilter VDD cap_cmim w=58u l=58u
 
-* Offset integrator input stage
-* 5 uA per side. The 680 kOhm between the two tails sets about 1.4 uS and
-* keeps the pair linear over the full TIA output swing.
-xmo1 otadiode TN otas1 VSS sg13_hv_nmos w=10u l=2u ng=1 as=3.8p ad=3.8p ps=20.76u pd=20.76u
-xmo2 otaout TP otas2 VSS sg13_hv_nmos w=10u l=2u ng=1 as=3.8p ad=3.8p ps=20.76u pd=20.76u
-xrdo otas1 otas2 VSS rppd w=0.5u l=1300u
-xmo3 otas1 IBT VSS VSS sg13_hv_nmos w=1u l=2u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u
-xmo4 otas2 IBT VSS VSS sg13_hv_nmos w=1u l=2u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u
-xmo5 otadiode otadiode VDD VDD sg13_hv_pmos w=16u l=2u ng=2 as=6.08p ad=3.04p ps=33.52u pd=16.76u
-xmo6 otaout otadiode VDD VDD sg13_hv_pmos w=16u l=2u ng=2 as=6.08p ad=3.04p ps=33.52u pd=16.76u
+* Offset sense divider
+* Divide each output by 0.4 and filter it at about 3 MHz, so the integrator
+* sees neither the pulse swing nor a common mode that its degenerated pair
+* could not take at 2.25 V. Both legs are built of one unit resistor, because
+* their ratio error appears at the TIA output.
+xrsense_p1 TP sensep1 VSS rppd w=3u l=462u
+xrsense_p2 sensep1 sensep2 VSS rppd w=3u l=462u
+xrsense_p3 sensep2 offsensep VSS rppd w=3u l=462u
+xrsense_p4 offsensep sensep4 VSS rppd w=3u l=462u
+xrsense_p5 sensep4 VSS VSS rppd w=3u l=462u
+xrsense_n1 TN sensen1 VSS rppd w=3u l=462u
+xrsense_n2 sensen1 sensen2 VSS rppd w=3u l=462u
+xrsense_n3 sensen2 offsensen VSS rppd w=3u l=462u
+xrsense_n4 offsensen sensen4 VSS rppd w=3u l=462u
+xrsense_n5 sensen4 VSS VSS rppd w=3u l=462u
+xcsense_p offsensep VSS cap_cmim w=26u l=26u
+xcsense_n offsensen VSS cap_cmim w=26u l=26u
+
+* Offset integrator input pair
+* One 10 uA tail, four 40/10 um devices per side, each in its own well on
+* its source. The 120 kOhm legs drop about 0.6 V, so the pair stays linear
+* for +-3 V at the TIA output and never slews after a code change.
+xmotail otatail pbias VDD VDD sg13_hv_pmos w=8u l=1u ng=1 as=3.04p ad=3.04p ps=16.76u pd=16.76u
+xrodeg_p otatail otasourcep VSS rppd w=2u l=923u
+xrodeg_n otatail otasourcen VSS rppd w=2u l=923u
+xmoi_p1 otaout offsensep otasourcep otasourcep sg13_hv_pmos w=40u l=10u ng=4 as=11.4p ad=7.6p ps=62.28u pd=41.52u
+xmoi_p2 otaout offsensep otasourcep otasourcep sg13_hv_pmos w=40u l=10u ng=4 as=11.4p ad=7.6p ps=62.28u pd=41.52u
+xmoi_p3 otaout offsensep otasourcep otasourcep sg13_hv_pmos w=40u l=10u ng=4 as=11.4p ad=7.6p ps=62.28u pd=41.52u
+xmoi_p4 otaout offsensep otasourcep otasourcep sg13_hv_pmos w=40u l=10u ng=4 as=11.4p ad=7.6p ps=62.28u pd=41.52u
+xmoi_n1 otadiode offsensen otasourcen otasourcen sg13_hv_pmos w=40u l=10u ng=4 as=11.4p ad=7.6p ps=62.28u pd=41.52u
+xmoi_n2 otadiode offsensen otasourcen otasourcen sg13_hv_pmos w=40u l=10u ng=4 as=11.4p ad=7.6p ps=62.28u pd=41.52u
+xmoi_n3 otadiode offsensen otasourcen otasourcen sg13_hv_pmos w=40u l=10u ng=4 as=11.4p ad=7.6p ps=62.28u pd=41.52u
+xmoi_n4 otadiode offsensen otasourcen otasourcen sg13_hv_pmos w=40u l=10u ng=4 as=11.4p ad=7.6p ps=62.28u pd=41.52u
+
+* Offset integrator load mirror
+* Eight 20/20 um units per side over 60 kOhm. The mirror error is multiplied
+* by the pair's degeneration, so both its area and its 0.3 V drop matter.
+xmol_d1 otadiode otadiode mirrord VSS sg13_hv_nmos w=20u l=20u ng=2 as=7.6p ad=3.8p ps=41.52u pd=20.76u
+xmol_d2 otadiode otadiode mirrord VSS sg13_hv_nmos w=20u l=20u ng=2 as=7.6p ad=3.8p ps=41.52u pd=20.76u
+xmol_d3 otadiode otadiode mirrord VSS sg13_hv_nmos w=20u l=20u ng=2 as=7.6p ad=3.8p ps=41.52u pd=20.76u
+xmol_d4 otadiode otadiode mirrord VSS sg13_hv_nmos w=20u l=20u ng=2 as=7.6p ad=3.8p ps=41.52u pd=20.76u
+xmol_d5 otadiode otadiode mirrord VSS sg13_hv_nmos w=20u l=20u ng=2 as=7.6p ad=3.8p ps=41.52u pd=20.76u
+xmol_d6 otadiode otadiode mirrord VSS sg13_hv_nmos w=20u l=20u ng=2 as=7.6p ad=3.8p ps=41.52u pd=20.76u
+xmol_d7 otadiode otadiode mirrord VSS sg13_hv_nmos w=20u l=20u ng=2 as=7.6p ad=3.8p ps=41.52u pd=20.76u
+xmol_d8 otadiode otadiode mirrord VSS sg13_hv_nmos w=20u l=20u ng=2 as=7.6p ad=3.8p ps=41.52u pd=20.76u
+xmol_o1 otaout otadiode mirroro VSS sg13_hv_nmos w=20u l=20u ng=2 as=7.6p ad=3.8p ps=41.52u pd=20.76u
+xmol_o2 otaout otadiode mirroro VSS sg13_hv_nmos w=20u l=20u ng=2 as=7.6p ad=3.8p ps=41.52u pd=20.76u
+xmol_o3 otaout otadiode mirroro VSS sg13_hv_nmos w=20u l=20u ng=2 as=7.6p ad=3.8p ps=41.52u pd=20.76u
+xmol_o4 otaout otadiode mirroro VSS sg13_hv_nmos w=20u l=20u ng=2 as=7.6p ad=3.8p ps=41.52u pd=20.76u
+xmol_o5 otaout otadiode mirroro VSS sg13_hv_nmos w=20u l=20u ng=2 as=7.6p ad=3.8p ps=41.52u pd=20.76u
+xmol_o6 otaout otadiode mirroro VSS sg13_hv_nmos w=20u l=20u ng=2 as=7.6p ad=3.8p ps=41.52u pd=20.76u
+xmol_o7 otaout otadiode mirroro VSS sg13_hv_nmos w=20u l=20u ng=2 as=7.6p ad=3.8p ps=41.52u pd=20.76u
+xmol_o8 otaout otadiode mirroro VSS sg13_hv_nmos w=20u l=20u ng=2 as=7.6p ad=3.8p ps=41.52u pd=20.76u
+xrol_d mirrord VSS VSS rppd w=2u l=462u
+xrol_o mirroro VSS VSS rppd w=2u l=462u
 
 * Offset integrator output stage
-* 20 uA, four times the load density, so the stage adds no systematic
-* offset. The sink runs from its own wide diode at about 0.1 V overdrive,
-* so that the trim gate can swing low enough at ss_cold.
-xmo7 trim otaout VDD VDD sg13_hv_pmos w=64u l=2u ng=8 as=15.2p ad=12.16p ps=83.8u pd=67.04u
-xmo8 trim sinkbias VSS VSS sg13_hv_nmos w=20u l=2u ng=2 as=7.6p ad=3.8p ps=41.52u pd=20.76u
-
-* Output sink bias
-xmsb sinkbias pbias VDD VDD sg13_hv_pmos w=16u l=1u ng=2 as=6.08p ad=3.04p ps=33.52u pd=16.76u
-xmsd sinkbias sinkbias VSS VSS sg13_hv_nmos w=20u l=2u ng=2 as=7.6p ad=3.8p ps=41.52u pd=20.76u
+* 5 uA at the mirror's current density and drop, so the stage adds no
+* systematic offset.
+xmo7 trim otaout outsource VSS sg13_hv_nmos w=160u l=20u ng=16 as=34.2p ad=30.4p ps=186.84u pd=166.08u
+xro7 outsource VSS VSS rppd w=2u l=462u
+xmo8 trim pbias VDD VDD sg13_hv_pmos w=4u l=1u ng=1 as=1.52p ad=1.52p ps=8.76u pd=8.76u
 
 * Miller integrating capacitor
 * 49 pF. The 8.5 kOhm series resistor is tuned so that the loop phase
@@ -140,5 +181,17 @@ xmcs clampref IBT VSS VSS sg13_hv_nmos w=0.6u l=1u ng=1 as=0.228p ad=0.228p ps=1
 xrdp XP clampref VSS rppd w=0.5u l=242u
 xrdn XN clampref VSS rppd w=0.5u l=242u
 xccl clampbase VSS cap_cmim w=25u l=25u
+
+* X common-mode limit
+* The limit devices conduct about 0.1 uA at idle and 100 uA with X 0.2 V
+* above VXR. They hold X down after a code change, faster than the CMFB can
+* slew its gate, and while stage 1 is still unbiased. Their replica takes
+* 1 uA from VXR, which moves the X common mode by about 3 mV.
+xmlimit_ref limitref limitref VXR VDD sg13_hv_pmos w=1u l=0.45u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u
+xmlimit_sink limitref IBT VSS VSS sg13_hv_nmos w=1u l=5u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u
+xmlimit_lift limitgate pbias VDD VDD sg13_hv_pmos w=0.8u l=1u ng=1 as=0.304p ad=0.304p ps=2.36u pd=2.36u
+xrlimit limitgate limitref VSS rppd w=0.5u l=385u
+xmlimp VSS limitgate XP VDD sg13_hv_pmos w=100u l=0.45u ng=10 as=22.8p ad=19p ps=124.56u pd=103.8u
+xmlimn VSS limitgate XN VDD sg13_hv_pmos w=100u l=0.45u ng=10 as=22.8p ad=19p ps=124.56u pd=103.8u
 
 .ends tia

@@ -139,6 +139,14 @@ def headroom(folder):
             if name in quad:
                 quad_min = min(quad_min, float(vce.min()))
         print(f"600 uA echo at code {code}: running VCE max {vce_max:.3f} V, quad VCE min {quad_min:.3f} V")
+    for step in ("00_10", "10_00"):
+        vectors = rawfile.read(folder / f"step_{step}.raw")
+        for name, (collector, _, emitter) in devices.items():
+            vce = voltage(vectors, collector) - voltage(vectors, emitter)
+            vce_max = max(vce_max, float(vce.max()))
+            if name in quad:
+                quad_min = min(quad_min, float(vce.min()))
+        print(f"code change {step.replace('_', ' to ')}: running VCE max {vce_max:.3f} V, quad VCE min {quad_min:.3f} V")
     step = max(abs(total - totals["00"]) for total in totals.values()) / totals["00"]
     figure("vce_max_v", vce_max)
     figure("quad_vce_min_v", quad_min)

@@ -1,0 +1,15 @@
+* KULTA settled TIA output offset at gain 1
+.include cells/kulta.sp
+.param amp=0 echo_start=5n gain1_code=0 gain0_code=0
+.include benches/trim.inc
+.include benches/channel.inc
+.include benches/supplies.inc
+
+.control
+op
+let offset_mv = 1e3 * (v(xk.tp) - v(xk.tn))
+let trim_v = v(xk.xtia.trim)
+echo integrator output $&trim_v V
+print offset_mv
+.endc
+.end
