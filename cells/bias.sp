@@ -112,9 +112,17 @@ xrladder_c tap4 bottom VSS rsil w=2u l=86u b=3
 * most VT ln 2 on a code change. The VCP switch is always on and copies the
 * VCN switches, so that equal base currents at gain 1/16 drop equal voltages.
 xmswitch_vcp VCP VSS top top sg13_hv_pmos w=200u l=0.5u ng=1 as=76p ad=76p ps=400.8u pd=400.8u $ about 100 Ohm on
-xmswitch16 VCN select16_n tap16 top sg13_hv_pmos w=200u l=0.5u ng=1 as=76p ad=76p ps=400.8u pd=400.8u
-xmswitch4 VCN select4_n tap4 top sg13_hv_pmos w=200u l=0.5u ng=1 as=76p ad=76p ps=400.8u pd=400.8u
-xmswitch1 VCN select1_n bottom top sg13_hv_pmos w=200u l=0.5u ng=1 as=76p ad=76p ps=400.8u pd=400.8u
+xmswitch16 VCN slew16_n tap16 top sg13_hv_pmos w=200u l=0.5u ng=1 as=76p ad=76p ps=400.8u pd=400.8u
+xmswitch4 VCN slew4_n tap4 top sg13_hv_pmos w=200u l=0.5u ng=1 as=76p ad=76p ps=400.8u pd=400.8u
+xmswitch1 VCN slew1_n bottom top sg13_hv_pmos w=200u l=0.5u ng=1 as=76p ad=76p ps=400.8u pd=400.8u
+
+* Slow the switch gates
+* 200 kOhm into each switch gate spreads its edge over about 100 ns. A
+* 100 ps edge injects enough gate charge to lift the ladder top and the
+* quad's emitters by 70 mV, which empties X within 2 ns.
+xrslew16 select16_n slew16_n VSS rppd w=0.5u l=385u
+xrslew4 select4_n slew4_n VSS rppd w=0.5u l=385u
+xrslew1 select1_n slew1_n VSS rppd w=0.5u l=385u
 
 * Shift code levels
 xshift_gain1 GAIN1 gain1_high gain1_low VDD DVDD VSS bias_level_shift
