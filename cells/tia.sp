@@ -192,8 +192,8 @@ xccl clampbase VSS cap_cmim w=25u l=25u
 * The limit devices conduct about 0.01 uA at idle and 100 uA with X 0.3 V
 * above VXR. They hold X down after a code change, faster than the CMFB can
 * slew its gate, and while stage 1 is still unbiased. The threshold sits
-* above the 0.22 V that a 600 uA echo at gain 1 lifts one X node. Their replica takes
-* 1 uA from VXR, which moves the X common mode by about 3 mV.
+* above the 0.22 V that a 600 uA echo at gain 1 lifts one X node. Their
+* replica takes 1 uA from VXR, which moves the X common mode by about 3 mV.
 xmlimit_ref limitref limitref VXR VDD sg13_hv_pmos w=1u l=0.45u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u
 xmlimit_sink limitref IBT VSS VSS sg13_hv_nmos w=1u l=5u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u
 xmlimit_lift limitgate pbias VDD VDD sg13_hv_pmos w=0.8u l=1u ng=1 as=0.304p ad=0.304p ps=2.36u pd=2.36u
