@@ -76,34 +76,81 @@ xmtrs trimref IBT VSS VSS sg13_hv_nmos w=1.4u l=1u ng=1 as=0.532p ad=0.532p ps=3
 xrtf trimref trimfilter VSS rppd w=0.5u l=192u
 xctf trimfilter VDD cap_cmim w=58u l=58u
 
-* Offset integrator input stage
-* 5 uA per side. The 680 kOhm between the two tails sets about 1.4 uS and
-* keeps the pair linear over the full TIA output swing.
-xmo1 otadiode TN otas1 VSS sg13_hv_nmos w=10u l=2u ng=1 as=3.8p ad=3.8p ps=20.76u pd=20.76u
-xmo2 otaout TP otas2 VSS sg13_hv_nmos w=10u l=2u ng=1 as=3.8p ad=3.8p ps=20.76u pd=20.76u
-xrdo otas1 otas2 VSS rppd w=0.5u l=1300u
-xmo3 otas1 IBT VSS VSS sg13_hv_nmos w=1u l=2u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u
-xmo4 otas2 IBT VSS VSS sg13_hv_nmos w=1u l=2u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u
-xmo5 otadiode otadiode VDD VDD sg13_hv_pmos w=16u l=2u ng=2 as=6.08p ad=3.04p ps=33.52u pd=16.76u
-xmo6 otaout otadiode VDD VDD sg13_hv_pmos w=16u l=2u ng=2 as=6.08p ad=3.04p ps=33.52u pd=16.76u
+* Offset sense divider
+* Divide each output by 0.4 and filter it at about 2 MHz with the pair's
+* gate capacitance, so the integrator sees neither the pulse swing nor a
+* common mode that its degenerated pair could not take at 2.25 V. Both legs
+* are built of one unit resistor, because their ratio error appears at the
+* TIA output. The 12 kOhm source keeps the pole well above the loop's
+* crossover.
+xrsense_p1 TP sensep1 VSS rppd w=6u l=231u
+xrsense_p2 sensep1 sensep2 VSS rppd w=6u l=231u
+xrsense_p3 sensep2 offsensep VSS rppd w=6u l=231u
+xrsense_p4 offsensep sensep4 VSS rppd w=6u l=231u
+xrsense_p5 sensep4 VSS VSS rppd w=6u l=231u
+xrsense_n1 TN sensen1 VSS rppd w=6u l=231u
+xrsense_n2 sensen1 sensen2 VSS rppd w=6u l=231u
+xrsense_n3 sensen2 offsensen VSS rppd w=6u l=231u
+xrsense_n4 offsensen sensen4 VSS rppd w=6u l=231u
+xrsense_n5 sensen4 VSS VSS rppd w=6u l=231u
+xcsense_p offsensep VSS cap_cmim w=26u l=26u
+xcsense_n offsensen VSS cap_cmim w=26u l=26u
+
+* Offset integrator input pair
+* One 10 uA tail, four 40/10 um devices per side, each in its own well on
+* its source. The 120 kOhm legs drop about 0.6 V, so the pair stays linear
+* for +-3 V at the TIA output and never slews after a code change. The drop
+* cannot be larger, because the tail needs 0.25 V and the pair 0.89 V at
+* 2.25 V and -40 C.
+xmotail otatail pbias VDD VDD sg13_hv_pmos w=8u l=1u ng=1 as=3.04p ad=3.04p ps=16.76u pd=16.76u
+xrodeg_p otatail otasourcep VSS rppd w=2u l=923u
+xrodeg_n otatail otasourcen VSS rppd w=2u l=923u
+xmoi_p1 otaout offsensep otasourcep otasourcep sg13_hv_pmos w=40u l=10u ng=4 as=11.4p ad=7.6p ps=62.28u pd=41.52u
+xmoi_p2 otaout offsensep otasourcep otasourcep sg13_hv_pmos w=40u l=10u ng=4 as=11.4p ad=7.6p ps=62.28u pd=41.52u
+xmoi_p3 otaout offsensep otasourcep otasourcep sg13_hv_pmos w=40u l=10u ng=4 as=11.4p ad=7.6p ps=62.28u pd=41.52u
+xmoi_p4 otaout offsensep otasourcep otasourcep sg13_hv_pmos w=40u l=10u ng=4 as=11.4p ad=7.6p ps=62.28u pd=41.52u
+xmoi_n1 otadiode offsensen otasourcen otasourcen sg13_hv_pmos w=40u l=10u ng=4 as=11.4p ad=7.6p ps=62.28u pd=41.52u
+xmoi_n2 otadiode offsensen otasourcen otasourcen sg13_hv_pmos w=40u l=10u ng=4 as=11.4p ad=7.6p ps=62.28u pd=41.52u
+xmoi_n3 otadiode offsensen otasourcen otasourcen sg13_hv_pmos w=40u l=10u ng=4 as=11.4p ad=7.6p ps=62.28u pd=41.52u
+xmoi_n4 otadiode offsensen otasourcen otasourcen sg13_hv_pmos w=40u l=10u ng=4 as=11.4p ad=7.6p ps=62.28u pd=41.52u
+
+* Offset integrator load mirror
+* Eight 20/20 um units per side over 60 kOhm. The mirror error is multiplied
+* by the pair's degeneration, so both its area and its 0.3 V drop matter.
+xmol_d1 otadiode otadiode mirrord VSS sg13_hv_nmos w=20u l=20u ng=2 as=7.6p ad=3.8p ps=41.52u pd=20.76u
+xmol_d2 otadiode otadiode mirrord VSS sg13_hv_nmos w=20u l=20u ng=2 as=7.6p ad=3.8p ps=41.52u pd=20.76u
+xmol_d3 otadiode otadiode mirrord VSS sg13_hv_nmos w=20u l=20u ng=2 as=7.6p ad=3.8p ps=41.52u pd=20.76u
+xmol_d4 otadiode otadiode mirrord VSS sg13_hv_nmos w=20u l=20u ng=2 as=7.6p ad=3.8p ps=41.52u pd=20.76u
+xmol_d5 otadiode otadiode mirrord VSS sg13_hv_nmos w=20u l=20u ng=2 as=7.6p ad=3.8p ps=41.52u pd=20.76u
+xmol_d6 otadiode otadiode mirrord VSS sg13_hv_nmos w=20u l=20u ng=2 as=7.6p ad=3.8p ps=41.52u pd=20.76u
+xmol_d7 otadiode otadiode mirrord VSS sg13_hv_nmos w=20u l=20u ng=2 as=7.6p ad=3.8p ps=41.52u pd=20.76u
+xmol_d8 otadiode otadiode mirrord VSS sg13_hv_nmos w=20u l=20u ng=2 as=7.6p ad=3.8p ps=41.52u pd=20.76u
+xmol_o1 otaout otadiode mirroro VSS sg13_hv_nmos w=20u l=20u ng=2 as=7.6p ad=3.8p ps=41.52u pd=20.76u
+xmol_o2 otaout otadiode mirroro VSS sg13_hv_nmos w=20u l=20u ng=2 as=7.6p ad=3.8p ps=41.52u pd=20.76u
+xmol_o3 otaout otadiode mirroro VSS sg13_hv_nmos w=20u l=20u ng=2 as=7.6p ad=3.8p ps=41.52u pd=20.76u
+xmol_o4 otaout otadiode mirroro VSS sg13_hv_nmos w=20u l=20u ng=2 as=7.6p ad=3.8p ps=41.52u pd=20.76u
+xmol_o5 otaout otadiode mirroro VSS sg13_hv_nmos w=20u l=20u ng=2 as=7.6p ad=3.8p ps=41.52u pd=20.76u
+xmol_o6 otaout otadiode mirroro VSS sg13_hv_nmos w=20u l=20u ng=2 as=7.6p ad=3.8p ps=41.52u pd=20.76u
+xmol_o7 otaout otadiode mirroro VSS sg13_hv_nmos w=20u l=20u ng=2 as=7.6p ad=3.8p ps=41.52u pd=20.76u
+xmol_o8 otaout otadiode mirroro VSS sg13_hv_nmos w=20u l=20u ng=2 as=7.6p ad=3.8p ps=41.52u pd=20.76u
+xrol_d mirrord VSS VSS rppd w=2u l=462u
+xrol_o mirroro VSS VSS rppd w=2u l=462u
 
 * Offset integrator output stage
-* 20 uA, four times the load density, so the stage adds no systematic
-* offset. The sink runs from its own wide diode at about 0.1 V overdrive,
-* so that the trim gate can swing low enough at ss_cold.
-xmo7 trim otaout VDD VDD sg13_hv_pmos w=64u l=2u ng=8 as=15.2p ad=12.16p ps=83.8u pd=67.04u
-xmo8 trim sinkbias VSS VSS sg13_hv_nmos w=20u l=2u ng=2 as=7.6p ad=3.8p ps=41.52u pd=20.76u
-
-* Output sink bias
-xmsb sinkbias pbias VDD VDD sg13_hv_pmos w=16u l=1u ng=2 as=6.08p ad=3.04p ps=33.52u pd=16.76u
-xmsd sinkbias sinkbias VSS VSS sg13_hv_nmos w=20u l=2u ng=2 as=7.6p ad=3.8p ps=41.52u pd=20.76u
+* 20 uA in a plain 4/2 um device, whose gate voltage tracks the degenerated
+* mirror within 70 mV at every corner. Degenerating this stage as well would
+* cut its gm to 14 uS and put the Miller zero at 45 kHz, inside the loop.
+xmo7 trim otaout VSS VSS sg13_hv_nmos w=4u l=2u ng=1 as=1.52p ad=1.52p ps=8.76u pd=8.76u
+xmo8 trim pbias VDD VDD sg13_hv_pmos w=16u l=1u ng=2 as=6.08p ad=3.04p ps=33.52u pd=16.76u
 
 * Miller integrating capacitor
-* 49 pF. The 8.5 kOhm series resistor is tuned so that the loop phase
-* stays near -90 deg up to 1 MHz, because a lead there lowers and a lag
-* there peaks the transimpedance below 3 MHz.
-xcint otaout millermid cap_cmim w=180u l=180u
-xrz millermid trim VSS rppd w=1u l=32u
+* 98 pF in two plates, which puts the loop's crossover near 80 kHz, clear
+* of the sense and trim filter poles near 1 MHz. The 20 kOhm series
+* resistor, twice 1/gm of the output stage, puts the Miller zero in the left
+* half-plane near 160 kHz.
+xcint_a otaout millermid cap_cmim w=180u l=180u
+xcint_b otaout millermid cap_cmim w=180u l=180u
+xrz millermid trim VSS rppd w=1u l=75u
 
 * Trim gate filter
 * Roll off the integrator's output noise above 1 MHz. The small series
@@ -140,5 +187,18 @@ xmcs clampref IBT VSS VSS sg13_hv_nmos w=0.6u l=1u ng=1 as=0.228p ad=0.228p ps=1
 xrdp XP clampref VSS rppd w=0.5u l=242u
 xrdn XN clampref VSS rppd w=0.5u l=242u
 xccl clampbase VSS cap_cmim w=25u l=25u
+
+* X common-mode limit
+* The limit devices conduct about 0.01 uA at idle and 100 uA with X 0.3 V
+* above VXR. They hold X down after a code change, faster than the CMFB can
+* slew its gate, and while stage 1 is still unbiased. The threshold sits
+* above the 0.22 V that a 600 uA echo at gain 1 lifts one X node. Their
+* replica takes 1 uA from VXR, which moves the X common mode by about 3 mV.
+xmlimit_ref limitref limitref VXR VDD sg13_hv_pmos w=1u l=0.45u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u
+xmlimit_sink limitref IBT VSS VSS sg13_hv_nmos w=1u l=5u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u
+xmlimit_lift limitgate pbias VDD VDD sg13_hv_pmos w=0.8u l=1u ng=1 as=0.304p ad=0.304p ps=2.36u pd=2.36u
+xrlimit limitgate limitref VSS rppd w=0.5u l=577u
+xmlimp VSS limitgate XP VDD sg13_hv_pmos w=100u l=0.45u ng=10 as=22.8p ad=19p ps=124.56u pd=103.8u
+xmlimn VSS limitgate XN VDD sg13_hv_pmos w=100u l=0.45u ng=10 as=22.8p ad=19p ps=124.56u pd=103.8u
 
 .ends tia
