@@ -4,13 +4,13 @@
 .include benches/trim.inc
 .include benches/channel.inc
 .include benches/supplies.inc
-.save v(outp) v(outn)
+.save v(outp) v(outn) v(xk.xdisc.vi) v(xk.xdisc.di)
 
 .control
 set filetype=binary
 
 * code 00, gain 1, 20 uA
 tran 20p 40n 0 100p
-write mc.raw v(outp) v(outn)
+write mc.raw v(outp) v(outn) v(xk.xdisc.vi) v(xk.xdisc.di)
 .endc
 .end

@@ -12,45 +12,46 @@ xccn TN PIN cap_cmim w=25.8u l=25.8u
 xrshp PIP VBP VSS rppd w=2u l=23u b=0
 xrshn PIN VBN VSS rppd w=2u l=23u b=0
 
-* shunt bias nodes
-* 200 uA through 2.5 kOhm holds the post input about 0.55 V below VDD, which keeps the post input pair below 1.4 V VCE when it limits.
-xrbp VDD VBP VSS rppd w=4u l=38.4u b=0
-xrbn VDD VBN VSS rppd w=4u l=38.4u b=0
-xmbp VBP IBD VSS VSS sg13_hv_nmos w=80u l=1u ng=8 as=17.1p ad=17.1p ps=94.9u pd=94.9u
-xmbn VBN IBD VSS VSS sg13_hv_nmos w=80u l=1u ng=8 as=17.1p ad=17.1p ps=94.9u pd=94.9u
+* shunt bias
+* One sink and one resistor set the common node VBC for both sides, so no bias current flows through a resistor of one side only.
+* 120 uA through 6.9 kOhm puts the post input near VDD - 0.85 V, low enough that its pair stays out of saturation on a full echo.
+xrbias VDD VBC VSS rppd w=1u l=26.4u b=0
+xmbias VBC IBD VSS VSS sg13_hv_nmos w=40u l=1u ng=4 as=9.5p ad=9.5p ps=51.9u pd=51.9u
+xrmp VBC VBP VSS rppd w=2u l=15.25u b=0
+xrmn VBC VBN VSS rppd w=2u l=15.25u b=0
 * Bypass the bias nodes differentially, so the signal current of one side returns through the other.
 xcbd VBP VBN cap_cmim w=81u l=81u
 
 * offset sense with walk reference
-* IWALK through 1.43 kOhm offsets POP - PON by up to -20 mV, about -2 mV at the post input.
-xrwp POP SWP VSS rppd w=4u l=21.5u b=0
-xrwn PON IWALK VSS rppd w=4u l=21.5u b=0
+* IWALK through 600 Ohm offsets POP - PON by 1.2 mV per unit, about 0.12 mV at the post input.
+xrwp POP SWP VSS rppd w=4u l=9.1u b=0
+xrwn PON IWALK VSS rppd w=4u l=9.1u b=0
 xrsp SWP GP VSS rppd w=0.5u l=95u b=0
 xrsn IWALK GN VSS rppd w=0.5u l=95u b=0
 xcgp GP VSS cap_cmim w=36u l=36u
 xcgn GN VSS cap_cmim w=36u l=36u
 
 * offset integrator
-* weak inversion, 0.5 uA a side, large area for low offset
+* weak inversion, 0.25 uA a side, large area for low offset
 xmop DI GP OTAT VSS sg13_hv_nmos w=20u l=10u ng=2 as=5.7p ad=5.7p ps=31.14u pd=31.14u
 xmon VI GN OTAT VSS sg13_hv_nmos w=20u l=10u ng=2 as=5.7p ad=5.7p ps=31.14u pd=31.14u
-xmot OTAT IBD VSS VSS sg13_hv_nmos w=0.4u l=1u ng=1 as=0.152p ad=0.152p ps=1.56u pd=1.56u
+xmot OTAT IBD VSS VSS sg13_hv_nmos w=0.4u l=2u ng=1 as=0.152p ad=0.152p ps=1.56u pd=1.56u
 xmlp DI DI VDD VDD sg13_hv_pmos w=10u l=10u ng=1 as=3.8p ad=3.8p ps=20.76u pd=20.76u
 xmln VI DI VDD VDD sg13_hv_pmos w=10u l=10u ng=1 as=3.8p ad=3.8p ps=20.76u pd=20.76u
-xcint VDD VI cap_cmim w=46u l=46u
+xcint VDD VI cap_cmim w=65u l=65u
 
 * offset actuator
 * Feed the actuator gate through its own resistor, so the whole loop crosses net VIG (two terminals) for loop breaking.
 xrvi VI VIG VSS rppd w=1u l=38u b=0
-* 4 uA steered between the bias nodes gives +-10 mV of range
-xmap VBP VIG ACTP VSS sg13_hv_nmos w=4u l=4u ng=1 as=1.52p ad=1.52p ps=8.76u pd=8.76u
-xman VBN DI ACTN VSS sg13_hv_nmos w=4u l=4u ng=1 as=1.52p ad=1.52p ps=8.76u pd=8.76u
-xrap ACTP ACTT VSS rppd w=0.5u l=95u b=0
-xran ACTN ACTT VSS rppd w=0.5u l=95u b=0
-xmat ACTT IBD VSS VSS sg13_hv_nmos w=1.6u l=1u ng=1 as=0.608p ad=0.608p ps=3.96u pd=3.96u
+* 20 uA steered through the 2 kOhm branch resistors gives +-40 mV of range, reached within about +-0.2 V of VI, inside the integrator's swing.
+xmap VBP VIG ACTP VSS sg13_hv_nmos w=10u l=2u ng=1 as=3.8p ad=3.8p ps=20.76u pd=20.76u
+xman VBN DI ACTN VSS sg13_hv_nmos w=10u l=2u ng=1 as=3.8p ad=3.8p ps=20.76u pd=20.76u
+xrap ACTP ACTT VSS rppd w=1u l=15.25u b=0
+xran ACTN ACTT VSS rppd w=1u l=15.25u b=0
+xmat ACTT IBD VSS VSS sg13_hv_nmos w=8u l=1u ng=1 as=3.04p ad=3.04p ps=16.76u pd=16.76u
 
 * first stage
-* 37 uA per unit, eight units a side for low offset
+* 9.4 uA per unit, 32 units a side, because this stage sits outside the null
 xq3p01 D1P POP EM3 VSS npn13G2 Nx=1
 xq3p02 D1P POP EM3 VSS npn13G2 Nx=1
 xq3p03 D1P POP EM3 VSS npn13G2 Nx=1
@@ -59,6 +60,30 @@ xq3p05 D1P POP EM3 VSS npn13G2 Nx=1
 xq3p06 D1P POP EM3 VSS npn13G2 Nx=1
 xq3p07 D1P POP EM3 VSS npn13G2 Nx=1
 xq3p08 D1P POP EM3 VSS npn13G2 Nx=1
+xq3p09 D1P POP EM3 VSS npn13G2 Nx=1
+xq3p10 D1P POP EM3 VSS npn13G2 Nx=1
+xq3p11 D1P POP EM3 VSS npn13G2 Nx=1
+xq3p12 D1P POP EM3 VSS npn13G2 Nx=1
+xq3p13 D1P POP EM3 VSS npn13G2 Nx=1
+xq3p14 D1P POP EM3 VSS npn13G2 Nx=1
+xq3p15 D1P POP EM3 VSS npn13G2 Nx=1
+xq3p16 D1P POP EM3 VSS npn13G2 Nx=1
+xq3p17 D1P POP EM3 VSS npn13G2 Nx=1
+xq3p18 D1P POP EM3 VSS npn13G2 Nx=1
+xq3p19 D1P POP EM3 VSS npn13G2 Nx=1
+xq3p20 D1P POP EM3 VSS npn13G2 Nx=1
+xq3p21 D1P POP EM3 VSS npn13G2 Nx=1
+xq3p22 D1P POP EM3 VSS npn13G2 Nx=1
+xq3p23 D1P POP EM3 VSS npn13G2 Nx=1
+xq3p24 D1P POP EM3 VSS npn13G2 Nx=1
+xq3p25 D1P POP EM3 VSS npn13G2 Nx=1
+xq3p26 D1P POP EM3 VSS npn13G2 Nx=1
+xq3p27 D1P POP EM3 VSS npn13G2 Nx=1
+xq3p28 D1P POP EM3 VSS npn13G2 Nx=1
+xq3p29 D1P POP EM3 VSS npn13G2 Nx=1
+xq3p30 D1P POP EM3 VSS npn13G2 Nx=1
+xq3p31 D1P POP EM3 VSS npn13G2 Nx=1
+xq3p32 D1P POP EM3 VSS npn13G2 Nx=1
 xq3n01 D1N PON EM3 VSS npn13G2 Nx=1
 xq3n02 D1N PON EM3 VSS npn13G2 Nx=1
 xq3n03 D1N PON EM3 VSS npn13G2 Nx=1
@@ -67,11 +92,36 @@ xq3n05 D1N PON EM3 VSS npn13G2 Nx=1
 xq3n06 D1N PON EM3 VSS npn13G2 Nx=1
 xq3n07 D1N PON EM3 VSS npn13G2 Nx=1
 xq3n08 D1N PON EM3 VSS npn13G2 Nx=1
+xq3n09 D1N PON EM3 VSS npn13G2 Nx=1
+xq3n10 D1N PON EM3 VSS npn13G2 Nx=1
+xq3n11 D1N PON EM3 VSS npn13G2 Nx=1
+xq3n12 D1N PON EM3 VSS npn13G2 Nx=1
+xq3n13 D1N PON EM3 VSS npn13G2 Nx=1
+xq3n14 D1N PON EM3 VSS npn13G2 Nx=1
+xq3n15 D1N PON EM3 VSS npn13G2 Nx=1
+xq3n16 D1N PON EM3 VSS npn13G2 Nx=1
+xq3n17 D1N PON EM3 VSS npn13G2 Nx=1
+xq3n18 D1N PON EM3 VSS npn13G2 Nx=1
+xq3n19 D1N PON EM3 VSS npn13G2 Nx=1
+xq3n20 D1N PON EM3 VSS npn13G2 Nx=1
+xq3n21 D1N PON EM3 VSS npn13G2 Nx=1
+xq3n22 D1N PON EM3 VSS npn13G2 Nx=1
+xq3n23 D1N PON EM3 VSS npn13G2 Nx=1
+xq3n24 D1N PON EM3 VSS npn13G2 Nx=1
+xq3n25 D1N PON EM3 VSS npn13G2 Nx=1
+xq3n26 D1N PON EM3 VSS npn13G2 Nx=1
+xq3n27 D1N PON EM3 VSS npn13G2 Nx=1
+xq3n28 D1N PON EM3 VSS npn13G2 Nx=1
+xq3n29 D1N PON EM3 VSS npn13G2 Nx=1
+xq3n30 D1N PON EM3 VSS npn13G2 Nx=1
+xq3n31 D1N PON EM3 VSS npn13G2 Nx=1
+xq3n32 D1N PON EM3 VSS npn13G2 Nx=1
 xmt3 EM3 IBD VSS VSS sg13_hv_nmos w=240u l=1u ng=24 as=47.5p ad=47.5p ps=259.5u pd=259.5u
-* Common resistor sets the high level to VDD - 0.45 V, which is also the dump cascode bias.
-xrc1 VDD S1 VSS rppd w=4u l=11.4u b=0
-xrl1p S1 D1P VSS rppd w=2u l=3.8u b=0
-xrl1n S1 D1N VSS rppd w=2u l=3.8u b=0
+* The high level sits 0.2 V below VDD, also the dump cascode bias, and the swing is 0.3 V.
+* The low level then stays within 0.3 V of the highest post output, so the pair does not saturate.
+xrc1 VDD S1 VSS rppd w=4u l=5u b=0
+xrl1p S1 D1P VSS rppd w=2u l=3.71u b=0
+xrl1n S1 D1N VSS rppd w=2u l=3.71u b=0
 
 * second stage data pair
 xq4p01 D2N D1P EM4 VSS npn13G2 Nx=1
@@ -104,9 +154,10 @@ xq5n04 EMD ARMN EM5 VSS npn13G2 Nx=1
 xmt5 EM5 IBD VSS VSS sg13_hv_nmos w=320u l=1u ng=32 as=62.7p ad=62.7p ps=342.5u pd=342.5u
 
 * second stage loads
-xrc2 VDD S2 VSS rppd w=4u l=3.8u b=0
-xrl2p S2 D2P VSS rppd w=2u l=3.8u b=0
-xrl2n S2 D2N VSS rppd w=2u l=3.8u b=0
+* 0.15 V common drop and 0.25 V swing, so the data pair and the dump cascode stay out of saturation
+xrc2 VDD S2 VSS rppd w=4u l=2.68u b=0
+xrl2p S2 D2P VSS rppd w=2u l=2.21u b=0
+xrl2n S2 D2N VSS rppd w=2u l=2.21u b=0
 
 * output stage
 xq6p01 OUTN D2P EM6 VSS npn13G2 Nx=1
@@ -118,7 +169,8 @@ xq6n02 OUTP D2N EM6 VSS npn13G2 Nx=1
 xq6n03 OUTP D2N EM6 VSS npn13G2 Nx=1
 xq6n04 OUTP D2N EM6 VSS npn13G2 Nx=1
 xmt6 EM6 IBD VSS VSS sg13_hv_nmos w=400u l=1u ng=40 as=77.9p ad=77.9p ps=425.6u pd=425.6u
-xrop VDD OUTP VSS rppd w=2u l=3u b=0
-xron VDD OUTN VSS rppd w=2u l=3u b=0
+* 0.35 V a side, 0.7 V differential, keeps the output pair within 0.2 V of saturation
+xrop VDD OUTP VSS rppd w=2u l=2.3u b=0
+xron VDD OUTN VSS rppd w=2u l=2.3u b=0
 
 .ends disc

@@ -2,15 +2,15 @@
 
 .subckt post PIP PIN POP PON IBP VDD VSS
 
-* tail mirror, 2.5 uA/um at L 1u, gm/ID about 8 /V
+* tail mirror, 2.5 uA/um at L 1u
 xmref IBP IBP VSS VSS sg13_hv_nmos w=40u l=1u ng=4 as=9.5p ad=9.5p ps=51.9u pd=51.9u
-* 1.2 mA
-xmtail1 TAIL1 IBP VSS VSS sg13_hv_nmos w=480u l=1u ng=48 as=93.1p ad=93.1p ps=508.6u pd=508.6u
-* 1.6 mA
-xmtail2 TAIL2 IBP VSS VSS sg13_hv_nmos w=640u l=1u ng=64 as=123.5p ad=123.5p ps=674.7u pd=674.7u
+* 0.5 mA
+xmtail1 TAIL1 IBP VSS VSS sg13_hv_nmos w=200u l=1u ng=20 as=39.9p ad=39.9p ps=218u pd=218u
+* 2.4 mA
+xmtail2 TAIL2 IBP VSS VSS sg13_hv_nmos w=960u l=1u ng=96 as=182.4p ad=182.4p ps=1011.6u pd=1011.6u
 
 * input pair, PIP side
-* 19 uA per unit, gm/IC 37 /V, fT about 20 GHz
+* 7.8 uA per unit. The pair limits at about 50 mV of input, before the second stage runs out of range, so no stage saturates.
 xq1p01 AN PIP EMP VSS npn13G2 Nx=1
 xq1p02 AN PIP EMP VSS npn13G2 Nx=1
 xq1p03 AN PIP EMP VSS npn13G2 Nx=1
@@ -79,13 +79,14 @@ xq1n31 AP PIN EMN VSS npn13G2 Nx=1
 xq1n32 AP PIN EMN VSS npn13G2 Nx=1
 
 * emitter degeneration
-* 155 Ohm against re 43 Ohm sets gm to about 5 mS
-xrep EMP TAIL1 VSS rppd w=10u l=5.7u b=0
-xren EMN TAIL1 VSS rppd w=10u l=5.7u b=0
+* 20 Ohm against re 104 Ohm
+xrep EMP TAIL1 VSS rppd w=10u l=0.64u b=0
+xren EMN TAIL1 VSS rppd w=10u l=0.64u b=0
 
 * first stage loads
-xrl1p VDD AP VSS rppd w=2u l=3.8u b=0
-xrl1n VDD AN VSS rppd w=2u l=3.8u b=0
+* Only 0.125 mA flows here. The rest of the collector current comes from the outputs through Rf, which puts AN and AP 0.15 V below the outputs.
+xrl1p VDD AP VSS rppd w=1u l=23.3u b=0
+xrl1n VDD AN VSS rppd w=1u l=23.3u b=0
 
 * shunt-feedback stage
 * 200 uA per unit, near peak fT
@@ -93,22 +94,26 @@ xq2p01 PON AP TAIL2 VSS npn13G2 Nx=1
 xq2p02 PON AP TAIL2 VSS npn13G2 Nx=1
 xq2p03 PON AP TAIL2 VSS npn13G2 Nx=1
 xq2p04 PON AP TAIL2 VSS npn13G2 Nx=1
+xq2p05 PON AP TAIL2 VSS npn13G2 Nx=1
+xq2p06 PON AP TAIL2 VSS npn13G2 Nx=1
 xq2n01 POP AN TAIL2 VSS npn13G2 Nx=1
 xq2n02 POP AN TAIL2 VSS npn13G2 Nx=1
 xq2n03 POP AN TAIL2 VSS npn13G2 Nx=1
 xq2n04 POP AN TAIL2 VSS npn13G2 Nx=1
+xq2n05 POP AN TAIL2 VSS npn13G2 Nx=1
+xq2n06 POP AN TAIL2 VSS npn13G2 Nx=1
 
 * feedback resistors
+* 1.2 kOhm a side sets the gain near 10 and the limited output near +-0.3 V a side.
 * Split in two so that each loop has a net with exactly two terminals (FBP, FBN) for loop breaking.
-xrfp1 POP FBP VSS rppd w=1u l=7.3u b=0
-xrfp2 FBP AN VSS rppd w=1u l=7.3u b=0
-xrfn1 PON FBN VSS rppd w=1u l=7.3u b=0
-xrfn2 FBN AP VSS rppd w=1u l=7.3u b=0
+xrfp1 POP FBP VSS rppd w=2u l=4.48u b=0
+xrfp2 FBP AN VSS rppd w=2u l=4.48u b=0
+xrfn1 PON FBN VSS rppd w=2u l=4.48u b=0
+xrfn2 FBN AP VSS rppd w=2u l=4.48u b=0
 
 * output loads
-* Common resistor drops the output to about VDD - 0.5 V so that the disc first stage stays out of saturation.
-xrcm VDD OUTC VSS rppd w=10u l=4u b=0
-xrl2p OUTC POP VSS rppd w=2u l=2.8u b=0
-xrl2n OUTC PON VSS rppd w=2u l=2.8u b=0
+* 450 Ohm holds the outputs near VDD - 0.6 V, which keeps the comparator's first stage out of saturation at full swing.
+xrl2p VDD POP VSS rppd w=4u l=6.8u b=0
+xrl2n VDD PON VSS rppd w=4u l=6.8u b=0
 
 .ends post

@@ -58,6 +58,12 @@ def pulse2(folder):
 
 def mc(folder):
     figure("delay_ps", delay(folder, "mc.raw") * 1e12)
+    figure("null_v", null_drive(rawfile.read(folder / "mc.raw")))
+
+
+def null_drive(vectors):
+    """Drive of the disc's offset actuator at idle, VI - DI in volts; about +-0.2 V steers it fully."""
+    return float(rawfile.node(vectors, "xk.xdisc.vi")[0] - rawfile.node(vectors, "xk.xdisc.di")[0])
 
 
 def gainstep(folder):
