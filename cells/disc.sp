@@ -7,10 +7,11 @@ xmref IBD IBD VSS VSS sg13_hv_nmos w=40u l=1u ng=4 as=9.5p ad=9.5p ps=51.9u pd=5
 
 * CR high-pass
 * 1 pF into 3 kOhm with the post input capacitance puts the corner near 40 MHz
+* The shunt resistors are wide because 1 % of mismatch between the sides moves the crossing by about 5 ps.
 xccp TP PIP cap_cmim w=25.8u l=25.8u
 xccn TN PIN cap_cmim w=25.8u l=25.8u
-xrshp PIP VBP VSS rppd w=2u l=23u b=0
-xrshn PIN VBN VSS rppd w=2u l=23u b=0
+xrshp PIP VBP VSS rppd w=4u l=46u b=0
+xrshn PIN VBN VSS rppd w=4u l=46u b=0
 
 * shunt bias
 * One sink and one resistor set the common node VBC for both sides, so no bias current flows through a resistor of one side only.
@@ -23,7 +24,7 @@ xrmn VBC VBN VSS rppd w=2u l=15.25u b=0
 xcbd VBP VBN cap_cmim w=81u l=81u
 
 * offset sense with walk reference
-* IWALK through 600 Ohm offsets POP - PON by 1.2 mV per unit, about 0.12 mV at the post input.
+* IWALK through 600 Ohm lowers POP - PON by 1.2 mV per unit, about 0.12 mV at the post input, which puts the least walk near code 4.
 xrwp POP SWP VSS rppd w=4u l=9.1u b=0
 xrwn PON IWALK VSS rppd w=4u l=9.1u b=0
 xrsp SWP GP VSS rppd w=0.5u l=95u b=0
@@ -39,11 +40,15 @@ xmot OTAT IBD VSS VSS sg13_hv_nmos w=0.4u l=2u ng=1 as=0.152p ad=0.152p ps=1.56u
 xmlp DI DI VDD VDD sg13_hv_pmos w=10u l=10u ng=1 as=3.8p ad=3.8p ps=20.76u pd=20.76u
 xmln VI DI VDD VDD sg13_hv_pmos w=10u l=10u ng=1 as=3.8p ad=3.8p ps=20.76u pd=20.76u
 xcint VDD VI cap_cmim w=65u l=65u
+* 5 MOhm across the output holds the integrator's DC gain near 35. That leaves about 2 % of the offset and lets Newton
+* and gmin stepping find the channel's operating point, which they failed to do with the bare integrator.
+xrleak VI DI VSS rhigh w=0.5u l=1838u b=0
 
 * offset actuator
 * Feed the actuator gate through its own resistor, so the whole loop crosses net VIG (two terminals) for loop breaking.
 xrvi VI VIG VSS rppd w=1u l=38u b=0
-* 20 uA steered through the 2 kOhm branch resistors gives +-40 mV of range, reached within about +-0.2 V of VI, inside the integrator's swing.
+* 20 uA steered through the 2 kOhm branch resistors moves the post input by +-31 mV at +-0.3 V of VI - DI and +-37 mV at +-0.4 V,
+* well inside the integrator's swing.
 xmap VBP VIG ACTP VSS sg13_hv_nmos w=10u l=2u ng=1 as=3.8p ad=3.8p ps=20.76u pd=20.76u
 xman VBN DI ACTN VSS sg13_hv_nmos w=10u l=2u ng=1 as=3.8p ad=3.8p ps=20.76u pd=20.76u
 xrap ACTP ACTT VSS rppd w=1u l=15.25u b=0
@@ -120,8 +125,8 @@ xmt3 EM3 IBD VSS VSS sg13_hv_nmos w=240u l=1u ng=24 as=47.5p ad=47.5p ps=259.5u 
 * The high level sits 0.2 V below VDD, also the dump cascode bias, and the swing is 0.3 V.
 * The low level then stays within 0.3 V of the highest post output, so the pair does not saturate.
 xrc1 VDD S1 VSS rppd w=4u l=5u b=0
-xrl1p S1 D1P VSS rppd w=2u l=3.71u b=0
-xrl1n S1 D1N VSS rppd w=2u l=3.71u b=0
+xrl1p S1 D1P VSS rppd w=4u l=7.56u b=0
+xrl1n S1 D1N VSS rppd w=4u l=7.56u b=0
 
 * second stage data pair
 xq4p01 D2N D1P EM4 VSS npn13G2 Nx=1
@@ -169,7 +174,7 @@ xq6n02 OUTP D2N EM6 VSS npn13G2 Nx=1
 xq6n03 OUTP D2N EM6 VSS npn13G2 Nx=1
 xq6n04 OUTP D2N EM6 VSS npn13G2 Nx=1
 xmt6 EM6 IBD VSS VSS sg13_hv_nmos w=400u l=1u ng=40 as=77.9p ad=77.9p ps=425.6u pd=425.6u
-* 0.35 V a side, 0.7 V differential, keeps the output pair within 0.2 V of saturation
+* 0.35 V swing a side holds the output pair's base-collector forward bias under 0.3 V
 xrop VDD OUTP VSS rppd w=2u l=2.3u b=0
 xron VDD OUTN VSS rppd w=2u l=2.3u b=0
 

@@ -79,9 +79,9 @@ xq1n31 AP PIN EMN VSS npn13G2 Nx=1
 xq1n32 AP PIN EMN VSS npn13G2 Nx=1
 
 * emitter degeneration
-* 20 Ohm against re 104 Ohm
-xrep EMP TAIL1 VSS rppd w=10u l=0.64u b=0
-xren EMN TAIL1 VSS rppd w=10u l=0.64u b=0
+* 8 Ohm against re 104 Ohm
+xrep EMP TAIL1 VSS rppd w=20u l=0.5u b=0
+xren EMN TAIL1 VSS rppd w=20u l=0.5u b=0
 
 * first stage loads
 * Only 0.125 mA flows here. The rest of the collector current comes from the outputs through Rf, which puts AN and AP 0.15 V below the outputs.
