@@ -33,15 +33,19 @@ xcgp GP VSS cap_cmim w=36u l=36u
 xcgn GN VSS cap_cmim w=36u l=36u
 
 * offset integrator
-* weak inversion, 0.25 uA a side, large area for low offset
-xmop DI GP OTAT VSS sg13_hv_nmos w=20u l=10u ng=2 as=5.7p ad=5.7p ps=31.14u pd=31.14u
-xmon VI GN OTAT VSS sg13_hv_nmos w=20u l=10u ng=2 as=5.7p ad=5.7p ps=31.14u pd=31.14u
-xmot OTAT IBD VSS VSS sg13_hv_nmos w=0.4u l=2u ng=1 as=0.152p ad=0.152p ps=1.56u pd=1.56u
+* large area for low offset
+* 2.5 uA a side rather than a fraction of a microampere, because gmin stepping could not settle the channel with the pair
+* starved. 120 kOhm of degeneration then brings gm back to about 7 uS, which keeps the loop slow.
+xmop DI GP SOP VSS sg13_hv_nmos w=20u l=10u ng=2 as=5.7p ad=5.7p ps=31.14u pd=31.14u
+xmon VI GN SON VSS sg13_hv_nmos w=20u l=10u ng=2 as=5.7p ad=5.7p ps=31.14u pd=31.14u
+xrsop SOP OTAT VSS rppd w=0.5u l=233.4u b=0
+xrson SON OTAT VSS rppd w=0.5u l=233.4u b=0
+xmot OTAT IBD VSS VSS sg13_hv_nmos w=4u l=2u ng=1 as=1.52p ad=1.52p ps=8.76u pd=8.76u
 xmlp DI DI VDD VDD sg13_hv_pmos w=10u l=10u ng=1 as=3.8p ad=3.8p ps=20.76u pd=20.76u
 xmln VI DI VDD VDD sg13_hv_pmos w=10u l=10u ng=1 as=3.8p ad=3.8p ps=20.76u pd=20.76u
 xcint VDD VI cap_cmim w=65u l=65u
-* 5 MOhm across the output holds the integrator's DC gain near 35. That leaves about 2 % of the offset and lets Newton
-* and gmin stepping find the channel's operating point, which they failed to do with the bare integrator.
+* 5 MOhm across the output bounds the integrator's DC gain, so the null loop's gain at DC is about 17. That leaves
+* about 6 % of the post offset and helps Newton and gmin stepping find the channel's operating point.
 xrleak VI DI VSS rhigh w=0.5u l=1838u b=0
 
 * offset actuator
