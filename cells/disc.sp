@@ -44,10 +44,9 @@ xmot OTAT IBD VSS VSS sg13_hv_nmos w=4u l=2u ng=1 as=1.52p ad=1.52p ps=8.76u pd=
 xmlp DI DI VDD VDD sg13_hv_pmos w=10u l=10u ng=1 as=3.8p ad=3.8p ps=20.76u pd=20.76u
 xmln VI DI VDD VDD sg13_hv_pmos w=10u l=10u ng=1 as=3.8p ad=3.8p ps=20.76u pd=20.76u
 xcint VDD VI cap_cmim w=65u l=65u
-* 2 MOhm across the output bounds the integrator's DC gain, so the null loop's gain at DC is about 7. That leaves
-* about 12 % of the post offset, well under 1 ps at 20 uA, and lets Newton and gmin stepping find the channel's
-* operating point at WALK codes where they failed with 5 MOhm and with the bare integrator.
-xrleak VI DI VSS rhigh w=0.5u l=735u b=0
+* 5 MOhm across the output bounds the integrator's DC gain, so the null loop's gain at DC is about 17. That leaves
+* about 6 % of the post offset and helps Newton and gmin stepping find the channel's operating point.
+xrleak VI DI VSS rhigh w=0.5u l=1838u b=0
 
 * offset actuator
 * Feed the actuator gate through its own resistor, so the whole loop crosses net VIG (two terminals) for loop breaking.
