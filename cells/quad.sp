@@ -100,8 +100,10 @@ xre_p4 INP VSS VSS rsil w=2u l=98u b=3
 
 * Base bypass
 * About 3 pF each, so the base resistance of the bias taps does not add a
-* pole to the common-base input.
+* pole to the common-base input. The VCN capacitor returns to VCP, the
+* ladder top at every code, so a code change shares no charge between the
+* two base nodes.
 xcb_p VCP VSS cap_cmim w=45u l=45u
-xcb_n VCN VSS cap_cmim w=45u l=45u
+xcb_n VCN VCP cap_cmim w=45u l=45u
 
 .ends quad
