@@ -3,9 +3,9 @@
 .subckt quad INP INN VCP VCN XP XN VSS
 
 * Q1 to Q4 as 16 Nx=1 units each, 94 uA per unit at gain 1/16, gm/IC 34 /V.
-* Rows follow the cross-quad layout so that every device has its centroid
-* at the array centre and the straight and crossed routes see the same
-* neighbours.
+* Rows follow the cross-quad layout. Q1 and Q4, and Q2 and Q3, swap columns
+* from row to row, so every device has its centroid at the array centre and
+* each straight unit has a crossed twin with the same route to its X node.
 * row 1
 xq1_01 XP VCP INP VSS npn13G2 Nx=1
 xq2_01 XN VCN INP VSS npn13G2 Nx=1
@@ -17,14 +17,14 @@ xq2_02 XN VCN INP VSS npn13G2 Nx=1
 xq1_02 XP VCP INP VSS npn13G2 Nx=1
 
 * row 2
-xq3_03 XN VCP INN VSS npn13G2 Nx=1
 xq4_03 XP VCN INN VSS npn13G2 Nx=1
-xq1_03 XP VCP INP VSS npn13G2 Nx=1
+xq3_03 XN VCP INN VSS npn13G2 Nx=1
 xq2_03 XN VCN INP VSS npn13G2 Nx=1
-xq2_04 XN VCN INP VSS npn13G2 Nx=1
+xq1_03 XP VCP INP VSS npn13G2 Nx=1
 xq1_04 XP VCP INP VSS npn13G2 Nx=1
-xq4_04 XP VCN INN VSS npn13G2 Nx=1
+xq2_04 XN VCN INP VSS npn13G2 Nx=1
 xq3_04 XN VCP INN VSS npn13G2 Nx=1
+xq4_04 XP VCN INN VSS npn13G2 Nx=1
 
 * row 3
 xq1_05 XP VCP INP VSS npn13G2 Nx=1
@@ -37,14 +37,14 @@ xq2_06 XN VCN INP VSS npn13G2 Nx=1
 xq1_06 XP VCP INP VSS npn13G2 Nx=1
 
 * row 4
-xq3_07 XN VCP INN VSS npn13G2 Nx=1
 xq4_07 XP VCN INN VSS npn13G2 Nx=1
-xq1_07 XP VCP INP VSS npn13G2 Nx=1
+xq3_07 XN VCP INN VSS npn13G2 Nx=1
 xq2_07 XN VCN INP VSS npn13G2 Nx=1
-xq2_08 XN VCN INP VSS npn13G2 Nx=1
+xq1_07 XP VCP INP VSS npn13G2 Nx=1
 xq1_08 XP VCP INP VSS npn13G2 Nx=1
-xq4_08 XP VCN INN VSS npn13G2 Nx=1
+xq2_08 XN VCN INP VSS npn13G2 Nx=1
 xq3_08 XN VCP INN VSS npn13G2 Nx=1
+xq4_08 XP VCN INN VSS npn13G2 Nx=1
 
 * row 5
 xq1_09 XP VCP INP VSS npn13G2 Nx=1
@@ -57,14 +57,14 @@ xq2_10 XN VCN INP VSS npn13G2 Nx=1
 xq1_10 XP VCP INP VSS npn13G2 Nx=1
 
 * row 6
-xq3_11 XN VCP INN VSS npn13G2 Nx=1
 xq4_11 XP VCN INN VSS npn13G2 Nx=1
-xq1_11 XP VCP INP VSS npn13G2 Nx=1
+xq3_11 XN VCP INN VSS npn13G2 Nx=1
 xq2_11 XN VCN INP VSS npn13G2 Nx=1
-xq2_12 XN VCN INP VSS npn13G2 Nx=1
+xq1_11 XP VCP INP VSS npn13G2 Nx=1
 xq1_12 XP VCP INP VSS npn13G2 Nx=1
-xq4_12 XP VCN INN VSS npn13G2 Nx=1
+xq2_12 XN VCN INP VSS npn13G2 Nx=1
 xq3_12 XN VCP INN VSS npn13G2 Nx=1
+xq4_12 XP VCN INN VSS npn13G2 Nx=1
 
 * row 7
 xq1_13 XP VCP INP VSS npn13G2 Nx=1
@@ -77,14 +77,14 @@ xq2_14 XN VCN INP VSS npn13G2 Nx=1
 xq1_14 XP VCP INP VSS npn13G2 Nx=1
 
 * row 8
-xq3_15 XN VCP INN VSS npn13G2 Nx=1
 xq4_15 XP VCN INN VSS npn13G2 Nx=1
-xq1_15 XP VCP INP VSS npn13G2 Nx=1
+xq3_15 XN VCP INN VSS npn13G2 Nx=1
 xq2_15 XN VCN INP VSS npn13G2 Nx=1
-xq2_16 XN VCN INP VSS npn13G2 Nx=1
+xq1_15 XP VCP INP VSS npn13G2 Nx=1
 xq1_16 XP VCP INP VSS npn13G2 Nx=1
-xq4_16 XP VCN INN VSS npn13G2 Nx=1
+xq2_16 XN VCN INP VSS npn13G2 Nx=1
 xq3_16 XN VCP INN VSS npn13G2 Nx=1
+xq4_16 XP VCN INN VSS npn13G2 Nx=1
 
 * Emitter bias
 * Four rsil units per side, about 343 Ohm at tt, placed ABBA so that both

@@ -19,11 +19,13 @@ PITCH_X = 6.70
 PITCH_Y = 7.11
 UNIT_LEFT, UNIT_BOTTOM = -3.35, -3.33
 
-# Cross-quad rows, as in the schematic. Odd and even rows alternate so that
-# every device has its centroid at the array centre.
+# Cross-quad rows, as in the schematic. Q1 and Q4 (and Q2 and Q3) swap
+# columns from one row to the next, so every straight unit has a crossed twin
+# in the same column with the same route to its X node, and every device has
+# its centroid at the array centre.
 ROWS = [
     ["q1", "q2", "q3", "q4", "q4", "q3", "q2", "q1"],
-    ["q3", "q4", "q1", "q2", "q2", "q1", "q4", "q3"],
+    ["q4", "q3", "q2", "q1", "q1", "q2", "q3", "q4"],
 ] * 4
 DEVICES = {
     "q1": {"collector": "XP", "base": "VCP", "emitter": "INP"},
@@ -33,14 +35,18 @@ DEVICES = {
 }
 LIVE_ROWS, LIVE_COLUMNS = len(ROWS), len(ROWS[0])
 
-# Row tracks on Metal3, in unit coordinates
-COLLECTOR_TRACKS = [(1.55, 2.15), (2.55, 3.15)]
-BASE_TRACKS = [(-2.15, -1.55), (-3.15, -2.55)]
+# Row tracks on Metal3, in unit coordinates. The collector tracks lie above
+# the row and the base tracks of the row above interleave with them, so a
+# base track (an AC ground) shields XP from XN. Collector stubs run left of
+# the unit's centre line and base stubs right of it.
+COLLECTOR_TRACKS = [(1.50, 2.00), (3.60, 4.10)]
+BASE_TRACKS = [(-2.46, -1.96), (-4.56, -4.06)]
 EMITTER_TRACKS = [(0.10, 0.60), (-0.65, -0.15)]
+COLLECTOR_STUB, BASE_STUB = -0.55, 0.55
 
 # Trunks on Metal4 over the dummy columns, outermost first. The right side
 # mirrors the left with P and N exchanged, so XP and XN see the same wiring.
-TRUNK_WIDTH, TRUNK_PITCH = 0.8, 1.2
+TRUNK_WIDTH, TRUNK_PITCH = 0.8, 1.15
 LEFT_TRUNKS = ["INP", "INN", "VCP", "VCN", "XP", "XN"]
 RIGHT_TRUNKS = ["INN", "INP", "VCN", "VCP", "XN", "XP"]
 
@@ -105,11 +111,20 @@ def trunk_x(side, net):
 
 
 def track(tracks, row, first_net, second_net):
-    """Track span of each net in a row; the pair swaps on odd rows."""
+    """Track span of each net in a row. The pair swaps every two rows, so a
+    straight unit and its crossed twin one row away get the same stub."""
     inner, outer = tracks
-    if row % 2:
+    if (row - 1) // 2 % 2:
         return {first_net: outer, second_net: inner}
     return {first_net: inner, second_net: outer}
+
+
+def row_tracks(row):
+    return {
+        "collector": track(COLLECTOR_TRACKS, row, "XP", "XN"),
+        "base": track(BASE_TRACKS, row, "VCP", "VCN"),
+        "emitter": track(EMITTER_TRACKS, row, "INP", "INN"),
+    }
 
 
 def quad_array(draw):
@@ -127,10 +142,13 @@ def quad_array(draw):
             else:
                 dummy_short(draw, row, column, x, y)
 
-    # Row tracks from trunk to trunk
-    for row in range(1, LIVE_ROWS + 1):
+    # Row tracks from trunk to trunk. The top dummy row gets base tracks too,
+    # without stubs, so that the last collector tracks are shielded like the rest.
+    for row in range(1, LIVE_ROWS + 2):
         _, y = unit_origin(row, 0)
-        for tracks, nets in row_tracks(row).items():
+        for group, nets in row_tracks(row).items():
+            if row > LIVE_ROWS and group != "base":
+                continue
             for net, (low, high) in nets.items():
                 draw.box("Metal3", trunk_left, y + low, trunk_right, y + high)
                 for side in ("left", "right"):
@@ -146,21 +164,13 @@ def quad_array(draw):
 
 def trunk_span(net):
     """From the lowest to the highest bar or row track that the net's trunk joins."""
-    rows_low = unit_origin(1, 0)[1] - 3.3
-    rows_high = unit_origin(LIVE_ROWS, 0)[1] + 3.3
-    if net.startswith("IN"):
-        return resistor_bar(net)[0], rows_high
-    if net.startswith("VC"):
-        return bar_y(net)[0], rows_high
-    return rows_low, bar_y(net)[1]
-
-
-def row_tracks(row):
-    return {
-        "collector": track(COLLECTOR_TRACKS, row, "XP", "XN"),
-        "base": track(BASE_TRACKS, row, "VCP", "VCN"),
-        "emitter": track(EMITTER_TRACKS, row, "INP", "INN"),
-    }
+    spans = [resistor_bar(net) if net.startswith("IN") else bar_y(net)]
+    for row in range(1, LIVE_ROWS + 2):
+        _, y = unit_origin(row, 0)
+        for group, nets in row_tracks(row).items():
+            if net in nets and (row <= LIVE_ROWS or group == "base"):
+                spans.append((y + nets[net][0], y + nets[net][1]))
+    return min(low for low, _ in spans), max(high for _, high in spans)
 
 
 def unit_routes(draw, row, column, x, y):
@@ -170,15 +180,17 @@ def unit_routes(draw, row, column, x, y):
 
     # Collector: pad, Via1, Metal2 stub up to the track, Via2
     low, high = tracks["collector"][nets["collector"]]
-    draw.vias(1, x, y + 1.13)
-    draw.box("Metal2", x - 0.35, y + 1.03, x + 0.35, y + high)
-    draw.vias(2, x, y + (low + high) / 2)
+    stub = x + COLLECTOR_STUB
+    draw.vias(1, stub, y + 1.13)
+    draw.box("Metal2", stub - 0.37, y + 1.03, stub + 0.37, y + high)
+    draw.vias(2, stub, y + (low + high) / 2)
 
     # Base: the same, downwards
     low, high = tracks["base"][nets["base"]]
-    draw.vias(1, x, y - 1.14)
-    draw.box("Metal2", x - 0.35, y + low, x + 0.35, y - 1.04)
-    draw.vias(2, x, y + (low + high) / 2)
+    stub = x + BASE_STUB
+    draw.vias(1, stub, y - 1.14)
+    draw.box("Metal2", stub - 0.37, y + low, stub + 0.37, y - 1.04)
+    draw.vias(2, stub, y + (low + high) / 2)
 
     # Emitter: Via2 from the PCell's Metal2 straight up
     low, high = tracks["emitter"][nets["emitter"]]
