@@ -4,7 +4,7 @@ CONFIG := signoff/kulta.toml
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: all pulse tables trim speed test pytest signoff bench report clean
+.PHONY: all pulse tables trim speed test pytest signoff bench report clean layout layout-plot
 
 all: pulse
 
@@ -28,10 +28,21 @@ bench:
 benches/echo.inc benches/walk_echo.inc: kulta/echo.py
 	$(PYTHON) -m kulta.echo
 
+# Draw the matched core into build/layout
+KLAYOUT ?= klayout
+KLAYOUT_ENV = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+
+layout:
+	$(KLAYOUT_ENV) $(KLAYOUT) -zz -r layout/core.py
+
+# Plot the quad layout for the docs
+layout-plot: layout
+	$(KLAYOUT_ENV) $(KLAYOUT) -zz -r layout/plot.py
+
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: layout
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  echo "signoff run $$config"; \
