@@ -1,6 +1,5 @@
 # KULTA matched core layout
 import os
-import sys
 
 import pya
 
@@ -11,7 +10,7 @@ LAYERS = {
     "Via2": (29, 0), "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0),
     "Via4": (66, 0), "Metal5": (67, 0), "TopVia1": (125, 0), "TopMetal1": (126, 0),
 }
-LABELS = {"Metal1": (8, 25), "Metal3": (30, 25), "Metal4": (50, 25)}
+LABELS = {"Metal1": (8, 25), "Metal3": (30, 25)}
 
 # Unit pitch of the npn13G2 Nx=1 PCell. The cells abut, so the pSD of the
 # neighbours merges instead of leaving a gap below the pSD spacing.
@@ -128,10 +127,10 @@ def row_tracks(row):
 
 
 def quad_array(draw):
-    left, bottom, right, top = array_box()
     trunk_left = trunk_x("left", LEFT_TRUNKS[0]) - TRUNK_WIDTH / 2
     trunk_right = trunk_x("right", RIGHT_TRUNKS[0]) + TRUNK_WIDTH / 2
 
+    # Place the units, wire the live ones and short the dummies
     for row in range(LIVE_ROWS + 2):
         for column in range(LIVE_COLUMNS + 2):
             x, y = unit_origin(row, column)
@@ -142,8 +141,9 @@ def quad_array(draw):
             else:
                 dummy_short(draw, row, column, x, y)
 
-    # Row tracks from trunk to trunk. The top dummy row gets base tracks too,
-    # without stubs, so that the last collector tracks are shielded like the rest.
+    # Draw the row tracks from trunk to trunk. The top dummy row gets base
+    # tracks too, without stubs, so that the last collector tracks are
+    # shielded like the rest.
     for row in range(1, LIVE_ROWS + 2):
         _, y = unit_origin(row, 0)
         for group, nets in row_tracks(row).items():
@@ -154,7 +154,7 @@ def quad_array(draw):
                 for side in ("left", "right"):
                     draw.vias(3, trunk_x(side, net), y + (low + high) / 2)
 
-    # Trunks over the dummy columns
+    # Draw the trunks over the dummy columns
     for side, trunks in (("left", LEFT_TRUNKS), ("right", RIGHT_TRUNKS)):
         for net in trunks:
             x = trunk_x(side, net)
@@ -178,21 +178,21 @@ def unit_routes(draw, row, column, x, y):
     nets = DEVICES[ROWS[row - 1][column - 1]]
     tracks = row_tracks(row)
 
-    # Collector: pad, Via1, Metal2 stub up to the track, Via2
+    # Run the collector up to its track
     low, high = tracks["collector"][nets["collector"]]
     stub = x + COLLECTOR_STUB
     draw.vias(1, stub, y + 1.13)
     draw.box("Metal2", stub - 0.37, y + 1.03, stub + 0.37, y + high)
     draw.vias(2, stub, y + (low + high) / 2)
 
-    # Base: the same, downwards
+    # Run the base down to its track
     low, high = tracks["base"][nets["base"]]
     stub = x + BASE_STUB
     draw.vias(1, stub, y - 1.14)
     draw.box("Metal2", stub - 0.37, y + low, stub + 0.37, y - 1.04)
     draw.vias(2, stub, y + (low + high) / 2)
 
-    # Emitter: Via2 from the PCell's Metal2 straight up
+    # Drop Via2 onto the emitter's own Metal2
     low, high = tracks["emitter"][nets["emitter"]]
     draw.vias(2, x, y + (low + high) / 2)
 
@@ -235,7 +235,7 @@ def substrate_ring(draw):
     left, bottom, right, top = ring_box()
     side = RING_WIDTH
 
-    # Leave 0.5 um between the strips so that no two PCells put contacts too close
+    # Leave 0.5 um between the strips, so that no two PCells put contacts too close
     strips = [
         (left, bottom, right - left, side),
         (left, top - side, right - left, side),
@@ -283,16 +283,16 @@ def emitter_resistors(draw):
         net_end = x + STRIPE_WIDTH / 2
         ground_end = x + (STRIPES - 1) * STRIPE_PITCH + STRIPE_WIDTH / 2
 
-        # Net end: Via1 on the pad, Metal2 up to the bar
+        # Join the net end to its bar
         low, high = resistor_bar(net)
         draw.vias(1, net_end, pads_top + 0.2, count=3)
         draw.box("Metal2", net_end - 0.6, pads_top + 0.1, net_end + 0.6, high)
         draw.vias(2, net_end, (low + high) / 2, count=3)
 
-        # Ground end: Metal1 up to the substrate ring
+        # Tie the ground end to the substrate ring
         draw.box("Metal1", ground_end - 0.6, pads_top + 0.07, ground_end + 0.6, ring_bottom + 0.5)
 
-    # Ground rail over the stripe ends, in line with the ring's bottom strip
+    # Run a ground rail over the stripe ends, in line with the ring's bottom strip
     draw.box("Metal1", start, ring_bottom + 0.08, start + width, ring_bottom + RING_WIDTH - 0.08)
 
     for net in ("INP", "INN"):
@@ -314,7 +314,7 @@ def bypass_caps(draw):
     trunk_left = trunk_x("left", LEFT_TRUNKS[0]) - TRUNK_WIDTH / 2
     trunk_right = trunk_x("right", RIGHT_TRUNKS[0]) + TRUNK_WIDTH / 2
 
-    # VCP to the left top plate: bar out to a stack beside the plate
+    # Take VCP to the left top plate through a stack beside the plate
     low, high = bar_y("VCP")
     stack_x = cap_left + CAP_SIDE + 0.6 + 1.6
     draw.box("Metal3", stack_x, low, trunk_left, high)
@@ -322,19 +322,19 @@ def bypass_caps(draw):
     draw.box("TopMetal1", cap_left + CAP_SIDE - 1.0, (low + high) / 2 - 0.82, stack_x + 0.82, (low + high) / 2 + 0.82)
     draw.label("Metal3", "VCP", stack_x, (low + high) / 2)
 
-    # Left bottom plate to VSS from the substrate ring
+    # Tie the left bottom plate to the substrate ring
     ground_y = y + CAP_SIDE / 2
     draw.stack("Metal1", "Metal5", cap_left + CAP_SIDE + 1.2, ground_y)
     draw.box("Metal5", cap_left + CAP_SIDE + 0.5, ground_y - 0.51, cap_left + CAP_SIDE + 1.2, ground_y + 0.51)
     draw.box("Metal1", cap_left + CAP_SIDE + 0.7, ground_y - 0.5, left + 0.5, ground_y + 0.5)
 
-    # VCP to the right bottom plate, stacked outside the MIM
+    # Take VCP to the right bottom plate through a stack outside the MIM
     stack_x = cap_right - 1.6
     draw.box("Metal3", trunk_right, low, stack_x, high)
     draw.stack("Metal3", "Metal5", stack_x, (low + high) / 2)
     draw.box("Metal5", stack_x, (low + high) / 2 - 0.51, cap_right - 0.5, (low + high) / 2 + 0.51)
 
-    # VCN to the right top plate
+    # Take VCN to the right top plate
     low, high = bar_y("VCN")
     stack_x = cap_right - 3.5
     draw.box("Metal3", trunk_right, low, stack_x, high)
@@ -346,6 +346,7 @@ def bypass_caps(draw):
 def quad(layout):
     cell = layout.create_cell("quad")
     draw = Drawing(layout, cell)
+
     print("quad: unit array")
     quad_array(draw)
     bars(draw)
@@ -365,7 +366,6 @@ def main():
     cell = quad(layout)
     os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
 
-    # Write the top cell alone; PCell variants go in as plain subcells
     layout.write(OUTPUT)
     print(f"quad: {cell.dbbox().width():.1f} x {cell.dbbox().height():.1f} um, written to {OUTPUT}")
 
