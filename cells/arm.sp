@@ -6,16 +6,28 @@
 xmref IBA IBA VSS VSS sg13_hv_nmos w=40u l=1u ng=4 as=9.5p ad=9.5p ps=51.9u pd=51.9u
 
 * threshold resistors
-* ITH of 10 uA plus the 1.43 uA hysteresis current through 1.75 kOhm set the trip point near 20 mV and the release near 15 mV.
-* These currents are drawn from TP, so the TIA offset loop must absorb an 11 uA imbalance.
-* The input pair base current also switches sides through these resistors and widens the hysteresis at -40 C.
-xrtp TP ITH VSS rppd w=2u l=13.4u b=0
-xrtn TN BN VSS rppd w=2u l=13.4u b=0
+* 10 uA of ITH and half the 2.5 uA hysteresis current through 2 kOhm set the
+* trip point at 20 mV; with the hysteresis current steered to BN the release
+* is at 15 mV. These currents are drawn from TP, and the TIA offset loop
+* absorbs the imbalance.
+xrtp TP ITH VSS rppd w=2u l=15.3u b=0
+xrtn TN BN VSS rppd w=2u l=15.3u b=0
 
 * hysteresis steering
-xmhp ITH ARMN HYST VSS sg13_hv_nmos w=4u l=2u ng=1 as=1.52p ad=1.52p ps=8.76u pd=8.76u
-xmhn BN ARMP HYST VSS sg13_hv_nmos w=4u l=2u ng=1 as=1.52p ad=1.52p ps=8.76u pd=8.76u
-xmht HYST IBA VSS VSS sg13_hv_nmos w=0.57u l=1u ng=1 as=0.2166p ad=0.2166p ps=1.9u pd=1.9u
+* The steering gates follow ARMP and ARMN through a 100 ns high-pass and
+* both rest at the outputs' common mode. Steered from DC, the hysteresis
+* closed a latch around the whole comparator and the TIA offset loop, in
+* which no operating-point method converged; at DC the current now splits
+* evenly, and during an echo it steers fully.
+xmhp ITH hystgatep HYST VSS sg13_hv_nmos w=4u l=2u ng=1 as=1.52p ad=1.52p ps=8.76u pd=8.76u
+xmhn BN hystgaten HYST VSS sg13_hv_nmos w=4u l=2u ng=1 as=1.52p ad=1.52p ps=8.76u pd=8.76u
+xmht HYST IBA VSS VSS sg13_hv_nmos w=1u l=1u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u
+xchp ARMN hystgatep cap_cmim w=18.3u l=18.3u
+xchn ARMP hystgaten cap_cmim w=18.3u l=18.3u
+xrhp hystgatep hystmid VSS rhigh w=0.5u l=74u b=0
+xrhn hystgaten hystmid VSS rhigh w=0.5u l=74u b=0
+xrmp ARMP hystmid VSS rhigh w=0.5u l=740u b=0
+xrmn ARMN hystmid VSS rhigh w=0.5u l=740u b=0
 
 * input pair
 * 12.5 uA per unit, sixteen units a side

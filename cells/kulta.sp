@@ -10,11 +10,8 @@ xpost PIP PIN POP PON IBP VDD VSS post
 xarm TP TN ITH ARMP ARMN IBA VDD VSS arm
 
 * wire loads, estimated from the floorplan
-* Plain capacitors: these stand for routing until the extracted core replaces them.
-cw_vcp VCP VSS 60f
-cw_vcn VCN VSS 60f
-cw_xp XP VSS 40f
-cw_xn XN VSS 40f
+* Plain capacitors stand for routing outside the drawn quad, whose extraction
+* carries the wiring of XP, XN, VCP and VCN.
 cw_tp TP VSS 60f
 cw_tn TN VSS 60f
 cw_pip PIP VSS 20f

@@ -164,8 +164,15 @@ def headroom(folder):
             if name in quad:
                 quad_min = min(quad_min, float(vce.min()))
         print(f"code change {step.replace('_', ' to ')}: running VCE max {vce_max:.3f} V, quad VCE min {quad_min:.3f} V")
+    vectors = rawfile.read(folder / "echo_10.raw")
+    after_tia = {name: nodes for name, nodes in devices.items() if ".xpost." in name or ".xdisc." in name}
+    if not after_tia:
+        raise SystemExit("no post or disc HBT in the listing")
+    vbc_max = max(float((voltage(vectors, base) - voltage(vectors, collector)).max()) for collector, base, _ in after_tia.values())
+    print(f"600 uA echo at code 10: largest forward base-collector voltage of the post and disc HBTs {vbc_max:.3f} V")
     step = max(abs(total - totals["00"]) for total in totals.values()) / totals["00"]
     figure("vce_max_v", vce_max)
+    figure("vbc_post_v", vbc_max)
     figure("quad_vce_min_v", quad_min)
     figure("input_bias_ua", min(sides) * 1e6)
     figure("emitter_step_pct", step * 100)
