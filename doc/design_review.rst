@@ -6,7 +6,8 @@ no part in it and who worked concrete failing cases through it by hand. The
 table below keeps each finding, the fix that the channel carries and the
 bench or row that covers it. Findings R1 to R11 come from the first review of
 the plan; C1 to C4 come from a second review of the plan and the
-specification.
+specification; D1 to D9 come from a review of the first cut of the whole
+channel, and E1 to E4 from a review of the revised plan.
 
 .. list-table::
    :header-rows: 1
@@ -96,8 +97,8 @@ specification.
        and moves the post input's DC difference through the CR shunt bias,
        with the WALK current as its reference, so the loop keeps the walk
        offset and nulls the post's own.
-     - row delay_sigma (mc bench); a walk run from 2 to 36 uA under
-       mismatch is not in CI yet and stands on the pending list
+     - row delay_sigma (mc bench); project row walk_mismatch (walk_gain1
+       bench, 10 samples at tt)
    * - C2
      - Busy falls for one clock before a pending code change, so a shot can
        meet an unsettled channel.
@@ -109,13 +110,118 @@ specification.
      - Nothing checks that the offset loop settles within the 20.48 us
        settle window after a code change.
      - serious
-     - Project row offset_settle: TIA output offset 20 us after a step from
-       code 00 to code 10, at most 2 mV, on two mismatch samples at tt.
-     - settle bench; the row fails and stands on the pending list (see the
-       design failures)
+     - Project row offset_settle: TIA output 20 us after a step in either
+       direction less its settled value, at most 2 mV, on two mismatch
+       samples at every corner.
+     - settle bench
    * - C4
      - Quad mismatch at gain 1/16 (sigma 20 % of gain) lets a 600 uA echo
        overdrive the TIA.
      - moderate
-     - A per-part trim of the code 10 Vc tap against the quad's mean offset.
-     - not built yet: quad_offset_trim on the pending list
+     - A per-part trim of the code 10 Vc tap against the quad's mean offset,
+       if the untrimmed part misses.
+     - project rows quad_offset_walk and quad_offset_vce (quad_offset bench,
+       600 uA at gain 1/16 against 36 uA at gain 1, 10 samples at tt)
+   * - D1
+     - The TIA offset loop's integrator, two separate 5 uA tails on a small
+       NMOS pair, left tens of mV (sigma) at the TIA output against a 20 mV
+       arm threshold; 3 of 13 samples gave a correct 2 uA pulse.
+     - serious
+     - One 10 uA common tail, four 40/10 um PMOS per side in their own
+       wells, matched 120 kOhm legs to the tail, a degenerated NMOS mirror
+       and a passive divider with a pole near 2 MHz ahead of the pair.
+     - project row tia_offset (offset bench, sigma of 20 samples at tt);
+       weak_echo_yield (pulse2 bench)
+   * - D2
+     - A code change moved the conducting base of the quad, its emitter
+       current collapsed, and X rose to 2.1 V.
+     - serious
+     - VCP stays on the servoed ladder top and only VCN steps; the VCN switch
+       gates slew over about 100 ns; a PMOS limit holds the X common mode
+       within about 0.3 V of its target.
+     - offset_settle (settle bench, every corner, 2 samples); vce_max and
+       quad_vce with both code changes (headroom bench)
+   * - D3
+     - The settle bench replaced the post and disc by ideal sources and read
+       the absolute TIA output.
+     - serious
+     - The settle bench simulates the whole channel, steps 00 to 10 and 10 to
+       00, and reads the TIA output 20 us after each step less its settled
+       value at the new code.
+     - offset_settle
+   * - D4
+     - The walk curve was U-shaped, and every non-zero WALK code added walk.
+     - serious
+     - The Cherry-Hooper first stage now limits before the second, whose
+       tail was raised, and the post input and comparator levels were reset,
+       so no post or comparator HBT saturates. The WALK step is 0.42 of the
+       first cut's, and `make trim` finds an interior code.
+     - walk; project rows post_saturation (headroom bench) and walk_mismatch
+       (walk_gain1 bench); `make trim` table in benches/trim.inc
+   * - D5
+     - The null loop's two shunt-bias sinks mismatched by about 1.8 uA
+       against a range of +-10 mV, and the 8-unit comparator stage sat
+       outside the null.
+     - serious
+     - One shared sink and resistor set both shunt nodes through matched
+       2 kOhm resistors; the actuator covers about +-31 mV; the comparator's
+       first stage has 32 units per side; the mc bench prints the null
+       integrator's output (null_v).
+     - delay_sigma (mc bench); walk_mismatch
+   * - D6
+     - Newton, gmin and source stepping failed at the cold corners and in
+       22 of 80 mismatch samples.
+     - serious
+     - The arm's hysteresis was steered from its own outputs at DC, which
+       closed a latch through the comparator and the TIA offset loop. Its
+       steering gates now follow the outputs through a 100 ns high-pass, so
+       at DC the hysteresis current splits evenly. The disc's null
+       integrator has a bounded DC gain.
+     - every bench at every corner; the CI run's logs are searched for the
+       transient fallback (see the README)
+   * - D7
+     - The gain ratios were 12 % low at both steps.
+     - moderate
+     - None: the card's ohmic emitter resistance of the 16-unit devices
+       (1.78 Ohm) explains most of it; Vc stays as specified.
+     - gain_ratio_4 and gain_ratio_16 (reported); README, gain ratios
+   * - D8
+     - The transimpedance and bandwidth margins were thin at the corners.
+     - moderate
+     - Crossed corners run; see doc/crossed_corners.rst.
+     - transimpedance, bandwidth; crossed-corner record
+   * - D9
+     - The gainstep and walk benches disagreed by 6 ps on one 5 uA echo.
+     - moderate
+     - The walk burst's earlier echoes left the discriminator out of rest;
+       every walk echo now starts from the operating point.
+     - walk and gainstep benches on the 5 uA echo at gain 1 (see
+       doc/failures.rst)
+   * - E1
+     - The VCN bypass to VSS shared charge with the ladder top on a code
+       change.
+     - serious
+     - The VCN bypass returns to VCP, which is the ladder top at every code,
+       and the switch gates slew.
+     - vce_max and quad_vce with both code changes; offset_settle
+   * - E2
+     - An undegenerated integrator pair slewed after a code change.
+     - serious
+     - The common-tail pair is degenerated by 120 kOhm legs (about 0.6 V,
+       not the 1 V planned, because the tail and pair need 1.14 V at
+       2.25 V and -40 C); it stays linear for +-3 V at the TIA output.
+     - offset_settle at ss_cold under mismatch
+   * - E3
+     - A null loop that sensed after the WALK injection would integrate the
+       WALK offset away.
+     - serious
+     - The WALK current stays the reference of the sense network at the post
+       output.
+     - `make trim` table with an interior best code; walk
+   * - E4
+     - The CI budget did not fit 30 minutes.
+     - serious
+     - Walk under mismatch over the gain 1 band only, settle with a 10 ns
+       step between edges, the walk echoes as short single runs, and no
+       transient fallback.
+     - CI time and CPU table in the README

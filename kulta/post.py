@@ -62,7 +62,7 @@ def mc(folder):
 
 
 def null_drive(vectors):
-    """Drive of the disc's offset actuator at idle, VI - DI in volts; about +-0.2 V steers it fully."""
+    """Drive of the disc's offset actuator at idle, VI - DI in volts; about +-0.4 V steers it fully."""
     return float(rawfile.node(vectors, "xk.xdisc.vi")[0] - rawfile.node(vectors, "xk.xdisc.di")[0])
 
 
@@ -164,11 +164,7 @@ def headroom(folder):
             if name in quad:
                 quad_min = min(quad_min, float(vce.min()))
         print(f"code change {step.replace('_', ' to ')}: running VCE max {vce_max:.3f} V, quad VCE min {quad_min:.3f} V")
-    vectors = rawfile.read(folder / "echo_10.raw")
-    after_tia = {name: nodes for name, nodes in devices.items() if ".xpost." in name or ".xdisc." in name}
-    if not after_tia:
-        raise SystemExit("no post or disc HBT in the listing")
-    vbc_max = max(float((voltage(vectors, base) - voltage(vectors, collector)).max()) for collector, base, _ in after_tia.values())
+    vbc_max = forward_vbc(rawfile.read(folder / "echo_10.raw"), devices, (".xpost.", ".xdisc."))
     print(f"600 uA echo at code 10: largest forward base-collector voltage of the post and disc HBTs {vbc_max:.3f} V")
     step = max(abs(total - totals["00"]) for total in totals.values()) / totals["00"]
     figure("vce_max_v", vce_max)
@@ -176,6 +172,14 @@ def headroom(folder):
     figure("quad_vce_min_v", quad_min)
     figure("input_bias_ua", min(sides) * 1e6)
     figure("emitter_step_pct", step * 100)
+
+
+def forward_vbc(vectors, devices, cells):
+    """Largest base-collector voltage over time of the HBTs in the named cells."""
+    chosen = [nodes for name, nodes in devices.items() if any(cell in name for cell in cells)]
+    if not chosen:
+        raise ValueError(f"no HBT of {', '.join(cells)} in the listing")
+    return max(float((voltage(vectors, base) - voltage(vectors, collector)).max()) for collector, base, _ in chosen)
 
 
 def voltage(vectors, node):

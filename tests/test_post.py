@@ -110,3 +110,35 @@ def test_quad_offset_fails_without_its_listing(tmp_path):
     write_raw(tmp_path / "large_10.raw", *echo_output(8.06e-9))
     with pytest.raises(FileNotFoundError):
         post.quad_offset(tmp_path)
+
+
+def test_forward_vbc_takes_the_worst_device_of_the_named_cells():
+    vectors = {"c1": np.array([2.0, 1.0]), "b1": np.array([1.2, 1.3]), "c2": np.array([1.0, 1.0]), "b2": np.array([2.0, 2.0])}
+    devices = {"q.xk.xpost.xq1": ("c1", "b1", "e1"), "q.xk.xtia.xq2": ("c2", "b2", "e2")}
+    # the TIA device is forward-biased by 1 V but is not a post or disc device
+    assert post.forward_vbc(vectors, devices, (".xpost.", ".xdisc.")) == pytest.approx(0.3)
+    devices["q.xk.xdisc.xq3"] = ("b1", "c1", "e3")
+    assert post.forward_vbc(vectors, devices, (".xpost.", ".xdisc.")) == pytest.approx(0.8)
+
+
+def test_forward_vbc_refuses_a_listing_without_those_cells():
+    with pytest.raises(ValueError):
+        post.forward_vbc({"c": np.zeros(2), "b": np.zeros(2)}, {"q.xk.xtia.xq1": ("c", "b", "e")}, (".xpost.",))
+
+
+def test_mc_prints_delay_and_the_null_drive_at_idle(tmp_path, capsys):
+    time, outp, outn = echo_output(8.5e-9)
+    vi = np.full(time.shape, 1.30)
+    di = np.full(time.shape, 1.25)
+    vi[200:] = 1.0
+    write_vectors(tmp_path / "mc.raw", time, {"outp": outp, "outn": outn, "xk.xdisc.vi": vi, "xk.xdisc.di": di})
+    post.mc(tmp_path)
+    printed = capsys.readouterr().out
+    assert "delay_ps = 8502.5" in printed
+    assert "null_v = 0.05" in printed
+
+
+def test_mc_fails_without_the_null_nodes(tmp_path):
+    write_raw(tmp_path / "mc.raw", *echo_output(8.5e-9))
+    with pytest.raises(KeyError):
+        post.mc(tmp_path)
