@@ -10,7 +10,7 @@
 set filetype=binary
 
 * code 00, gain 1, 20 uA
-tran 20p 40n 0 100p
+tran 20p 20n 0 100p
 write mc.raw v(outp) v(outn) v(xk.xdisc.vi) v(xk.xdisc.di)
 .endc
 .end

@@ -10,7 +10,7 @@
 set filetype=binary
 
 * code 00, gain 1, 2 uA
-tran 20p 40n 0 100p
+tran 20p 28n 0 100p
 write pulse2.raw v(outp) v(outn)
 .endc
 .end

@@ -10,14 +10,14 @@ set filetype=binary
 listing e > quad_offset_listing.txt
 
 * 36 uA at gain 1, the top of the gain 1 band
-tran 20p 24n 0 100p
+tran 20p 20n 0 100p
 write top_00.raw v(outp) v(outn)
 
 * 600 uA at gain 1/16, with every node kept for the HBT voltages
 alterparam amp=600u
 alterparam gain1_code=1
 reset
-tran 20p 24n 0 100p
+tran 20p 20n 0 100p
 write large_10.raw
 .endc
 .end

@@ -17,7 +17,7 @@ set filetype=binary
 foreach peak 2u 3u 5u 8u 12u 20u 30u 36u
   alterparam amp=$peak
   reset
-  tran 20p 24n 0 100p
+  tran 20p 20n 0 100p
   write walk_{$peak}.raw v(outp) v(outn)
 end
 
@@ -26,7 +26,7 @@ alterparam gain0_code=1
 foreach peak 40u 70u 120u
   alterparam amp=$peak
   reset
-  tran 20p 24n 0 100p
+  tran 20p 20n 0 100p
   write walk_{$peak}.raw v(outp) v(outn)
 end
 
@@ -36,7 +36,7 @@ alterparam gain0_code=0
 foreach peak 150u 300u 600u
   alterparam amp=$peak
   reset
-  tran 20p 24n 0 100p
+  tran 20p 20n 0 100p
   write walk_{$peak}.raw v(outp) v(outn)
 end
 .endc

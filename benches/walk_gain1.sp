@@ -13,7 +13,7 @@ set filetype=binary
 foreach peak 2u 3u 5u 8u 12u 20u 30u 36u
   alterparam amp=$peak
   reset
-  tran 20p 24n 0 100p
+  tran 20p 20n 0 100p
   write walk_{$peak}.raw v(outp) v(outn)
 end
 .endc

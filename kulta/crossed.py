@@ -31,7 +31,8 @@ def run(bench, corner, out):
     )
     log.write_text(result.stdout + result.stderr)
     rows = [match.groups() for match in map(ROW.match, result.stdout.splitlines()) if match]
-    if result.returncode != 0 or not rows:
+    missed = any(not verdict.startswith("met") for _, verdict in rows)
+    if not rows or (result.returncode != 0 and not missed):
         rows.append(("run", f"failed with exit {result.returncode}, see {log}"))
     for name, verdict in rows:
         print(f"{bench} at {corner}: {name}, {verdict}", flush=True)

@@ -128,9 +128,10 @@ def ac(folder):
 
 def headroom(folder):
     devices = netlist.bipolars(folder / "headroom_listing.txt")
-    quad = {name for name in devices if ".xquad." in name}
+    # The drawn quad's dummies have their emitters on VSS
+    quad = {name for name, (_, _, emitter) in devices.items() if ".xquad." in name and emitter in ("inp", "inn")}
     if len(quad) != 64:
-        raise SystemExit(f"expected 64 quad devices, found {len(quad)}")
+        raise SystemExit(f"expected 64 live quad devices, found {len(quad)}")
     vce_max = -np.inf
     quad_min = np.inf
     totals = {}
