@@ -45,8 +45,11 @@ xccn load1n TN cap_cmim w=14u l=14u
 * Feedback network
 xrfp TP XN VSS rppd w=2u l=95.6u
 xrfn TN XP VSS rppd w=2u l=95.6u
-xcfp XN TP cap_cmim w=7.3u l=7.3u
-xcfn XP TN cap_cmim w=7.3u l=7.3u
+* Each Cf is two units, so that the pair can be drawn ABBA
+xcfp_1 XN TP cap_cmim w=5.16u l=5.16u
+xcfp_2 XN TP cap_cmim w=5.16u l=5.16u
+xcfn_1 XP TN cap_cmim w=5.16u l=5.16u
+xcfn_2 XP TN cap_cmim w=5.16u l=5.16u
 
 * X-node sources
 * About 0.4 V across each degeneration resistor, the most that 2.25 V
@@ -143,7 +146,16 @@ xmo8 trim pbias VDD VDD sg13_hv_pmos w=4u l=1u ng=1 as=1.52p ad=1.52p ps=8.76u p
 * 49 pF. The 8.5 kOhm series resistor is tuned so that the loop phase
 * stays near -90 deg up to 1 MHz, because a lead there lowers and a lag
 * there peaks the transimpedance below 3 MHz.
-xcint otaout millermid cap_cmim w=180u l=180u
+* Nine units, because the kit allows at most 5625 um2 in one MIM.
+xcint_1 otaout millermid cap_cmim w=60u l=60u
+xcint_2 otaout millermid cap_cmim w=60u l=60u
+xcint_3 otaout millermid cap_cmim w=60u l=60u
+xcint_4 otaout millermid cap_cmim w=60u l=60u
+xcint_5 otaout millermid cap_cmim w=60u l=60u
+xcint_6 otaout millermid cap_cmim w=60u l=60u
+xcint_7 otaout millermid cap_cmim w=60u l=60u
+xcint_8 otaout millermid cap_cmim w=60u l=60u
+xcint_9 otaout millermid cap_cmim w=60u l=60u
 xrz millermid trim VSS rppd w=1u l=32u
 
 * Trim gate filter
@@ -166,7 +178,11 @@ xmm3 cms1 IBT VSS VSS sg13_hv_nmos w=1u l=5u ng=1 as=0.38p ad=0.38p ps=2.76u pd=
 xmm4 cms2 IBT VSS VSS sg13_hv_nmos w=1u l=5u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u
 xmm5 cmfbdiode cmfbdiode VDD VDD sg13_hv_pmos w=0.5u l=1.6u ng=1 as=0.19p ad=0.19p ps=1.76u pd=1.76u
 xmm6 gate cmfbdiode VDD VDD sg13_hv_pmos w=0.5u l=1.6u ng=1 as=0.19p ad=0.19p ps=1.76u pd=1.76u
-xcg gate VDD cap_cmim w=115u l=115u
+* Four units, within the kit's largest MIM
+xcg_1 gate VDD cap_cmim w=57.5u l=57.5u
+xcg_2 gate VDD cap_cmim w=57.5u l=57.5u
+xcg_3 gate VDD cap_cmim w=57.5u l=57.5u
+xcg_4 gate VDD cap_cmim w=57.5u l=57.5u
 
 * X clamps
 * The replica sits 0.14 V below the X common mode, so the cross devices stay

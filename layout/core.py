@@ -1,4 +1,5 @@
 # KULTA matched core layout
+import math
 import os
 
 import pya
@@ -67,6 +68,10 @@ class Drawing:
 
     def box(self, layer, x1, y1, x2, y2):
         self.cell.shapes(self.layers[layer]).insert(pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+    def box_raw(self, number, x1, y1, x2, y2):
+        layer = self.layout.layer(*number)
+        self.cell.shapes(layer).insert(pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
 
     def label(self, layer, text, x, y):
         self.cell.shapes(self.labels[layer]).insert(pya.DText(text, pya.DTrans(pya.DVector(x, y))))
@@ -359,15 +364,444 @@ def quad(layout):
     return cell
 
 
+# TIA: one row of modules on each side of a routing channel. Every net has
+# one Metal3 track in the channel. The upper row drops Metal2 stubs onto the
+# tracks and the lower row Metal4 stubs, so stubs of the two rows never meet.
+TIA_OUTPUT = "build/layout/tia.gds"
+LANE = 0.8
+STUB = 0.4
+MODULE_GAP = 2.5
+ROW_GAP = 2.0
+TRACK_WIDTH, TRACK_SPACE = 0.5, 0.5
+POWER_WIDTH = 3.0
+# Rows of the matched core first, so that the short X and T nets sit in the
+# middle of the channel
+TRACK_ORDER = ["VDD", "load1p", "load1n", "TP", "TN", "XP", "XN", "coll1p", "coll1n", "coll2p", "coll2n"]
+POWER_TRACKS = ("VDD", "VSS")
+PORTS = ("XP", "XN", "TP", "TN", "VXR", "IBT", "VDD", "VSS")
+
+
+class Module:
+    """A cell of devices whose pins all end on Metal2 at its lower edge."""
+
+    def __init__(self, layout, name):
+        self.layout = layout
+        self.cell = layout.create_cell(name)
+        self.draw = Drawing(layout, self.cell)
+        self.pins = []
+        self.bottom = 0.0
+
+    def pin(self, net, x, y_from):
+        """Run a Metal2 stub from a via at y_from down to the lower edge."""
+        self.pins.append((net, x))
+        self.draw.box("Metal2", x - STUB / 2, self.bottom, x + STUB / 2, y_from + 0.2)
+
+    def via1(self, x, y):
+        self.draw.box("Metal1", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+        self.draw.vias(1, x, y, count=1)
+
+    def bbox(self):
+        box = self.cell.dbbox()
+        return box.left - 0.5, self.bottom, box.right + 0.5, box.top
+
+
+def mos_module(layout, name, model, width, length, fingers, drain, gate, source, body):
+    """One multi-finger MOS: drains strapped above, sources below, gates by a
+    poly bar with its contact at the right end, and a body tap underneath."""
+    module = Module(layout, name)
+    draw = module.draw
+    finger = width / fingers
+    pcell = draw.place("pmosHV" if model == "pmos" else "nmosHV",
+                       {"w": f"{width:.3f}u", "l": f"{length:.3f}u", "ng": fingers}, 0, 0)
+    strips = sorted((shape.dbbox() for shape in pcell.shapes(layout.layer(8, 0)).each()), key=lambda box: box.left)
+    polys = sorted((shape.dbbox() for shape in pcell.shapes(layout.layer(5, 0)).each()), key=lambda box: box.left)
+    active_right = strips[-1].right + 0.07
+    x_drain, x_source, x_body = -0.6, -0.6 - LANE, -0.6 - 2 * LANE
+    module.bottom = -4.0
+
+    # Strap drains above and sources below the active
+    top = finger + 0.5
+    for index, strip in enumerate(strips):
+        if index % 2:
+            draw.box("Metal1", strip.left, strip.top - 0.1, strip.right, top + 0.5)
+        else:
+            draw.box("Metal1", strip.left, -1.5, strip.right, strip.bottom + 0.1)
+    drains = [s for i, s in enumerate(strips) if i % 2]
+    draw.box("Metal1", x_drain - 0.3, top, max(s.right for s in drains), top + 0.5)
+    draw.box("Metal1", x_source - 0.3, -1.5, strips[-1 if len(strips) % 2 else -2].right, -1.0)
+
+    # Join the gates by a poly bar with one contact beyond the last strip
+    x_gate = active_right + 0.5
+    draw.box_raw((5, 0), polys[0].left, -0.58, x_gate + 0.2, -0.18)
+    draw.box_raw((6, 0), x_gate - 0.08, -0.46, x_gate + 0.08, -0.30)
+    draw.box("Metal1", x_gate - 0.2, -0.6, x_gate + 0.2, -0.16)
+
+    # Tap the body under the sources
+    tap_left = x_body - 0.5
+    tap = "ntap1" if model == "pmos" else "ptap1"
+    draw.place(tap, {"w": f"{active_right - tap_left:.2f}u", "l": "1u"}, tap_left, -3.0)
+    if model == "pmos":
+        draw.box_raw((31, 0), tap_left - 1.4, -3.4, x_gate + 0.6, finger + 0.62)
+        # Tall fingers get a second tie up the left side, because no part of
+        # the P+ active may lie more than 20 um from one
+        if finger > 16:
+            draw.place("ntap1", {"w": "1u", "l": f"{finger + 3.0:.2f}u"}, tap_left - 1.0, -3.0)
+
+    module.via1(x_drain, top + 0.25)
+    module.pin(drain, x_drain, top + 0.25)
+    module.via1(x_source, -1.25)
+    module.pin(source, x_source, -1.25)
+    module.via1(x_body, -2.5)
+    module.pin(body, x_body, -2.5)
+    draw.vias(1, x_gate, -0.38, count=1)
+    module.pin(gate, x_gate, -0.38)
+    return module
+
+
+def resistor_module(layout, name, width, length, ends, segments=None):
+    """An rppd in serial stripes with both ends at the bottom."""
+    module = Module(layout, name)
+    draw = module.draw
+    if segments is None:
+        segments = max(2, 2 * math.ceil(length / 240.0)) if length >= 1.0 else 1
+    # 0.9 um between stripes keeps the SalBlock of neighbours 0.5 um apart
+    pitch = width + 0.9
+    draw.place("rppd", {"w": f"{width}u", "l": f"{length / segments:.3f}u",
+                        "NumberOfSegments": segments, "SegmentSpacing": f"{pitch:.2f}u"}, 0, 0)
+    module.bottom = -2.0
+    first = width / 2
+    if segments % 2:
+        # Bring the top end down beside the body on Metal1
+        seg_top = length / segments
+        x_far = (segments - 1) * pitch + width + 0.6
+        draw.box("Metal1", (segments - 1) * pitch + 0.02, seg_top + 0.13, x_far + 0.2, seg_top + 0.43)
+        draw.box("Metal1", x_far - 0.2, -0.6, x_far + 0.2, seg_top + 0.43)
+        last = x_far
+    else:
+        last = (segments - 1) * pitch + width / 2
+    draw.vias(1, first, -0.28, count=1)
+    if segments % 2:
+        module.via1(last, -0.28)
+    else:
+        draw.vias(1, last, -0.28, count=1)
+    for net, x in zip(ends, (first, last)):
+        module.pin(net, x, -0.28)
+    return module
+
+
+def hbt_module(layout, name, units):
+    """npn13G2 units side by side, each with collector, base and emitter pins,
+    over a substrate tap."""
+    module = Module(layout, name)
+    draw = module.draw
+    module.bottom = -6.0
+    for index, (collector, base, emitter) in enumerate(units):
+        x = index * PITCH_X
+        draw.place("npn13G2", {"Nx": 1}, x, 0)
+        draw.box("Metal1", x - 1.85, 1.01, x - 0.9, 1.25)
+        module.via1(x - 1.6, 1.13)
+        module.pin(collector, x - 1.6, 1.13)
+        draw.box("Metal1", x + 0.9, -1.26, x + 1.85, -1.02)
+        module.via1(x + 1.6, -1.14)
+        module.pin(base, x + 1.6, -1.14)
+        module.pin(emitter, x, -0.6)
+    right = (len(units) - 1) * PITCH_X + 3.35
+    draw.place("ptap1", {"w": f"{right + 2.0 + 3.35:.2f}u", "l": "1u"}, -3.35, -5.0)
+    module.via1(right + 1.2, -4.5)
+    module.pin("VSS", right + 1.2, -4.5)
+    return module
+
+
+def cap_module(layout, name, side, units, columns=None):
+    """cmim units in a grid. Units of one net pair share a Metal5 bottom plate
+    and TopMetal1 straps; every unit of the lowest row brings its own pins
+    down otherwise. units is a list of (top, bottom) nets."""
+    module = Module(layout, name)
+    draw = module.draw
+    columns = columns or len(units)
+    rows = math.ceil(len(units) / columns)
+    pitch = side + 2.0
+    shared = len(set(units)) == 1
+    module.bottom = -5.0
+    for index in range(len(units)):
+        row, column = divmod(index, columns)
+        draw.place("cmim", {"w": f"{side:.3f}u", "l": f"{side:.3f}u"}, column * pitch, row * pitch)
+    if shared:
+        draw.box("Metal5", -0.6, -0.6, (columns - 1) * pitch + side + 0.6, (rows - 1) * pitch + side + 0.6)
+        band = min(4.0, side / 2)
+        for row in range(rows):
+            y = row * pitch + side / 2
+            draw.box("TopMetal1", side / 2, y - band / 2, (columns - 1) * pitch + side / 2, y + band / 2)
+        for column in range(columns):
+            x = column * pitch + side / 2
+            draw.box("TopMetal1", x - band / 2, side / 2, x + band / 2, (rows - 1) * pitch + side / 2)
+        pinned = [(0, units[0])]
+    else:
+        pinned = list(enumerate(units))
+    for column, (top, bottom) in pinned:
+        x = column * pitch
+        x_bottom, x_top = x + min(1.0, side / 4), x + side - min(1.0, side / 4) - 0.3
+        if side > 10:
+            x_top = x + side - 3.0
+
+        # Bottom plate by a Metal5 tab
+        draw.box("Metal5", x_bottom - 0.55, -2.5, x_bottom + 0.55, 0)
+        draw.stack("Metal2", "Metal5", x_bottom, -2.5, 2, 2)
+        module.pin(bottom, x_bottom, -2.5)
+
+        # Top plate by a TopMetal1 tab
+        draw.box("TopMetal1", x_top - 0.82, -2.5, x_top + 0.82, 1.5)
+        draw.stack("Metal2", "TopMetal1", x_top, -2.5)
+        module.pin(top, x_top, -2.5)
+    return module
+
+
+class Channel:
+    def __init__(self, draw):
+        self.draw = draw
+        self.stubs = {}
+
+    def add(self, net, x, y, row):
+        self.stubs.setdefault(net, []).append((x, y, row))
+
+    def tracks(self):
+        nets = [n for n in TRACK_ORDER if n in self.stubs] + sorted(n for n in self.stubs if n not in TRACK_ORDER and n != "VSS")
+        nets.append("VSS")
+        spans, y = {}, ROW_GAP
+        for net in nets:
+            width = POWER_WIDTH if net in POWER_TRACKS else TRACK_WIDTH
+            spans[net] = (y, y + width)
+            y += width + TRACK_SPACE
+        return spans, y + ROW_GAP - TRACK_SPACE
+
+    def route(self, spans, height):
+        """Draw the tracks and join each stub to its own track."""
+        draw = self.draw
+        for net, stubs in self.stubs.items():
+            low, high = spans[net]
+            middle = (low + high) / 2
+            xs = [x for x, _, _ in stubs]
+            draw.box("Metal3", min(xs) - 0.5, low, max(xs) + 0.5, high)
+            if net in PORTS:
+                draw.label("Metal3", net, min(xs), middle)
+            # Stack the cuts along the wide supply tracks, so that neighbouring stubs keep their space
+            cuts = [middle - 0.3, middle + 0.3] if net in POWER_TRACKS else [middle]
+            for x, y, row in stubs:
+                if row == "upper":
+                    draw.box("Metal2", x - STUB / 2, low, x + STUB / 2, y)
+                    for cut in cuts:
+                        draw.vias(2, x, cut, count=1)
+                else:
+                    # Climb from the module's Metal2 to Metal4 just above the row
+                    draw.box("Metal2", x - STUB / 2, y, x + STUB / 2, y + 0.8)
+                    draw.box("Metal3", x - 0.25, y + 0.2, x + 0.25, y + 0.8)
+                    draw.vias(2, x, y + 0.5, count=1)
+                    draw.vias(3, x, y + 0.5, count=1)
+                    draw.box("Metal4", x - STUB / 2, y + 0.2, x + STUB / 2, high)
+                    for cut in cuts:
+                        draw.vias(3, x, cut, count=1)
+
+
+def twin(nets):
+    """The N-side nets of a P-side device."""
+    swap = {"XP": "XN", "XN": "XP", "TP": "TN", "TN": "TP"}
+    out = []
+    for net in nets:
+        if net in swap:
+            out.append(swap[net])
+        elif net.endswith("p") and net not in ("gate", "clampbase"):
+            out.append(net[:-1] + "n")
+        else:
+            out.append(net)
+    return out
+
+
+def group(layout, name, members):
+    """Modules of one kind side by side, as one module."""
+    module = Module(layout, name)
+    module.bottom = members[0].bottom
+    offset = 0.0
+    for member in members:
+        left, _, right, _ = member.bbox()
+        module.cell.insert(pya.DCellInstArray(member.cell.cell_index(), pya.DTrans(pya.DVector(offset - left, 0))))
+        module.pins += [(net, x + offset - left) for net, x in member.pins]
+        offset += right - left + MODULE_GAP
+    return module
+
+
+def tia_modules(layout):
+    """(upper row, lower row), each as (centre modules, [(left, right), ...]) from the axis outwards."""
+    def mos(name, model, w, l, ng, d, g, s, b):
+        return mos_module(layout, name, model, w, l, ng, d, g, s, b)
+
+    def res(name, w, l, a, b, segments=None):
+        return resistor_module(layout, name, w, l, (a, b), segments)
+
+    def mos_pair(name, model, w, l, ng, d, g, s, b):
+        return (mos(name + "p", model, w, l, ng, d, g, s, b),
+                mos(name + "n", model, w, l, ng, *twin([d, g, s, b])))
+
+    def res_pair(name, w, l, a, b):
+        return res(name + "p", w, l, a, b), res(name + "n", w, l, *twin([a, b]))
+
+    # Stage 2 units as p n n p p n n p, one centroid for both sides
+    order = "pnnppnnp"
+    stage2 = hbt_module(layout, "tia_q6", [("coll2" + s, "load1" + s, "tail2") for s in order])
+    stage1 = hbt_module(layout, "tia_q5", [("coll1p", "XP", "tail1"), ("coll1n", "XN", "tail1")])
+
+    # Rf as two serial halves per side, ABBA; Cf as two parallel units per side, ABBA
+    halves = [("TP", "rfmidp"), ("TN", "rfmidn"), ("rfmidn", "XP"), ("rfmidp", "XN")]
+    rf = group(layout, "tia_rf", [resistor_module(layout, f"tia_rf{index}", 2.0, 47.8, ends, 2) for index, ends in enumerate(halves)])
+    cf = cap_module(layout, "tia_cf", 5.16, [("XN", "TP"), ("XP", "TN"), ("XP", "TN"), ("XN", "TP")])
+
+    sense = {}
+    for side in "pn":
+        chain = [f"T{side.upper()}", f"sense{side}1", f"sense{side}2", f"offsense{side}", f"sense{side}4", "VSS"]
+        sense[side] = group(layout, f"tia_sense{side}",
+                            [resistor_module(layout, f"tia_sense{side}{index}", 3.0, 462, chain[index:index + 2], 4) for index in range(5)])
+
+    def units(name, model, w, l, ng, count, d, g, s, b):
+        return group(layout, name, [mos_module(layout, f"{name}{index}", model, w, l, ng, d, g, s, b) for index in range(count)])
+
+    upper_pairs = [
+        (rf, cf),
+        mos_pair("tia_mc2", "nmos", 80, 0.45, 8, "TP", "VDD", "coll2p", "VSS"),
+        res_pair("tia_r2", 4, 12, "VDD", "TP"),
+        mos_pair("tia_mc1", "nmos", 20, 0.45, 2, "load1p", "VDD", "coll1p", "VSS"),
+        res_pair("tia_r1", 1, 12.8, "VDD", "load1p"),
+        (cap_module(layout, "tia_ccp", 14, [("load1p", "TP")]), cap_module(layout, "tia_ccn", 14, [("load1n", "TN")])),
+        mos_pair("tia_ms", "pmos", 400, 0.45, 40, "XP", "gate", "sourcep", "sourcep"),
+        res_pair("tia_rs", 10, 11, "VDD", "sourcep"),
+        (mos("tia_mtp", "pmos", 200, 0.45, 20, "XP", "trimgate", "trimsp", "trimsp"),
+         mos("tia_mtn", "pmos", 200, 0.45, 20, "XN", "trimfilter", "trimsn", "trimsn")),
+        (res("tia_rtp", 2, 2, "trimtail", "trimsp"), res("tia_rtn", 2, 2, "trimtail", "trimsn")),
+        (hbt_module(layout, "tia_qc1", [("XP", "clampbase", "XN")] * 2),
+         hbt_module(layout, "tia_qc2", [("XN", "clampbase", "XP")] * 2)),
+        mos_pair("tia_mlim", "pmos", 100, 0.45, 10, "VSS", "limitgate", "XP", "VDD"),
+        (res("tia_rcp", 0.5, 384, "XP", "sense"), res("tia_rcn", 0.5, 384, "XN", "sense")),
+        (res("tia_rdp", 0.5, 242, "XP", "clampref"), res("tia_rdn", 0.5, 242, "XN", "clampref")),
+        (sense["p"], sense["n"]),
+        (cap_module(layout, "tia_csensep", 26, [("offsensep", "VSS")]), cap_module(layout, "tia_csensen", 26, [("offsensen", "VSS")])),
+        (res("tia_rodegp", 2, 923, "otatail", "otasourcep"), res("tia_rodegn", 2, 923, "otatail", "otasourcen")),
+        (units("tia_moip", "pmos", 40, 10, 1, 4, "otaout", "offsensep", "otasourcep", "otasourcep"),
+         units("tia_moin", "pmos", 40, 10, 1, 4, "otadiode", "offsensen", "otasourcen", "otasourcen")),
+        (res("tia_rold", 2, 462, "mirrord", "VSS"), res("tia_rolo", 2, 462, "mirroro", "VSS")),
+        (mos("tia_mo7", "nmos", 160, 20, 2, "trim", "otaout", "outsource", "VSS"),
+         res("tia_ro7", 2, 462, "outsource", "VSS")),
+        (cap_module(layout, "tia_ctf", 58, [("trimfilter", "VDD")]), cap_module(layout, "tia_ctl", 73, [("trimlow", "VDD")])),
+    ]
+
+    lower_pairs = [
+        (mos("tia_mtail1", "nmos", 50, 1, 10, "tail1", "IBT", "VSS", "VSS"),
+         mos("tia_mtail2", "nmos", 200, 1, 20, "tail2", "IBT", "VSS", "VSS")),
+        (mos("tia_mref", "nmos", 10, 1, 2, "IBT", "IBT", "VSS", "VSS"),
+         mos("tia_mpref", "nmos", 10, 1, 2, "pbias", "IBT", "VSS", "VSS")),
+        (mos("tia_mpbias", "pmos", 80, 1, 8, "pbias", "pbias", "VDD", "VDD"),
+         mos("tia_mtrimtail", "pmos", 448, 1, 32, "trimtail", "pbias", "VDD", "VDD")),
+        (mos("tia_mtr", "pmos", 10, 0.45, 1, "trimref", "trimref", "replica", "replica"),
+         mos("tia_mtrs", "nmos", 1.4, 1, 1, "trimref", "IBT", "VSS", "VSS")),
+        (res("tia_rtr", 1, 84, "VDD", "replica"), res("tia_rtf", 0.5, 192, "trimref", "trimfilter")),
+        (res("tia_rtl", 1, 76, "trim", "trimlow"), res("tia_rz", 1, 32, "millermid", "trim")),
+        (res("tia_rtg", 2, 0.5, "trimlow", "trimgate"), res("tia_rcg", 0.5, 19, "sense", "sensegate")),
+        (mos("tia_mm1", "nmos", 2, 1, 1, "cmfbdiode", "sensegate", "cms1", "VSS"),
+         mos("tia_mm2", "nmos", 2, 1, 1, "gate", "VXR", "cms2", "VSS")),
+        (mos("tia_mm3", "nmos", 1, 5, 1, "cms1", "IBT", "VSS", "VSS"),
+         mos("tia_mm4", "nmos", 1, 5, 1, "cms2", "IBT", "VSS", "VSS")),
+        (mos("tia_mm5", "pmos", 0.5, 1.6, 1, "cmfbdiode", "cmfbdiode", "VDD", "VDD"),
+         mos("tia_mm6", "pmos", 0.5, 1.6, 1, "gate", "cmfbdiode", "VDD", "VDD")),
+        (res("tia_rdm", 0.5, 1154, "cms1", "cms2"), cap_module(layout, "tia_ccl", 25, [("clampbase", "VSS")])),
+        (hbt_module(layout, "tia_qcr", [("clampbase", "clampbase", "clampref")]),
+         mos("tia_mcr", "pmos", 4.1, 1, 1, "clampbase", "pbias", "VDD", "VDD")),
+        (mos("tia_mcs", "nmos", 0.6, 1, 1, "clampref", "IBT", "VSS", "VSS"),
+         mos("tia_mlimref", "pmos", 1, 0.45, 1, "limitref", "limitref", "VXR", "VDD")),
+        (mos("tia_mlimsink", "nmos", 1, 5, 1, "limitref", "IBT", "VSS", "VSS"),
+         mos("tia_mlimlift", "pmos", 0.8, 1, 1, "limitgate", "pbias", "VDD", "VDD")),
+        (res("tia_rlimit", 0.5, 385, "limitgate", "limitref"),
+         mos("tia_mo8", "pmos", 4, 1, 1, "trim", "pbias", "VDD", "VDD")),
+        (mos("tia_motail", "pmos", 8, 1, 1, "otatail", "pbias", "VDD", "VDD"), None),
+        (units("tia_mold", "nmos", 20, 20, 1, 8, "otadiode", "otadiode", "mirrord", "VSS"),
+         units("tia_molo", "nmos", 20, 20, 1, 8, "otaout", "otadiode", "mirroro", "VSS")),
+        (cap_module(layout, "tia_cint", 60, [("otaout", "millermid")] * 9, 3),
+         cap_module(layout, "tia_cg", 57.5, [("gate", "VDD")] * 4, 2)),
+    ]
+    return ([stage2], upper_pairs), ([stage1], lower_pairs)
+
+
+def place_row(cell, channel, row, centre, pairs, edge):
+    """Place a row's modules from the axis outwards, the right one of each
+    pair mirrored, and hand their pins to the channel."""
+    flip = row == "lower"
+
+    def put(module, left, mirrored):
+        x0, y0, x1, y1 = module.bbox()
+        if mirrored:
+            dx = left + x1
+            trans = pya.DTrans(pya.DTrans.R180 if flip else pya.DTrans.M90, pya.DVector(dx, edge + y0 if flip else edge - y0))
+        else:
+            dx = left - x0
+            trans = pya.DTrans(pya.DTrans.M0 if flip else pya.DTrans.R0, pya.DVector(dx, edge + y0 if flip else edge - y0))
+        cell.insert(pya.DCellInstArray(module.cell.cell_index(), trans))
+        for net, x in module.pins:
+            point = trans * pya.DPoint(x, module.bottom)
+            channel.add(net, point.x, point.y, row)
+        return x1 - x0
+
+    width = sum(m.bbox()[2] - m.bbox()[0] for m in centre) + MODULE_GAP * (len(centre) - 1)
+    left = -width / 2
+    for module in centre:
+        left += put(module, left, False) + MODULE_GAP
+    reach = width / 2 + MODULE_GAP
+    for pair in pairs:
+        left_module, right_module = pair
+        slot = max(m.bbox()[2] - m.bbox()[0] for m in pair if m is not None)
+        if left_module is not None:
+            x0, _, x1, _ = left_module.bbox()
+            put(left_module, -reach - (x1 - x0), False)
+        if right_module is not None:
+            put(right_module, reach, True)
+        print(f"  {row} {(left_module or right_module).cell.name}: slot {slot:.1f}")
+        reach += slot + MODULE_GAP
+    return reach
+
+
+def tia(layout):
+    cell = layout.create_cell("tia")
+    draw = Drawing(layout, cell)
+    channel = Channel(draw)
+
+    print("tia: modules")
+    upper, lower = tia_modules(layout)
+
+    # Collect the stubs first, then size the channel, then place for real
+    probe = layout.create_cell("tia_probe")
+    place_row(probe, channel, "upper", *upper, 0.0)
+    place_row(probe, channel, "lower", *lower, 0.0)
+    spans, height = channel.tracks()
+    layout.delete_cell(probe.cell_index())
+    channel.stubs = {}
+
+    print(f"tia: channel of {len(spans)} tracks, {height:.1f} um")
+    reach_upper = place_row(cell, channel, "upper", *upper, height)
+    reach_lower = place_row(cell, channel, "lower", *lower, 0.0)
+    channel.route(spans, height)
+    print(f"tia: rows reach {reach_upper:.1f} and {reach_lower:.1f} um from the axis")
+    return cell
+
 def main():
+    os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
     layout = pya.Layout()
     layout.technology_name = "sg13g2"
     layout.dbu = 0.001
     cell = quad(layout)
-    os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
-
     layout.write(OUTPUT)
     print(f"quad: {cell.dbbox().width():.1f} x {cell.dbbox().height():.1f} um, written to {OUTPUT}")
+
+    layout = pya.Layout()
+    layout.technology_name = "sg13g2"
+    layout.dbu = 0.001
+    cell = tia(layout)
+    layout.write(TIA_OUTPUT)
+    print(f"tia: {cell.dbbox().width():.1f} x {cell.dbbox().height():.1f} um, written to {TIA_OUTPUT}")
 
 
 main()
