@@ -36,14 +36,14 @@ walk-mismatch:
 benches/echo.inc: kulta/echo.py
 	$(PYTHON) -m kulta.echo
 
-# Draw the matched core into build/layout
+# Draw the quad and the TIA into build/layout
 KLAYOUT ?= klayout
 KLAYOUT_ENV = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 layout:
 	$(KLAYOUT_ENV) $(KLAYOUT) -zz -r layout/core.py
 
-# Plot the quad layout for the docs
+# Plot the drawn cells for the docs
 layout-plot: layout
 	$(KLAYOUT_ENV) $(KLAYOUT) -zz -r layout/plot.py
 

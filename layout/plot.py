@@ -3,9 +3,11 @@ import os
 
 import pya
 
-SOURCE = "build/layout/quad.gds"
-TARGET = "doc/quad_layout.png"
-WIDTH, HEIGHT = 900, 950
+# Source, image and size in pixels for each cell
+PLOTS = [
+    ("build/layout/quad.gds", "doc/quad_layout.png", 900, 950),
+    ("build/layout/tia.gds", "doc/tia_layout.png", 1400, 420),
+]
 
 # Draw only the layers that show the placement and the routes
 SHOWN = {
@@ -15,12 +17,12 @@ SHOWN = {
 }
 
 
-def main():
-    if not os.path.exists(SOURCE):
-        raise SystemExit(f"{SOURCE} is missing: run make layout first")
-    print(f"plot: reading {SOURCE}")
+def plot(source, target, width, height):
+    if not os.path.exists(source):
+        raise SystemExit(f"{source} is missing: run make layout first")
+    print(f"plot: reading {source}")
     view = pya.LayoutView()
-    view.load_layout(SOURCE, False)
+    view.load_layout(source, False)
     view.max_hier()
 
     # Replace the default layer list with the chosen layers
@@ -38,8 +40,13 @@ def main():
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "false")
     view.zoom_fit()
-    view.save_image(TARGET, WIDTH, HEIGHT)
-    print(f"plot: wrote {TARGET} ({os.path.getsize(TARGET) // 1024} kB)")
+    view.save_image(target, width, height)
+    print(f"plot: wrote {target} ({os.path.getsize(target) // 1024} kB)")
+
+
+def main():
+    for source, target, width, height in PLOTS:
+        plot(source, target, width, height)
 
 
 main()
