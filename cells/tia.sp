@@ -80,20 +80,22 @@ xrtf trimref trimfilter VSS rppd w=0.5u l=192u
 xctf trimfilter VDD cap_cmim w=58u l=58u
 
 * Offset sense divider
-* Divide each output by 0.4 and filter it at about 3 MHz, so the integrator
-* sees neither the pulse swing nor a common mode that its degenerated pair
-* could not take at 2.25 V. Both legs are built of one unit resistor, because
-* their ratio error appears at the TIA output.
-xrsense_p1 TP sensep1 VSS rppd w=3u l=462u
-xrsense_p2 sensep1 sensep2 VSS rppd w=3u l=462u
-xrsense_p3 sensep2 offsensep VSS rppd w=3u l=462u
-xrsense_p4 offsensep sensep4 VSS rppd w=3u l=462u
-xrsense_p5 sensep4 VSS VSS rppd w=3u l=462u
-xrsense_n1 TN sensen1 VSS rppd w=3u l=462u
-xrsense_n2 sensen1 sensen2 VSS rppd w=3u l=462u
-xrsense_n3 sensen2 offsensen VSS rppd w=3u l=462u
-xrsense_n4 offsensen sensen4 VSS rppd w=3u l=462u
-xrsense_n5 sensen4 VSS VSS rppd w=3u l=462u
+* Divide each output by 0.4 and filter it at about 2 MHz with the pair's
+* gate capacitance, so the integrator sees neither the pulse swing nor a
+* common mode that its degenerated pair could not take at 2.25 V. Both legs
+* are built of one unit resistor, because their ratio error appears at the
+* TIA output. The 12 kOhm source keeps the pole well above the loop's
+* crossover.
+xrsense_p1 TP sensep1 VSS rppd w=6u l=231u
+xrsense_p2 sensep1 sensep2 VSS rppd w=6u l=231u
+xrsense_p3 sensep2 offsensep VSS rppd w=6u l=231u
+xrsense_p4 offsensep sensep4 VSS rppd w=6u l=231u
+xrsense_p5 sensep4 VSS VSS rppd w=6u l=231u
+xrsense_n1 TN sensen1 VSS rppd w=6u l=231u
+xrsense_n2 sensen1 sensen2 VSS rppd w=6u l=231u
+xrsense_n3 sensen2 offsensen VSS rppd w=6u l=231u
+xrsense_n4 offsensen sensen4 VSS rppd w=6u l=231u
+xrsense_n5 sensen4 VSS VSS rppd w=6u l=231u
 xcsense_p offsensep VSS cap_cmim w=26u l=26u
 xcsense_n offsensen VSS cap_cmim w=26u l=26u
 
@@ -136,11 +138,11 @@ xrol_d mirrord VSS VSS rppd w=2u l=462u
 xrol_o mirroro VSS VSS rppd w=2u l=462u
 
 * Offset integrator output stage
-* 5 uA at the mirror's current density and drop, so the stage adds no
-* systematic offset.
-xmo7 trim otaout outsource VSS sg13_hv_nmos w=160u l=20u ng=16 as=34.2p ad=30.4p ps=186.84u pd=166.08u
-xro7 outsource VSS VSS rppd w=2u l=462u
-xmo8 trim pbias VDD VDD sg13_hv_pmos w=4u l=1u ng=1 as=1.52p ad=1.52p ps=8.76u pd=8.76u
+* 20 uA in a plain 4/2 um device, whose gate voltage tracks the degenerated
+* mirror within 70 mV at every corner. Degenerating this stage as well would
+* cut its gm to 14 uS and put the Miller zero at 45 kHz, inside the loop.
+xmo7 trim otaout VSS VSS sg13_hv_nmos w=4u l=2u ng=1 as=1.52p ad=1.52p ps=8.76u pd=8.76u
+xmo8 trim pbias VDD VDD sg13_hv_pmos w=16u l=1u ng=2 as=6.08p ad=3.04p ps=33.52u pd=16.76u
 
 * Miller integrating capacitor
 * 49 pF. The 8.5 kOhm series resistor is tuned so that the loop phase

@@ -658,7 +658,7 @@ def tia_modules(layout):
     for side in "pn":
         chain = [f"T{side.upper()}", f"sense{side}1", f"sense{side}2", f"offsense{side}", f"sense{side}4", "VSS"]
         sense[side] = group(layout, f"tia_sense{side}",
-                            [resistor_module(layout, f"tia_sense{side}{index}", 3.0, 462, chain[index:index + 2], 4) for index in range(5)])
+                            [resistor_module(layout, f"tia_sense{side}{index}", 6.0, 231, chain[index:index + 2], 2) for index in range(5)])
 
     def units(name, model, w, l, ng, count, d, g, s, b):
         return group(layout, name, [mos_module(layout, f"{name}{index}", model, w, l, ng, d, g, s, b) for index in range(count)])
@@ -686,8 +686,7 @@ def tia_modules(layout):
         (units("tia_moip", "pmos", 40, 10, 1, 4, "otaout", "offsensep", "otasourcep", "otasourcep"),
          units("tia_moin", "pmos", 40, 10, 1, 4, "otadiode", "offsensen", "otasourcen", "otasourcen")),
         (res("tia_rold", 2, 462, "mirrord", "VSS"), res("tia_rolo", 2, 462, "mirroro", "VSS")),
-        (mos("tia_mo7", "nmos", 160, 20, 2, "trim", "otaout", "outsource", "VSS"),
-         res("tia_ro7", 2, 462, "outsource", "VSS")),
+        (mos("tia_mo7", "nmos", 4, 2, 1, "trim", "otaout", "VSS", "VSS"), None),
         (cap_module(layout, "tia_ctf", 58, [("trimfilter", "VDD")]), cap_module(layout, "tia_ctl", 73, [("trimlow", "VDD")])),
     ]
 
@@ -717,7 +716,7 @@ def tia_modules(layout):
         (mos("tia_mlimsink", "nmos", 1, 5, 1, "limitref", "IBT", "VSS", "VSS"),
          mos("tia_mlimlift", "pmos", 0.8, 1, 1, "limitgate", "pbias", "VDD", "VDD")),
         (res("tia_rlimit", 0.5, 385, "limitgate", "limitref"),
-         mos("tia_mo8", "pmos", 4, 1, 1, "trim", "pbias", "VDD", "VDD")),
+         mos("tia_mo8", "pmos", 16, 1, 2, "trim", "pbias", "VDD", "VDD")),
         (mos("tia_motail", "pmos", 8, 1, 1, "otatail", "pbias", "VDD", "VDD"), None),
         (units("tia_mold", "nmos", 20, 20, 1, 8, "otadiode", "otadiode", "mirrord", "VSS"),
          units("tia_molo", "nmos", 20, 20, 1, 8, "otaout", "otadiode", "mirroro", "VSS")),
