@@ -51,6 +51,12 @@ cwire_n inn 0 1p
 iac inn inp dc 0 ac 1
 
 .include benches/supplies.inc
+
+* operating point guess
+* Start Newton from the schematic's operating point at typical. From zero,
+* gmin and source stepping end in NaN in the HBT self-heating for the
+* extracted TIA, and for the schematic too once a resistor moves by 0.5 %.
+.include benches/tia_nodeset.inc
 .save v(tp) v(tn)
 
 .control

@@ -374,9 +374,12 @@ MODULE_GAP = 2.5
 ROW_GAP = 2.0
 TRACK_WIDTH, TRACK_SPACE = 0.5, 0.5
 POWER_WIDTH = 3.0
-# Rows of the matched core first, so that the short X and T nets sit in the
-# middle of the channel
-TRACK_ORDER = ["VDD", "load1p", "load1n", "TP", "TN", "XP", "XN", "coll1p", "coll1n", "coll2p", "coll2n"]
+# Tracks of the matched core, in this order above the VDD track. The order
+# reads the same with P and N exchanged and reversed, so both sides see the
+# same neighbours, and each T track lies next to the X track it feeds back to.
+TRACK_ORDER = ["VDD", "coll1p", "coll2p", "load1p", "TP", "XN", "XP", "TN", "load1n", "coll2n", "coll1n"]
+# Extra space ahead of a track, to cut the coupling between the X and T nets
+TRACK_GAPS = {"XN": 2.0, "XP": 1.5, "TN": 2.0}
 POWER_TRACKS = ("VDD", "VSS")
 PORTS = ("XP", "XN", "TP", "TN", "VXR", "IBT", "VDD", "VSS")
 
@@ -458,32 +461,36 @@ def mos_module(layout, name, model, width, length, fingers, drain, gate, source,
     return module
 
 
-def resistor_module(layout, name, width, length, ends, segments=None):
-    """An rppd in serial stripes with both ends at the bottom."""
+def resistor_module(layout, name, width, length, ends, stripes=None):
+    """An rppd, folded into an even number of stripes when it is long, so that
+    both ends lie at the bottom. Each is one bent PCell rather than stripes in
+    series, because ngspice fails to find the operating point once the long
+    sense and bias resistors are split into series pieces."""
     module = Module(layout, name)
     draw = module.draw
-    if segments is None:
-        segments = max(2, 2 * math.ceil(length / 240.0)) if length >= 1.0 else 1
-    # 0.9 um between stripes keeps the SalBlock of neighbours 0.5 um apart
-    pitch = width + 0.9
-    draw.place("rppd", {"w": f"{width}u", "l": f"{length / segments:.3f}u",
-                        "NumberOfSegments": segments, "SegmentSpacing": f"{pitch:.2f}u"}, 0, 0)
+    if stripes is None:
+        stripes = max(2, 2 * math.ceil(length / 240.0)) if length >= 60.0 else 1
+    bends = stripes - 1
+    # Keep the two ends 0.8 um apart for their stubs
+    space = max(0.18, round(0.8 - width, 2))
+    # LVS reads each bend as 2 w + ps of length, so the stripes make up the rest
+    stripe = round((length - bends * (2 * width + space)) / stripes / 0.01) * 0.01
+    pcell = draw.place("rppd", {"w": f"{width}u", "l": f"{stripe:.3f}u", "b": bends, "ps": f"{space}u"}, 0, 0)
     module.bottom = -2.0
-    first = width / 2
-    if segments % 2:
+
+    # Land on the PCell's own end pads, which sit a few nm apart from stripe to stripe
+    pads = sorted((shape.dbbox() for shape in pcell.shapes(layout.layer(8, 0)).each() if shape.dbbox().top <= 0), key=lambda box: box.left)
+    first = pads[0].center().x
+    draw.vias(1, first, pads[0].center().y, count=1)
+    if bends:
+        last = pads[-1].center().x
+        draw.vias(1, last, pads[-1].center().y, count=1)
+    else:
         # Bring the top end down beside the body on Metal1
-        seg_top = length / segments
-        x_far = (segments - 1) * pitch + width + 0.6
-        draw.box("Metal1", (segments - 1) * pitch + 0.02, seg_top + 0.13, x_far + 0.2, seg_top + 0.43)
-        draw.box("Metal1", x_far - 0.2, -0.6, x_far + 0.2, seg_top + 0.43)
-        last = x_far
-    else:
-        last = (segments - 1) * pitch + width / 2
-    draw.vias(1, first, -0.28, count=1)
-    if segments % 2:
+        last = width + 0.6
+        draw.box("Metal1", 0.02, stripe + 0.13, last + 0.2, stripe + 0.43)
+        draw.box("Metal1", last - 0.2, -0.6, last + 0.2, stripe + 0.43)
         module.via1(last, -0.28)
-    else:
-        draw.vias(1, last, -0.28, count=1)
     for net, x in zip(ends, (first, last)):
         module.pin(net, x, -0.28)
     return module
@@ -570,6 +577,7 @@ class Channel:
         spans, y = {}, ROW_GAP
         for net in nets:
             width = POWER_WIDTH if net in POWER_TRACKS else TRACK_WIDTH
+            y += TRACK_GAPS.get(net, 0.0)
             spans[net] = (y, y + width)
             y += width + TRACK_SPACE
         return spans, y + ROW_GAP - TRACK_SPACE
@@ -651,35 +659,36 @@ def tia_modules(layout):
 
     # Rf as two serial halves per side, ABBA; Cf as two parallel units per side, ABBA
     halves = [("TP", "rfmidp"), ("TN", "rfmidn"), ("rfmidn", "XP"), ("rfmidp", "XN")]
-    rf = group(layout, "tia_rf", [resistor_module(layout, f"tia_rf{index}", 2.0, 47.8, ends, 2) for index, ends in enumerate(halves)])
+    rf = group(layout, "tia_rf", [resistor_module(layout, f"tia_rf{index}", 2.0, 47.8, ends) for index, ends in enumerate(halves)])
     cf = cap_module(layout, "tia_cf", 5.16, [("XN", "TP"), ("XP", "TN"), ("XP", "TN"), ("XN", "TP")])
 
     sense = {}
     for side in "pn":
         chain = [f"T{side.upper()}", f"sense{side}1", f"sense{side}2", f"offsense{side}", f"sense{side}4", "VSS"]
+        # The output end of the divider faces the axis
         sense[side] = group(layout, f"tia_sense{side}",
-                            [resistor_module(layout, f"tia_sense{side}{index}", 6.0, 231, chain[index:index + 2], 2) for index in range(5)])
+                            [resistor_module(layout, f"tia_sense{side}{index}", 6.0, 231, chain[index:index + 2]) for index in reversed(range(5))])
 
     def units(name, model, w, l, ng, count, d, g, s, b):
         return group(layout, name, [mos_module(layout, f"{name}{index}", model, w, l, ng, d, g, s, b) for index in range(count)])
 
     upper_pairs = [
         (rf, cf),
-        mos_pair("tia_mc2", "nmos", 80, 0.45, 8, "TP", "VDD", "coll2p", "VSS"),
-        res_pair("tia_r2", 4, 12, "VDD", "TP"),
-        mos_pair("tia_mc1", "nmos", 20, 0.45, 2, "load1p", "VDD", "coll1p", "VSS"),
-        res_pair("tia_r1", 1, 12.8, "VDD", "load1p"),
-        (cap_module(layout, "tia_ccp", 14, [("load1p", "TP")]), cap_module(layout, "tia_ccn", 14, [("load1n", "TN")])),
         mos_pair("tia_ms", "pmos", 400, 0.45, 40, "XP", "gate", "sourcep", "sourcep"),
-        res_pair("tia_rs", 10, 11, "VDD", "sourcep"),
         (mos("tia_mtp", "pmos", 200, 0.45, 20, "XP", "trimgate", "trimsp", "trimsp"),
          mos("tia_mtn", "pmos", 200, 0.45, 20, "XN", "trimfilter", "trimsn", "trimsn")),
-        (res("tia_rtp", 2, 2, "trimtail", "trimsp"), res("tia_rtn", 2, 2, "trimtail", "trimsn")),
+        mos_pair("tia_mc2", "nmos", 80, 0.45, 8, "TP", "VDD", "coll2p", "VSS"),
+        res_pair("tia_r2", 4, 12, "VDD", "TP"),
         (hbt_module(layout, "tia_qc1", [("XP", "clampbase", "XN")] * 2),
          hbt_module(layout, "tia_qc2", [("XN", "clampbase", "XP")] * 2)),
         mos_pair("tia_mlim", "pmos", 100, 0.45, 10, "VSS", "limitgate", "XP", "VDD"),
         (res("tia_rcp", 0.5, 384, "XP", "sense"), res("tia_rcn", 0.5, 384, "XN", "sense")),
         (res("tia_rdp", 0.5, 242, "XP", "clampref"), res("tia_rdn", 0.5, 242, "XN", "clampref")),
+        (cap_module(layout, "tia_ccp", 14, [("load1p", "TP")]), cap_module(layout, "tia_ccn", 14, [("load1n", "TN")])),
+        mos_pair("tia_mc1", "nmos", 20, 0.45, 2, "load1p", "VDD", "coll1p", "VSS"),
+        res_pair("tia_r1", 1, 12.8, "VDD", "load1p"),
+        res_pair("tia_rs", 10, 11, "VDD", "sourcep"),
+        (res("tia_rtp", 2, 2, "trimtail", "trimsp"), res("tia_rtn", 2, 2, "trimtail", "trimsn")),
         (sense["p"], sense["n"]),
         (cap_module(layout, "tia_csensep", 26, [("offsensep", "VSS")]), cap_module(layout, "tia_csensen", 26, [("offsensen", "VSS")])),
         (res("tia_rodegp", 2, 923, "otatail", "otasourcep"), res("tia_rodegn", 2, 923, "otatail", "otasourcen")),
