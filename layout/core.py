@@ -767,7 +767,6 @@ def place_row(cell, channel, row, centre, pairs, edge):
             put(left_module, -reach - (x1 - x0), False)
         if right_module is not None:
             put(right_module, reach, True)
-        print(f"  {row} {(left_module or right_module).cell.name}: slot {slot:.1f}")
         reach += slot + MODULE_GAP
     return reach
 
