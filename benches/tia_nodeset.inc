@@ -136,8 +136,8 @@
 .nodeset v(xquad.xq4_14.t)=6.463e-05 v(xquad.xq4_15.s1)=5.813e-10 v(xquad.xq4_15.t)=6.463e-05 v(xquad.xq4_16.s1)=5.813e-10 v(xquad.xq4_16.t)=6.463e-05 v(xquad.xre_n1.dt)=0
 .nodeset v(xquad.xre_n2.dt)=0 v(xquad.xre_n3.dt)=0 v(xquad.xre_n4.dt)=0 v(xquad.xre_p1.dt)=0 v(xquad.xre_p2.dt)=0 v(xquad.xre_p3.dt)=0
 .nodeset v(xquad.xre_p4.dt)=0 v(xtia.clampbase)=2.025 v(xtia.clampref)=1.316 v(xtia.cmfbdiode)=1.249 v(xtia.cms1)=0.5777 v(xtia.cms2)=0.5777
-.nodeset v(xtia.coll1n)=1.331 v(xtia.coll1p)=1.331 v(xtia.coll2n)=1.327 v(xtia.coll2p)=1.328 v(xtia.gate)=1.246 v(xtia.limitgate)=0.5859
-.nodeset v(xtia.limitref)=0.3554 v(xtia.load1n)=1.675 v(xtia.load1p)=1.674 v(xtia.millermid)=1.317 v(xtia.mirrord)=0.3072 v(xtia.mirroro)=0.3072
+.nodeset v(xtia.coll1n)=1.331 v(xtia.coll1p)=1.331 v(xtia.coll2n)=1.327 v(xtia.coll2p)=1.328 v(xtia.gate)=1.247 v(xtia.limitgate)=0.7002
+.nodeset v(xtia.limitref)=0.3553 v(xtia.load1n)=1.675 v(xtia.load1p)=1.674 v(xtia.millermid)=1.317 v(xtia.mirrord)=0.3072 v(xtia.mirroro)=0.3072
 .nodeset v(xtia.offsensen)=0.665 v(xtia.offsensep)=0.665 v(xtia.otadiode)=1.062 v(xtia.otaout)=1.061 v(xtia.otasourcen)=1.454 v(xtia.otasourcep)=1.454
 .nodeset v(xtia.otatail)=2.067 v(xtia.pbias)=1.573 v(xtia.replica)=2.129 v(xtia.sense)=1.451 v(xtia.sensegate)=1.451 v(xtia.sourcen)=2.141
 .nodeset v(xtia.sourcep)=2.141 v(xtia.tail1)=0.6326 v(xtia.tail2)=0.8547 v(xtia.trim)=1.317 v(xtia.trimfilter)=1.317 v(xtia.trimgate)=1.317

@@ -102,7 +102,9 @@ xcsense_n offsensen VSS cap_cmim w=26u l=26u
 * Offset integrator input pair
 * One 10 uA tail, four 40/10 um devices per side, each in its own well on
 * its source. The 120 kOhm legs drop about 0.6 V, so the pair stays linear
-* for +-3 V at the TIA output and never slews after a code change.
+* for +-3 V at the TIA output and never slews after a code change. The drop
+* cannot be larger, because the tail needs 0.25 V and the pair 0.89 V at
+* 2.25 V and -40 C.
 xmotail otatail pbias VDD VDD sg13_hv_pmos w=8u l=1u ng=1 as=3.04p ad=3.04p ps=16.76u pd=16.76u
 xrodeg_p otatail otasourcep VSS rppd w=2u l=923u
 xrodeg_n otatail otasourcen VSS rppd w=2u l=923u
@@ -145,10 +147,11 @@ xmo7 trim otaout VSS VSS sg13_hv_nmos w=4u l=2u ng=1 as=1.52p ad=1.52p ps=8.76u 
 xmo8 trim pbias VDD VDD sg13_hv_pmos w=16u l=1u ng=2 as=6.08p ad=3.04p ps=33.52u pd=16.76u
 
 * Miller integrating capacitor
-* 49 pF. The 8.5 kOhm series resistor is tuned so that the loop phase
-* stays near -90 deg up to 1 MHz, because a lead there lowers and a lag
-* there peaks the transimpedance below 3 MHz.
-* Nine units, because the kit allows at most 5625 um2 in one MIM.
+* 98 pF in two plates, which puts the loop's crossover near 80 kHz, clear
+* of the sense and trim filter poles near 1 MHz. The 20 kOhm series
+* resistor, twice 1/gm of the output stage, puts the Miller zero in the left
+* half-plane near 160 kHz.
+* Eighteen units, because the kit allows at most 5625 um2 in one MIM
 xcint_1 otaout millermid cap_cmim w=60u l=60u
 xcint_2 otaout millermid cap_cmim w=60u l=60u
 xcint_3 otaout millermid cap_cmim w=60u l=60u
@@ -158,7 +161,16 @@ xcint_6 otaout millermid cap_cmim w=60u l=60u
 xcint_7 otaout millermid cap_cmim w=60u l=60u
 xcint_8 otaout millermid cap_cmim w=60u l=60u
 xcint_9 otaout millermid cap_cmim w=60u l=60u
-xrz millermid trim VSS rppd w=1u l=32u
+xcint_10 otaout millermid cap_cmim w=60u l=60u
+xcint_11 otaout millermid cap_cmim w=60u l=60u
+xcint_12 otaout millermid cap_cmim w=60u l=60u
+xcint_13 otaout millermid cap_cmim w=60u l=60u
+xcint_14 otaout millermid cap_cmim w=60u l=60u
+xcint_15 otaout millermid cap_cmim w=60u l=60u
+xcint_16 otaout millermid cap_cmim w=60u l=60u
+xcint_17 otaout millermid cap_cmim w=60u l=60u
+xcint_18 otaout millermid cap_cmim w=60u l=60u
+xrz millermid trim VSS rppd w=1u l=75u
 
 * Trim gate filter
 * Roll off the integrator's output noise above 1 MHz. The small series
@@ -201,14 +213,15 @@ xrdn XN clampref VSS rppd w=0.5u l=242u
 xccl clampbase VSS cap_cmim w=25u l=25u
 
 * X common-mode limit
-* The limit devices conduct about 0.1 uA at idle and 100 uA with X 0.2 V
+* The limit devices conduct about 0.01 uA at idle and 100 uA with X 0.3 V
 * above VXR. They hold X down after a code change, faster than the CMFB can
-* slew its gate, and while stage 1 is still unbiased. Their replica takes
-* 1 uA from VXR, which moves the X common mode by about 3 mV.
+* slew its gate, and while stage 1 is still unbiased. The threshold sits
+* above the 0.22 V that a 600 uA echo at gain 1 lifts one X node. Their
+* replica takes 1 uA from VXR, which moves the X common mode by about 3 mV.
 xmlimit_ref limitref limitref VXR VDD sg13_hv_pmos w=1u l=0.45u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u
 xmlimit_sink limitref IBT VSS VSS sg13_hv_nmos w=1u l=5u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u
 xmlimit_lift limitgate pbias VDD VDD sg13_hv_pmos w=0.8u l=1u ng=1 as=0.304p ad=0.304p ps=2.36u pd=2.36u
-xrlimit limitgate limitref VSS rppd w=0.5u l=385u
+xrlimit limitgate limitref VSS rppd w=0.5u l=577u
 xmlimp VSS limitgate XP VDD sg13_hv_pmos w=100u l=0.45u ng=10 as=22.8p ad=19p ps=124.56u pd=103.8u
 xmlimn VSS limitgate XN VDD sg13_hv_pmos w=100u l=0.45u ng=10 as=22.8p ad=19p ps=124.56u pd=103.8u
 

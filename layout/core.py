@@ -709,7 +709,7 @@ def tia_modules(layout):
         (mos("tia_mtr", "pmos", 10, 0.45, 1, "trimref", "trimref", "replica", "replica"),
          mos("tia_mtrs", "nmos", 1.4, 1, 1, "trimref", "IBT", "VSS", "VSS")),
         (res("tia_rtr", 1, 84, "VDD", "replica"), res("tia_rtf", 0.5, 192, "trimref", "trimfilter")),
-        (res("tia_rtl", 1, 76, "trim", "trimlow"), res("tia_rz", 1, 32, "millermid", "trim")),
+        (res("tia_rtl", 1, 76, "trim", "trimlow"), res("tia_rz", 1, 75, "millermid", "trim")),
         (res("tia_rtg", 2, 0.5, "trimlow", "trimgate"), res("tia_rcg", 0.5, 19, "sense", "sensegate")),
         (mos("tia_mm1", "nmos", 2, 1, 1, "cmfbdiode", "sensegate", "cms1", "VSS"),
          mos("tia_mm2", "nmos", 2, 1, 1, "gate", "VXR", "cms2", "VSS")),
@@ -724,12 +724,12 @@ def tia_modules(layout):
          mos("tia_mlimref", "pmos", 1, 0.45, 1, "limitref", "limitref", "VXR", "VDD")),
         (mos("tia_mlimsink", "nmos", 1, 5, 1, "limitref", "IBT", "VSS", "VSS"),
          mos("tia_mlimlift", "pmos", 0.8, 1, 1, "limitgate", "pbias", "VDD", "VDD")),
-        (res("tia_rlimit", 0.5, 385, "limitgate", "limitref"),
+        (res("tia_rlimit", 0.5, 577, "limitgate", "limitref"),
          mos("tia_mo8", "pmos", 16, 1, 2, "trim", "pbias", "VDD", "VDD")),
         (mos("tia_motail", "pmos", 8, 1, 1, "otatail", "pbias", "VDD", "VDD"), None),
         (units("tia_mold", "nmos", 20, 20, 1, 8, "otadiode", "otadiode", "mirrord", "VSS"),
          units("tia_molo", "nmos", 20, 20, 1, 8, "otaout", "otadiode", "mirroro", "VSS")),
-        (cap_module(layout, "tia_cint", 60, [("otaout", "millermid")] * 9, 3),
+        (cap_module(layout, "tia_cint", 60, [("otaout", "millermid")] * 18, 6),
          cap_module(layout, "tia_cg", 57.5, [("gate", "VDD")] * 4, 2)),
     ]
     return ([stage2], upper_pairs), ([stage1], lower_pairs)
