@@ -134,3 +134,91 @@ operating point in a run of its own, and the 5 uA echo at gain 1 gives
 8477.0 ps in both benches at tt (`signoff sim signoff/kulta.toml walk
 --corner tt`, 2026-12-20). The short runs also need less simulated time
 than the bursts did.
+
+Arm hysteresis closed a latch at DC
+-----------------------------------
+With the new TIA offset integrator, the whole channel's operating point
+failed at tt: dynamic and true gmin stepping, source stepping and the ramped
+transient fallback all stopped, with the PTAT core's diode named last
+(operating-point decks of the whole channel, 2026-12-20). The same decks
+converged by gmin stepping at once with the arm's inputs held at a fixed
+level, and with the arm's hysteresis current switched off, at tt and
+ss_hot. Options for more gmin and source steps, a larger iteration limit, a
+shunt conductance on every node, tighter tolerances and a node set on the
+arm's outputs did not help, nor did degenerating the hysteresis pair. The
+hysteresis was steered from the arm's outputs at DC, so a latch closed
+through the three comparator stages, the threshold resistors and the TIA
+offset loop. The steering gates now follow the outputs through a 100 ns
+high-pass and rest at their common mode, so the hysteresis current splits
+evenly at DC and steers fully during an echo. The threshold resistors went
+from 1.75 to 2 kOhm and the hysteresis current from 1.43 to 2.5 uA, so that
+the trip point stays at 20 mV and the release at 15 mV. The same decks then
+converged by gmin stepping for every code at tt, ss_hot, ss_cold and
+ff_cold, and in 8 mismatch seeds at tt and ss_hot. Note that the release
+point holds for about 100 ns after a trip, which covers the echo.
+
+TIA offset integrator, first attempts
+-------------------------------------
+An output stage at four times the mirror's current density left -0.63 mV
+of systematic offset and railed the integrator open-loop; its density now
+matches. A degenerated output stage put the Miller zero at 45 kHz, inside
+the loop, and the TIA output rang by +-1.4 V for 20 us after a code step;
+the plain 4/2 um stage replaced it. Halving the integrator current broke
+Newton at ff_cold for the front end, so the loop was slowed with
+capacitance instead (98 pF). Block decks of bias, quad and tia at tt and
+ff_cold, 2026-12-20, not committed.
+
+X common-mode limit
+-------------------
+A floor device from the CMFB gate to X conducted backwards, because the
+gate sits below X, and pinned X at 1.26 V; it was removed. A limit that
+acted 0.2 V above the X target stopped the 600 uA echo at gain 1 with
+"timestep too small"; it now acts at 0.3 V. Headroom runs of the front end
+at tt, 2026-12-20.
+
+VCN switch edges lifted the ladder top
+--------------------------------------
+With 100 ps edges on the VCN switch gates, a code change lifted the ladder
+top by 70 mV; X collapsed to 0.6 V, the quad's VCE fell to 0.02 V and another
+HBT reached 1.99 V (headroom runs at tt and ff_cold, 2026-12-20). A 200 kOhm
+resistor in series with each VCN switch gate slows the edge to about
+100 ns.
+
+Post-amplifier saturated on large echoes
+----------------------------------------
+The walk curve rose by 21 ps from 8 to 600 uA at tt because the
+Cherry-Hooper's second stage ran out of range before the first stage
+limited, its feedback opened and its HBTs reached +0.73 V base-collector;
+the post's swing then drove the comparator's first stage to +0.67 V. The
+first stage now limits first (its tail times Rf is about 0.3 V per side), the
+second stage has a larger tail, the post input sits 0.85 V below VDD and the
+comparator levels were reset. The largest forward base-collector voltage
+of the post and disc HBTs fell to 0.27 V at tt (scratch run with the
+largest echo of each band, 2026-12-20); the headroom bench now prints it as
+the post_saturation row.
+
+WALK step too fine
+------------------
+A quarter of the first cut's WALK step put the best code at the top of the
+range once the walk curve was monotonic (walk runs at tt, 2026-12-20). The
+step is 0.42 of the first cut's, 1.2 mV per code at the post output.
+
+Starved null integrator
+-----------------------
+A null integrator at 0.25 uA per side broke the operating point at code 01
+with WALK 4, which converged with the integrator's output tied to its
+input (operating-point decks at tt, 2026-12-20). It runs at 2.5 uA per side
+with degeneration, and 5 MOhm across its output bounds its DC gain.
+
+Quad layout
+-----------
+The first layout failed DRC with 93 EXTB.b errors, because rsil stripes at
+a 2.6 um pitch left the PCells' resistor blocks 0.24 um apart; the pitch is
+2.7 um. LVS found one emitter resistor with a floating end, because the
+resistor block was wider than the ring's bottom strip; a Metal1 ground rail
+now joins the stripe ends. The first routing ran XP and XN side by side in
+every row and coupled them by 86 fF; interleaving the base tracks brought
+this to 28.5 fF, and shield tracks balance XP and XN within 1 fF. The row
+order of the schematic follows the layout, which pairs each straight unit
+with a crossed twin in the same column. (`signoff run signoff/quad.toml`,
+2026-12-20.)
