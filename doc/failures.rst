@@ -222,3 +222,12 @@ this to 28.5 fF, and shield tracks balance XP and XN within 1 fF. The row
 order of the schematic follows the layout, which pairs each straight unit
 with a crossed twin in the same column. (`signoff run signoff/quad.toml`,
 2026-12-20.)
+
+Self-heating stall in the arm
+-----------------------------
+The start-up bench stopped with "timestep too small" in the arm's third
+stage at ff, 85 C and 2.25 V, a crossed corner, after the arm's hysteresis
+was moved behind a high-pass. With self-heating off in the arm's HBTs the
+same deck settled 2.9 us after the ramp (scratch copies of the bench's run
+folder, 2026-12-20). The arm's units dissipate tens of uW, so self-heating is
+off in all of them, as in the PTAT core.

@@ -51,9 +51,11 @@ def pulse(folder):
 
 def pulse2(folder):
     vectors = rawfile.read(folder / "pulse2.raw")
-    ok, reason, _ = measure.pulse_check(vectors["time"], output(vectors), ECHO_START)
+    ok, reason, delay_s = measure.pulse_check(vectors["time"], output(vectors), ECHO_START)
     print(f"2 uA at gain 1: {'correct' if ok else 'wrong'}, {reason}")
     figure("pulse_ok", 1 if ok else 0)
+    if delay_s is not None:
+        figure("delay_ps", delay_s * 1e12)
 
 
 def mc(folder):
@@ -149,22 +151,16 @@ def headroom(folder):
             sides.append(sum(current for device, current in emitter_current.items() if devices[device][2] == side))
         totals[code] = sum(emitter_current.values())
         print(f"code {code}: quad emitter current {totals[code] * 1e3:.4f} mA")
-    for code in ("10", "00"):
-        vectors = rawfile.read(folder / f"echo_{code}.raw")
-        for name, (collector, _, emitter) in devices.items():
+    running = [(f"600 uA echo at code {code}", f"echo_{code}.raw") for code in ("10", "00")]
+    running += [(f"code change {step.replace('_', ' to ')}", f"step_{step}.raw") for step in ("00_10", "10_00")]
+    for label, name in running:
+        vectors = rawfile.read(folder / name)
+        for device, (collector, _, emitter) in devices.items():
             vce = voltage(vectors, collector) - voltage(vectors, emitter)
             vce_max = max(vce_max, float(vce.max()))
-            if name in quad:
+            if device in quad:
                 quad_min = min(quad_min, float(vce.min()))
-        print(f"600 uA echo at code {code}: running VCE max {vce_max:.3f} V, quad VCE min {quad_min:.3f} V")
-    for step in ("00_10", "10_00"):
-        vectors = rawfile.read(folder / f"step_{step}.raw")
-        for name, (collector, _, emitter) in devices.items():
-            vce = voltage(vectors, collector) - voltage(vectors, emitter)
-            vce_max = max(vce_max, float(vce.max()))
-            if name in quad:
-                quad_min = min(quad_min, float(vce.min()))
-        print(f"code change {step.replace('_', ' to ')}: running VCE max {vce_max:.3f} V, quad VCE min {quad_min:.3f} V")
+        print(f"{label}: running VCE max {vce_max:.3f} V, quad VCE min {quad_min:.3f} V")
     vbc_max = forward_vbc(rawfile.read(folder / "echo_10.raw"), devices, (".xpost.", ".xdisc."))
     print(f"600 uA echo at code 10: largest forward base-collector voltage of the post and disc HBTs {vbc_max:.3f} V")
     step = max(abs(total - totals["00"]) for total in totals.values()) / totals["00"]

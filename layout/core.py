@@ -136,13 +136,14 @@ def quad_array(draw):
     trunk_right = trunk_x("right", RIGHT_TRUNKS[0]) + TRUNK_WIDTH / 2
 
     # Place the units, wire the live ones and short the dummies
+    stubs = {}
     for row in range(LIVE_ROWS + 2):
         for column in range(LIVE_COLUMNS + 2):
             x, y = unit_origin(row, column)
             draw.place("npn13G2", {"Nx": 1}, x, y)
             live = 0 < row <= LIVE_ROWS and 0 < column <= LIVE_COLUMNS
             if live:
-                unit_routes(draw, row, column, x, y)
+                stubs[row, column] = unit_routes(draw, row, column, x, y)
             else:
                 dummy_short(draw, row, column, x, y)
 
@@ -165,6 +166,7 @@ def quad_array(draw):
             x = trunk_x(side, net)
             low, high = trunk_span(net)
             draw.box("Metal4", x - TRUNK_WIDTH / 2, low, x + TRUNK_WIDTH / 2, high)
+    return stubs
 
 
 def trunk_span(net):
@@ -189,6 +191,7 @@ def unit_routes(draw, row, column, x, y):
     draw.vias(1, stub, y + 1.13)
     draw.box("Metal2", stub - 0.37, y + 1.03, stub + 0.37, y + high)
     draw.vias(2, stub, y + (low + high) / 2)
+    collector_stub = high - 1.03
 
     # Run the base down to its track
     low, high = tracks["base"][nets["base"]]
@@ -200,6 +203,7 @@ def unit_routes(draw, row, column, x, y):
     # Drop Via2 onto the emitter's own Metal2
     low, high = tracks["emitter"][nets["emitter"]]
     draw.vias(2, x, y + (low + high) / 2)
+    return collector_stub
 
 
 def dummy_short(draw, row, column, x, y):
@@ -348,12 +352,37 @@ def bypass_caps(draw):
     draw.label("Metal3", "VCN", stack_x, (low + high) / 2)
 
 
+def collector_routes(stubs):
+    """Mean collector route of each device: its drawn Metal2 stub, the Metal3
+    track to the nearer trunk of its X net and the Metal4 trunk to the bar."""
+    lengths = {}
+    for (row, column), stub in stubs.items():
+        device = ROWS[row - 1][column - 1]
+        net = DEVICES[device]["collector"]
+        x, y = unit_origin(row, column)
+        low, high = row_tracks(row)["collector"][net]
+        track_y = y + (low + high) / 2
+        along = min(abs(trunk_x(side, net) - (x + COLLECTOR_STUB)) for side in ("left", "right"))
+        bar_low, bar_high = bar_y(net)
+        lengths.setdefault(device, []).append(stub + along + abs((bar_low + bar_high) / 2 - track_y))
+    return {device: sum(values) / len(values) for device, values in lengths.items()}
+
+
+def check_collector_routes(stubs):
+    """Fail when a straight route and the crossed route to the same X node differ."""
+    means = collector_routes(stubs)
+    for net, straight, crossed in (("XP", "q1", "q4"), ("XN", "q2", "q3")):
+        print(f"quad: {net} collector routes, straight {means[straight]:.3f} um, crossed {means[crossed]:.3f} um")
+        if abs(means[straight] - means[crossed]) > 0.005 * means[straight]:
+            raise SystemExit(f"quad: straight and crossed collector routes to {net} differ")
+
+
 def quad(layout):
     cell = layout.create_cell("quad")
     draw = Drawing(layout, cell)
 
     print("quad: unit array")
-    quad_array(draw)
+    check_collector_routes(quad_array(draw))
     bars(draw)
     print("quad: substrate ring")
     substrate_ring(draw)

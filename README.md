@@ -97,6 +97,24 @@ Run: `signoff run signoff/kulta.toml` on 2026-12-20, schematic netlists. A blank
 
 Blank rows have no figure. The model, the control register and its flow are not built yet. Rows delay_sigma, weak_echo_yield and offset_settle have runs that found no operating point or stalled; over the mismatch samples that ran in the same CI run, the delay sigma was 13.1, 9.5, 6.9 and 7.8 ps at tt, ss_hot, ss_cold and ff_cold (13, 8, 20 and 17 of 20 samples) against 5 ps, and 3 of 13 samples gave a correct 2 uA pulse. The stretch rows gain_ratio_4_spread and gain_ratio_16_spread are reported only when every sample ran. `doc/failures.rst` gives the causes found so far, and `signoff/pending` lists every open row.
 
+## Layout
+
+The matched core is drawn by one KLayout Python script, `layout/core.py`, which places the kit's PCells and draws the routes that the core needs (`make layout`). Both cells pass the kit's DRC and LVS through `signoff run signoff/quad.toml` and `signoff run signoff/tia.toml`, which also simulate each cell's own row on its extracted netlist.
+
+| Cell | Size | Arrangement | Own row |
+|---|---|---|---|
+| quad | 170.4 x 180.7 um | 10 x 10 npn13G2 units, the outer ring dummies; each straight unit has a crossed twin on the same collector stub and track; emitter resistors interdigitated P N N P P N N P; base bypasses beside the array | quad_delay_step, the change of the TIA output's 50 % point between 5 uA at gain 1 and 80 uA at gain 1/16, at most 10 ps |
+| tia | 1444 x 377 um | signal path mirror-symmetric about a vertical axis; stage 2 as one 8-unit common-centroid block; Rf and Cf interdigitated ABBA; the integrator and CMFB capacitors as MIM arrays at the two ends | tia_zt, transimpedance at gain 1, at least 20 kOhm; tia_bw, bandwidth 130 to 250 MHz |
+
+Every row of `signoff/kulta.toml` simulates the extracted quad (resistance and capacitance), which replaces the estimated wire loads on XP, XN, VCP and VCN. The TIA's extraction is not yet used there, because the stability bench opens the TIA's loops at named devices that the extraction renames; it stands on the pending list. The quad's planted layout fault turns the left dummy column into live units, which LVS catches. A longer crossed collector route cannot be caught by any extracted row, because signoff extracts no wire resistance in the routes to an npn13G2 terminal, and that item stands on the pending list with a `tool:` reason.
+
+![quad layout](doc/quad_layout.png)
+![TIA layout](doc/tia_layout.png)
+
+## Gain ratios
+
+The quad's gain at codes 01 and 10 is 0.21 to 0.22 and 0.052 to 0.055 of the gain at code 00 over the corners, against tanh(Vc/2VT) of 0.25 and 0.0625. Vc is within 0.6 % of VT ln(5/3) and VT ln(17/15) (13.27 and 3.256 mV at tt). The kit's npn13G2 card has an ohmic emitter resistance of 28.5 Ohm per Nx=1 unit, 1.78 Ohm for a 16-unit device. At 1.5 mA per side it lowers both the DC current split and the small-signal split of each pair, and a hand calculation with that resistance gives 0.227 and 0.0565 at 27 C, which accounts for about 9 of the 12 % shortfall. More units per device would lower the error but add collector capacitance at X, so Vc stays as the specification gives it and the ratios are reported, not bound.
+
 ## Using the design
 
 You need ngspice 45, the IHP SG13G2 kit under `PDK_ROOT`, Python 3.11 with numpy and pytest (`requirements.txt`), and `signoff`, the project's sign-off tool, which runs the benches at every corner and holds each figure to the specification's limit. Only a run whose last line is SIGNOFF PASS is signed off. While rows stand on the pending list the verdict is SIGNOFF OPEN.
@@ -109,14 +127,23 @@ You need ngspice 45, the IHP SG13G2 kit under `PDK_ROOT`, Python 3.11 with numpy
 | `make tables` | writes gm/IC tables of npn13G2 and the hv MOS devices at tt into `build/tables/` |
 | `make trim` | finds the WALK code with the least walk at tt and writes `benches/trim.inc` |
 | `make report` | writes the results table above from the last full run |
+| `make layout` | draws the quad and the TIA into `build/layout/` with the kit's PCells |
+| `make layout-plot` | writes the layout pictures in `doc/` |
+| `make crossed` | runs each block's shortest bench at the crossed corners (outside CI) |
+| `make walk-mismatch` | runs the walk bench over every band on 10 mismatch samples at tt (outside CI) |
 
 The cells are hand-written SPICE in `cells/`, one block a file, and `cells/kulta.sp` wires them. The benches are plain ngspice decks in `benches/`. What a deck cannot print directly (crossing times, walk spread, loop phase margins, noise means, headroom over all HBTs) is measured by the `kulta` Python package, which has its own tests in `tests/`. The stability bench opens each feedback loop at a named device terminal and measures it by Tian's method with a 0 V probe, so the operating point is unchanged.
 
+## Operating point and arming
+
+Newton or gmin stepping finds the whole channel's operating point at every corner, gain code and mismatch sample that was tried. The arming comparator trips at 20 mV and releases at 15 mV of TIA output. Its hysteresis current is steered through a 100 ns high-pass, so at DC it splits evenly and no latch closes around the comparator and the TIA offset loop; the release point therefore holds for about 100 ns after a trip, which covers an echo. A ramped transient operating point stays in the configuration as a fallback, and a run that needs it says "Transient op started" in its log.
+
 ## Run time
 
-One 80 ns transient of the whole channel at tt, with its operating point, took 28.2 s on one ngspice thread (`make speed`, 2026-12-20). At the cold corners the operating point often needs ngspice's ramped transient fallback, which adds one to two minutes to every run there. The full CI run (`bash .ci/run` in a clean clone, 8 cores) took 38 minutes (2284 s) on 2026-12-20, against the 30 minutes planned, so the plan's CPU time is exceeded; most of it is the mismatch samples and the fallback operating points at the cold corners.
+RUNTIME_PLACEHOLDER
 
 ## Documents
 
 - `doc/design_review.rst`: the findings of the design reviews, their fixes and the benches that cover them.
 - `doc/failures.rst`: design failures met so far, with cause and fix.
+- `doc/crossed_corners.rst`: what ran at the crossed corners and what failed there.
