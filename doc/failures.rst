@@ -223,11 +223,21 @@ order of the schematic follows the layout, which pairs each straight unit
 with a crossed twin in the same column. (`signoff run signoff/quad.toml`,
 2026-12-20.)
 
-Self-heating stall in the arm
------------------------------
+Self-heating stalls in switching stages
+---------------------------------------
 The start-up bench stopped with "timestep too small" in the arm's third
 stage at ff, 85 C and 2.25 V, a crossed corner, after the arm's hysteresis
 was moved behind a high-pass. With self-heating off in the arm's HBTs the
 same deck settled 2.9 us after the ramp (scratch copies of the bench's run
-folder, 2026-12-20). The arm's units dissipate tens of uW, so self-heating is
-off in all of them, as in the PTAT core.
+folder, 2026-12-20). The clean-clone CI run of 2026-12-20 (commit ba556d0)
+then stopped three benches the same way: headroom at tt in the TIA's stage 1
+during the 600 uA overload at gain 1, start-up at two corners in the arm,
+and the settle bench in a quad HBT when code 10 returned to 00. With the
+arm's self-heating off, start-up at ss_hot stopped in the post's second
+stage and settle at tt in the discriminator's stage 2 (scratch runs,
+2026-12-20). Every one of these stages switches one side to zero current,
+where the kit's thermal model stalls, as it did in the PTAT core. Self-heating
+is now off in every HBT of the arm, the post-amplifier and the
+discriminator; their units dissipate from tens of uW to about 0.5 mW. The
+quad and the TIA keep it, and the drawn quad's extracted netlist carries no
+such setting.

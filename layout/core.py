@@ -382,7 +382,7 @@ def quad(layout):
     draw = Drawing(layout, cell)
 
     print("quad: unit array")
-    check_collector_routes(quad_array(draw))
+    stubs = quad_array(draw)
     bars(draw)
     print("quad: substrate ring")
     substrate_ring(draw)
@@ -390,7 +390,7 @@ def quad(layout):
     emitter_resistors(draw)
     print("quad: bypass capacitors")
     bypass_caps(draw)
-    return cell
+    return cell, stubs
 
 
 # TIA: one row of modules on each side of a routing channel. Every net has
@@ -828,9 +828,11 @@ def main():
     layout = pya.Layout()
     layout.technology_name = "sg13g2"
     layout.dbu = 0.001
-    cell = quad(layout)
+    cell, stubs = quad(layout)
     layout.write(OUTPUT)
     print(f"quad: {cell.dbbox().width():.1f} x {cell.dbbox().height():.1f} um, written to {OUTPUT}")
+    # Check the routes after writing, so that LVS still sees a faulty array
+    check_collector_routes(stubs)
 
     layout = pya.Layout()
     layout.technology_name = "sg13g2"

@@ -140,7 +140,33 @@ Newton or gmin stepping finds the whole channel's operating point at every corne
 
 ## Run time
 
-RUNTIME_PLACEHOLDER
+The one full clean-clone run of this work (`bash .ci/run` with an empty HOME, commit ba556d0, 2026-12-20) spent 2285 s in the channel's `signoff run` on 8 cores, 38 minutes, against the 30 minutes planned. It stopped there with SIGNOFF FAIL: the headroom, startup and settle benches stalled in ngspice's time step in switching HBT stages (self-heating is off in the arm, post and discriminator since) and the planted arm fault no longer applied to the new arm (rewritten since). The quad and TIA configurations did not run in it; alone, `signoff run signoff/quad.toml` takes about 7 minutes and `signoff/tia.toml` about 1.5 minutes on 2 jobs.
+
+The table gives the time of each bench in that run, summed over its corners and samples, from each run folder's first and last file (`python3 -m kulta.cputime`). With 8 runs side by side on 8 cores it is close to CPU time; the stab bench runs its own four ngspice processes, so its CPU time is higher.
+
+| Bench | Runs | Seconds |
+|---|---|---|
+| ac | 4 | 147 |
+| gainstep | 4 | 630 |
+| headroom | 4 | 1730 |
+| jitter | 4 | 300 |
+| linearity | 4 | 337 |
+| mc | 80 | 3910 |
+| offset | 20 | 236 |
+| power | 1 | 26 |
+| pulse | 4 | 824 |
+| pulse2 | 20 | 997 |
+| quad_offset | 10 | 878 |
+| ratios | 10 | 376 |
+| settle | 2 | 426 |
+| stab | 4 | 459 |
+| startup | 4 | 632 |
+| walk | 4 | 2742 |
+| walk_gain1 | 10 | 3326 |
+| total | | 17974 |
+
+One 40 ns pulse run of the whole channel at tt, with its operating point, took 37 s on one ngspice thread while the machine was busy (`signoff sim signoff/kulta.toml pulse --corner tt`, 2026-12-20), so an 80 ns transient takes about a minute, twice the 30 s planned. The largest costs are the mismatch samples of the mc and walk_gain1 benches and the 14 single-echo runs of the walk bench at each corner.
+
 
 ## Documents
 
