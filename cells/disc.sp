@@ -60,74 +60,71 @@ xran ACTN ACTT VSS rppd w=1u l=15.25u b=0
 xmat ACTT IBD VSS VSS sg13_hv_nmos w=8u l=1u ng=1 as=3.04p ad=3.04p ps=16.76u pd=16.76u
 
 * first stage
-* Self-heating is off in every HBT of this block. Its limiting stages leave
-* one side at zero current, where the kit's thermal model stalled the time
-* step in start-up and code-change runs.
 * 9.4 uA per unit, 32 units a side, because this stage sits outside the null
-xq3p01 D1P POP EM3 VSS npn13G2 Nx=1 selft=0
-xq3p02 D1P POP EM3 VSS npn13G2 Nx=1 selft=0
-xq3p03 D1P POP EM3 VSS npn13G2 Nx=1 selft=0
-xq3p04 D1P POP EM3 VSS npn13G2 Nx=1 selft=0
-xq3p05 D1P POP EM3 VSS npn13G2 Nx=1 selft=0
-xq3p06 D1P POP EM3 VSS npn13G2 Nx=1 selft=0
-xq3p07 D1P POP EM3 VSS npn13G2 Nx=1 selft=0
-xq3p08 D1P POP EM3 VSS npn13G2 Nx=1 selft=0
-xq3p09 D1P POP EM3 VSS npn13G2 Nx=1 selft=0
-xq3p10 D1P POP EM3 VSS npn13G2 Nx=1 selft=0
-xq3p11 D1P POP EM3 VSS npn13G2 Nx=1 selft=0
-xq3p12 D1P POP EM3 VSS npn13G2 Nx=1 selft=0
-xq3p13 D1P POP EM3 VSS npn13G2 Nx=1 selft=0
-xq3p14 D1P POP EM3 VSS npn13G2 Nx=1 selft=0
-xq3p15 D1P POP EM3 VSS npn13G2 Nx=1 selft=0
-xq3p16 D1P POP EM3 VSS npn13G2 Nx=1 selft=0
-xq3p17 D1P POP EM3 VSS npn13G2 Nx=1 selft=0
-xq3p18 D1P POP EM3 VSS npn13G2 Nx=1 selft=0
-xq3p19 D1P POP EM3 VSS npn13G2 Nx=1 selft=0
-xq3p20 D1P POP EM3 VSS npn13G2 Nx=1 selft=0
-xq3p21 D1P POP EM3 VSS npn13G2 Nx=1 selft=0
-xq3p22 D1P POP EM3 VSS npn13G2 Nx=1 selft=0
-xq3p23 D1P POP EM3 VSS npn13G2 Nx=1 selft=0
-xq3p24 D1P POP EM3 VSS npn13G2 Nx=1 selft=0
-xq3p25 D1P POP EM3 VSS npn13G2 Nx=1 selft=0
-xq3p26 D1P POP EM3 VSS npn13G2 Nx=1 selft=0
-xq3p27 D1P POP EM3 VSS npn13G2 Nx=1 selft=0
-xq3p28 D1P POP EM3 VSS npn13G2 Nx=1 selft=0
-xq3p29 D1P POP EM3 VSS npn13G2 Nx=1 selft=0
-xq3p30 D1P POP EM3 VSS npn13G2 Nx=1 selft=0
-xq3p31 D1P POP EM3 VSS npn13G2 Nx=1 selft=0
-xq3p32 D1P POP EM3 VSS npn13G2 Nx=1 selft=0
-xq3n01 D1N PON EM3 VSS npn13G2 Nx=1 selft=0
-xq3n02 D1N PON EM3 VSS npn13G2 Nx=1 selft=0
-xq3n03 D1N PON EM3 VSS npn13G2 Nx=1 selft=0
-xq3n04 D1N PON EM3 VSS npn13G2 Nx=1 selft=0
-xq3n05 D1N PON EM3 VSS npn13G2 Nx=1 selft=0
-xq3n06 D1N PON EM3 VSS npn13G2 Nx=1 selft=0
-xq3n07 D1N PON EM3 VSS npn13G2 Nx=1 selft=0
-xq3n08 D1N PON EM3 VSS npn13G2 Nx=1 selft=0
-xq3n09 D1N PON EM3 VSS npn13G2 Nx=1 selft=0
-xq3n10 D1N PON EM3 VSS npn13G2 Nx=1 selft=0
-xq3n11 D1N PON EM3 VSS npn13G2 Nx=1 selft=0
-xq3n12 D1N PON EM3 VSS npn13G2 Nx=1 selft=0
-xq3n13 D1N PON EM3 VSS npn13G2 Nx=1 selft=0
-xq3n14 D1N PON EM3 VSS npn13G2 Nx=1 selft=0
-xq3n15 D1N PON EM3 VSS npn13G2 Nx=1 selft=0
-xq3n16 D1N PON EM3 VSS npn13G2 Nx=1 selft=0
-xq3n17 D1N PON EM3 VSS npn13G2 Nx=1 selft=0
-xq3n18 D1N PON EM3 VSS npn13G2 Nx=1 selft=0
-xq3n19 D1N PON EM3 VSS npn13G2 Nx=1 selft=0
-xq3n20 D1N PON EM3 VSS npn13G2 Nx=1 selft=0
-xq3n21 D1N PON EM3 VSS npn13G2 Nx=1 selft=0
-xq3n22 D1N PON EM3 VSS npn13G2 Nx=1 selft=0
-xq3n23 D1N PON EM3 VSS npn13G2 Nx=1 selft=0
-xq3n24 D1N PON EM3 VSS npn13G2 Nx=1 selft=0
-xq3n25 D1N PON EM3 VSS npn13G2 Nx=1 selft=0
-xq3n26 D1N PON EM3 VSS npn13G2 Nx=1 selft=0
-xq3n27 D1N PON EM3 VSS npn13G2 Nx=1 selft=0
-xq3n28 D1N PON EM3 VSS npn13G2 Nx=1 selft=0
-xq3n29 D1N PON EM3 VSS npn13G2 Nx=1 selft=0
-xq3n30 D1N PON EM3 VSS npn13G2 Nx=1 selft=0
-xq3n31 D1N PON EM3 VSS npn13G2 Nx=1 selft=0
-xq3n32 D1N PON EM3 VSS npn13G2 Nx=1 selft=0
+xq3p01 D1P POP EM3 VSS npn13G2 Nx=1
+xq3p02 D1P POP EM3 VSS npn13G2 Nx=1
+xq3p03 D1P POP EM3 VSS npn13G2 Nx=1
+xq3p04 D1P POP EM3 VSS npn13G2 Nx=1
+xq3p05 D1P POP EM3 VSS npn13G2 Nx=1
+xq3p06 D1P POP EM3 VSS npn13G2 Nx=1
+xq3p07 D1P POP EM3 VSS npn13G2 Nx=1
+xq3p08 D1P POP EM3 VSS npn13G2 Nx=1
+xq3p09 D1P POP EM3 VSS npn13G2 Nx=1
+xq3p10 D1P POP EM3 VSS npn13G2 Nx=1
+xq3p11 D1P POP EM3 VSS npn13G2 Nx=1
+xq3p12 D1P POP EM3 VSS npn13G2 Nx=1
+xq3p13 D1P POP EM3 VSS npn13G2 Nx=1
+xq3p14 D1P POP EM3 VSS npn13G2 Nx=1
+xq3p15 D1P POP EM3 VSS npn13G2 Nx=1
+xq3p16 D1P POP EM3 VSS npn13G2 Nx=1
+xq3p17 D1P POP EM3 VSS npn13G2 Nx=1
+xq3p18 D1P POP EM3 VSS npn13G2 Nx=1
+xq3p19 D1P POP EM3 VSS npn13G2 Nx=1
+xq3p20 D1P POP EM3 VSS npn13G2 Nx=1
+xq3p21 D1P POP EM3 VSS npn13G2 Nx=1
+xq3p22 D1P POP EM3 VSS npn13G2 Nx=1
+xq3p23 D1P POP EM3 VSS npn13G2 Nx=1
+xq3p24 D1P POP EM3 VSS npn13G2 Nx=1
+xq3p25 D1P POP EM3 VSS npn13G2 Nx=1
+xq3p26 D1P POP EM3 VSS npn13G2 Nx=1
+xq3p27 D1P POP EM3 VSS npn13G2 Nx=1
+xq3p28 D1P POP EM3 VSS npn13G2 Nx=1
+xq3p29 D1P POP EM3 VSS npn13G2 Nx=1
+xq3p30 D1P POP EM3 VSS npn13G2 Nx=1
+xq3p31 D1P POP EM3 VSS npn13G2 Nx=1
+xq3p32 D1P POP EM3 VSS npn13G2 Nx=1
+xq3n01 D1N PON EM3 VSS npn13G2 Nx=1
+xq3n02 D1N PON EM3 VSS npn13G2 Nx=1
+xq3n03 D1N PON EM3 VSS npn13G2 Nx=1
+xq3n04 D1N PON EM3 VSS npn13G2 Nx=1
+xq3n05 D1N PON EM3 VSS npn13G2 Nx=1
+xq3n06 D1N PON EM3 VSS npn13G2 Nx=1
+xq3n07 D1N PON EM3 VSS npn13G2 Nx=1
+xq3n08 D1N PON EM3 VSS npn13G2 Nx=1
+xq3n09 D1N PON EM3 VSS npn13G2 Nx=1
+xq3n10 D1N PON EM3 VSS npn13G2 Nx=1
+xq3n11 D1N PON EM3 VSS npn13G2 Nx=1
+xq3n12 D1N PON EM3 VSS npn13G2 Nx=1
+xq3n13 D1N PON EM3 VSS npn13G2 Nx=1
+xq3n14 D1N PON EM3 VSS npn13G2 Nx=1
+xq3n15 D1N PON EM3 VSS npn13G2 Nx=1
+xq3n16 D1N PON EM3 VSS npn13G2 Nx=1
+xq3n17 D1N PON EM3 VSS npn13G2 Nx=1
+xq3n18 D1N PON EM3 VSS npn13G2 Nx=1
+xq3n19 D1N PON EM3 VSS npn13G2 Nx=1
+xq3n20 D1N PON EM3 VSS npn13G2 Nx=1
+xq3n21 D1N PON EM3 VSS npn13G2 Nx=1
+xq3n22 D1N PON EM3 VSS npn13G2 Nx=1
+xq3n23 D1N PON EM3 VSS npn13G2 Nx=1
+xq3n24 D1N PON EM3 VSS npn13G2 Nx=1
+xq3n25 D1N PON EM3 VSS npn13G2 Nx=1
+xq3n26 D1N PON EM3 VSS npn13G2 Nx=1
+xq3n27 D1N PON EM3 VSS npn13G2 Nx=1
+xq3n28 D1N PON EM3 VSS npn13G2 Nx=1
+xq3n29 D1N PON EM3 VSS npn13G2 Nx=1
+xq3n30 D1N PON EM3 VSS npn13G2 Nx=1
+xq3n31 D1N PON EM3 VSS npn13G2 Nx=1
+xq3n32 D1N PON EM3 VSS npn13G2 Nx=1
 xmt3 EM3 IBD VSS VSS sg13_hv_nmos w=240u l=1u ng=24 as=47.5p ad=47.5p ps=259.5u pd=259.5u
 * The high level sits 0.2 V below VDD, also the dump cascode bias, and the swing is 0.3 V.
 * The low level then stays within 0.3 V of the highest post output, so the pair does not saturate.
@@ -136,32 +133,32 @@ xrl1p S1 D1P VSS rppd w=4u l=7.56u b=0
 xrl1n S1 D1N VSS rppd w=4u l=7.56u b=0
 
 * second stage data pair
-xq4p01 D2N D1P EM4 VSS npn13G2 Nx=1 selft=0
-xq4p02 D2N D1P EM4 VSS npn13G2 Nx=1 selft=0
-xq4p03 D2N D1P EM4 VSS npn13G2 Nx=1 selft=0
-xq4p04 D2N D1P EM4 VSS npn13G2 Nx=1 selft=0
-xq4n01 D2P D1N EM4 VSS npn13G2 Nx=1 selft=0
-xq4n02 D2P D1N EM4 VSS npn13G2 Nx=1 selft=0
-xq4n03 D2P D1N EM4 VSS npn13G2 Nx=1 selft=0
-xq4n04 D2P D1N EM4 VSS npn13G2 Nx=1 selft=0
+xq4p01 D2N D1P EM4 VSS npn13G2 Nx=1
+xq4p02 D2N D1P EM4 VSS npn13G2 Nx=1
+xq4p03 D2N D1P EM4 VSS npn13G2 Nx=1
+xq4p04 D2N D1P EM4 VSS npn13G2 Nx=1
+xq4n01 D2P D1N EM4 VSS npn13G2 Nx=1
+xq4n02 D2P D1N EM4 VSS npn13G2 Nx=1
+xq4n03 D2P D1N EM4 VSS npn13G2 Nx=1
+xq4n04 D2P D1N EM4 VSS npn13G2 Nx=1
 * Keep 20 uA in the data pair while disarmed to hold its VCE below 1.4 V.
 xmk4 EM4 IBD VSS VSS sg13_hv_nmos w=8u l=1u ng=1 as=3.04p ad=3.04p ps=16.76u pd=16.76u
 
 * dump cascode
-xq4d01 D2P S1 EMD VSS npn13G2 Nx=1 selft=0
-xq4d02 D2P S1 EMD VSS npn13G2 Nx=1 selft=0
-xq4d03 D2P S1 EMD VSS npn13G2 Nx=1 selft=0
-xq4d04 D2P S1 EMD VSS npn13G2 Nx=1 selft=0
+xq4d01 D2P S1 EMD VSS npn13G2 Nx=1
+xq4d02 D2P S1 EMD VSS npn13G2 Nx=1
+xq4d03 D2P S1 EMD VSS npn13G2 Nx=1
+xq4d04 D2P S1 EMD VSS npn13G2 Nx=1
 
 * arm steering
-xq5p01 EM4 ARMP EM5 VSS npn13G2 Nx=1 selft=0
-xq5p02 EM4 ARMP EM5 VSS npn13G2 Nx=1 selft=0
-xq5p03 EM4 ARMP EM5 VSS npn13G2 Nx=1 selft=0
-xq5p04 EM4 ARMP EM5 VSS npn13G2 Nx=1 selft=0
-xq5n01 EMD ARMN EM5 VSS npn13G2 Nx=1 selft=0
-xq5n02 EMD ARMN EM5 VSS npn13G2 Nx=1 selft=0
-xq5n03 EMD ARMN EM5 VSS npn13G2 Nx=1 selft=0
-xq5n04 EMD ARMN EM5 VSS npn13G2 Nx=1 selft=0
+xq5p01 EM4 ARMP EM5 VSS npn13G2 Nx=1
+xq5p02 EM4 ARMP EM5 VSS npn13G2 Nx=1
+xq5p03 EM4 ARMP EM5 VSS npn13G2 Nx=1
+xq5p04 EM4 ARMP EM5 VSS npn13G2 Nx=1
+xq5n01 EMD ARMN EM5 VSS npn13G2 Nx=1
+xq5n02 EMD ARMN EM5 VSS npn13G2 Nx=1
+xq5n03 EMD ARMN EM5 VSS npn13G2 Nx=1
+xq5n04 EMD ARMN EM5 VSS npn13G2 Nx=1
 * 0.8 mA with only about 0.45 V of drain headroom at 2.25 V and -40 C
 xmt5 EM5 IBD VSS VSS sg13_hv_nmos w=320u l=1u ng=32 as=62.7p ad=62.7p ps=342.5u pd=342.5u
 
@@ -172,14 +169,14 @@ xrl2p S2 D2P VSS rppd w=2u l=2.21u b=0
 xrl2n S2 D2N VSS rppd w=2u l=2.21u b=0
 
 * output stage
-xq6p01 OUTN D2P EM6 VSS npn13G2 Nx=1 selft=0
-xq6p02 OUTN D2P EM6 VSS npn13G2 Nx=1 selft=0
-xq6p03 OUTN D2P EM6 VSS npn13G2 Nx=1 selft=0
-xq6p04 OUTN D2P EM6 VSS npn13G2 Nx=1 selft=0
-xq6n01 OUTP D2N EM6 VSS npn13G2 Nx=1 selft=0
-xq6n02 OUTP D2N EM6 VSS npn13G2 Nx=1 selft=0
-xq6n03 OUTP D2N EM6 VSS npn13G2 Nx=1 selft=0
-xq6n04 OUTP D2N EM6 VSS npn13G2 Nx=1 selft=0
+xq6p01 OUTN D2P EM6 VSS npn13G2 Nx=1
+xq6p02 OUTN D2P EM6 VSS npn13G2 Nx=1
+xq6p03 OUTN D2P EM6 VSS npn13G2 Nx=1
+xq6p04 OUTN D2P EM6 VSS npn13G2 Nx=1
+xq6n01 OUTP D2N EM6 VSS npn13G2 Nx=1
+xq6n02 OUTP D2N EM6 VSS npn13G2 Nx=1
+xq6n03 OUTP D2N EM6 VSS npn13G2 Nx=1
+xq6n04 OUTP D2N EM6 VSS npn13G2 Nx=1
 xmt6 EM6 IBD VSS VSS sg13_hv_nmos w=400u l=1u ng=40 as=77.9p ad=77.9p ps=425.6u pd=425.6u
 * 0.35 V swing a side holds the output pair's base-collector forward bias under 0.3 V
 xrop VDD OUTP VSS rppd w=2u l=2.3u b=0
