@@ -176,9 +176,10 @@ channel, and E1 to E4 from a review of the revised plan.
        closed a latch through the comparator and the TIA offset loop. Its
        steering gates now follow the outputs through a 100 ns high-pass, so
        at DC the hysteresis current splits evenly. The disc's null
-       integrator has a bounded DC gain. Self-heating is off in the arm,
-       post and discriminator HBTs, whose switching stages stalled the
-       kit's thermal model at zero current in transients.
+       integrator has a bounded DC gain. Self-heating is off in the arm's
+       HBTs, whose switching stages stalled the kit's thermal model at zero
+       current in transients; such stalls remain in the post and
+       discriminator (see doc/failures.rst).
      - every bench at every corner; the CI run's logs are searched for the
        transient fallback (see the README)
    * - D7

@@ -229,15 +229,17 @@ The start-up bench stopped with "timestep too small" in the arm's third
 stage at ff, 85 C and 2.25 V, a crossed corner, after the arm's hysteresis
 was moved behind a high-pass. With self-heating off in the arm's HBTs the
 same deck settled 2.9 us after the ramp (scratch copies of the bench's run
-folder, 2026-12-20). The clean-clone CI run of 2026-12-20 (commit ba556d0)
-then stopped three benches the same way: headroom at tt in the TIA's stage 1
-during the 600 uA overload at gain 1, start-up at two corners in the arm,
-and the settle bench in a quad HBT when code 10 returned to 00. With the
-arm's self-heating off, start-up at ss_hot stopped in the post's second
-stage and settle at tt in the discriminator's stage 2 (scratch runs,
-2026-12-20). Every one of these stages switches one side to zero current,
-where the kit's thermal model stalls, as it did in the PTAT core. Self-heating
-is now off in every HBT of the arm, the post-amplifier and the
-discriminator; their units dissipate from tens of uW to about 0.5 mW. The
-quad and the TIA keep it, and the drawn quad's extracted netlist carries no
-such setting.
+folder, 2026-12-20), so self-heating is off in every arm unit; they
+dissipate tens of uW. The clean-clone CI run of 2026-12-20 (commit ba556d0,
+before that change) stopped three benches the same way: headroom at tt in
+the TIA's stage 1 during the 600 uA overload at gain 1, start-up at two
+corners in the arm, and the settle bench in a quad HBT when code 10
+returned to 00. With the arm's self-heating off, headroom at tt ran through,
+but start-up at ss_hot stopped in the post's second stage and settle at tt
+in the discriminator's stage 2 (scratch runs, 2026-12-20). Every one of
+these stages switches one side to zero current, where the kit's thermal
+model stalls, as it did in the PTAT core. Turning self-heating off in the
+post and discriminator as well made the whole channel's operating point
+fail at tt, in an off device of the extracted quad, whose netlist carries no
+self-heating setting (full run of 2026-12-20 in a work tree), so that change
+was reverted. The remaining stalls stand on the pending list.

@@ -52,7 +52,7 @@ The photocurrent leaves the anode, so the echo current flows into INP and out of
 
 ## Results
 
-Every figure below is from the CI run of 2026-12-20 (`bash .ci/run` in a clean clone), on the transistor-level schematic with estimated wire loads on the inter-block nets; no figure comes from an extracted layout or from a model yet. The rows are the specification's, held by `signoff run signoff/kulta.toml` at four corners: tt (2.5 V, 27 C), ss_hot (2.25 V, 85 C), ss_cold (2.25 V, -40 C) and ff_cold (2.75 V, -40 C). Rows with mismatch give the statistic of their fixed-seed samples. Rows that are not met are listed, with their reasons, in `signoff/pending`.
+Every figure below is from `signoff run signoff/kulta.toml` of 2026-12-20 on the final cells, in a work tree rather than a clean clone, with the quad extracted from its layout and the other blocks as transistor-level schematics with estimated wire loads on the inter-block nets; no figure comes from a model yet. The rows are the specification's, held by `signoff run signoff/kulta.toml` at four corners: tt (2.5 V, 27 C), ss_hot (2.25 V, 85 C), ss_cold (2.25 V, -40 C) and ff_cold (2.75 V, -40 C). Rows with mismatch give the statistic of their fixed-seed samples. Rows that are not met are listed, with their reasons, in `signoff/pending`.
 
 <!-- results: written by `make report` (kulta/report.py) -->
 Run: `signoff run signoff/kulta.toml` on 2026-12-20, schematic netlists. A blank cell was not measured at that corner.
@@ -95,7 +95,7 @@ Run: `signoff run signoff/kulta.toml` on 2026-12-20, schematic netlists. A blank
 | gain_ratio_16_spread | reported |  |  |  |  |  |
 <!-- end of results -->
 
-Blank rows have no figure. The model, the control register and its flow are not built yet. Rows delay_sigma, weak_echo_yield and offset_settle have runs that found no operating point or stalled; over the mismatch samples that ran in the same CI run, the delay sigma was 13.1, 9.5, 6.9 and 7.8 ps at tt, ss_hot, ss_cold and ff_cold (13, 8, 20 and 17 of 20 samples) against 5 ps, and 3 of 13 samples gave a correct 2 uA pulse. The stretch rows gain_ratio_4_spread and gain_ratio_16_spread are reported only when every sample ran. `doc/failures.rst` gives the causes found so far, and `signoff/pending` lists every open row.
+A blank cell was not measured, either because the row is judged at fewer corners or because its bench stopped there. Every row that is not met, and every bench that stopped, stands on `signoff/pending` with its reason. The main open rows are delay_sigma (13.0 ps at tt against 5 ps; the spread starts in the TIA loop and is not yet traced), and startup and the headroom rows at the corners where ngspice stalls in the kit's HBT self-heating model in a limiting stage of the post-amplifier or discriminator. The model, the control register and its flow are not built yet. `doc/failures.rst` gives the causes found so far.
 
 ## Layout
 
@@ -136,11 +136,11 @@ The cells are hand-written SPICE in `cells/`, one block a file, and `cells/kulta
 
 ## Operating point and arming
 
-Newton or gmin stepping finds the whole channel's operating point at every corner, gain code and mismatch sample that was tried. The arming comparator trips at 20 mV and releases at 15 mV of TIA output. Its hysteresis current is steered through a 100 ns high-pass, so at DC it splits evenly and no latch closes around the comparator and the TIA offset loop; the release point therefore holds for about 100 ns after a trip, which covers an echo. A ramped transient operating point stays in the configuration as a fallback, and a run that needs it says "Transient op started" in its log.
+Newton or gmin stepping finds the whole channel's operating point at every corner and gain code, and in all but 2 of the 80 mismatch samples of the mc bench in the full run of 2026-12-20 (two at ss_hot, where the PTAT core stalls the ramped fallback too). The arming comparator trips at 20 mV and releases at 15 mV of TIA output. Its hysteresis current is steered through a 100 ns high-pass, so at DC it splits evenly and no latch closes around the comparator and the TIA offset loop; the release point therefore holds for about 100 ns after a trip, which covers an echo. A ramped transient operating point stays in the configuration as a fallback, and a run that needs it says "Transient op started" in its log.
 
 ## Run time
 
-The one full clean-clone run of this work (`bash .ci/run` with an empty HOME, commit ba556d0, 2026-12-20) spent 2285 s in the channel's `signoff run` on 8 cores, 38 minutes, against the 30 minutes planned. It stopped there with SIGNOFF FAIL: the headroom, startup and settle benches stalled in ngspice's time step in switching HBT stages (self-heating is off in the arm, post and discriminator since) and the planted arm fault no longer applied to the new arm (rewritten since). The quad and TIA configurations did not run in it; alone, `signoff run signoff/quad.toml` takes about 7 minutes and `signoff/tia.toml` about 1.5 minutes on 2 jobs.
+The one full clean-clone run of this work (`bash .ci/run` with an empty HOME, commit ba556d0, 2026-12-20) spent 2285 s in the channel's `signoff run` on 8 cores, 38 minutes, against the 30 minutes planned. It stopped there with SIGNOFF FAIL: the headroom, startup and settle benches stalled in ngspice's time step in switching HBT stages (self-heating is off in the arm since; see doc/failures.rst) and the planted arm fault no longer applied to the new arm (rewritten since). The quad and TIA configurations did not run in it; alone, `signoff run signoff/quad.toml` takes about 7 minutes and `signoff/tia.toml` about 1.5 minutes on 2 jobs.
 
 The table gives the time of each bench in that run, summed over its corners and samples, from each run folder's first and last file (`python3 -m kulta.cputime`). With 8 runs side by side on 8 cores it is close to CPU time; the stab bench runs its own four ngspice processes, so its CPU time is higher.
 
