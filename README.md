@@ -55,47 +55,54 @@ The photocurrent leaves the anode, so the echo current flows into INP and out of
 Every figure below is from `signoff run signoff/kulta.toml` of 2026-12-20 on the final cells, in a work tree rather than a clean clone, with the quad extracted from its layout and the other blocks as transistor-level schematics with estimated wire loads on the inter-block nets; no figure comes from a model yet. The rows are the specification's, held by `signoff run signoff/kulta.toml` at four corners: tt (2.5 V, 27 C), ss_hot (2.25 V, 85 C), ss_cold (2.25 V, -40 C) and ff_cold (2.75 V, -40 C). Rows with mismatch give the statistic of their fixed-seed samples. Rows that are not met are listed, with their reasons, in `signoff/pending`.
 
 <!-- results: written by `make report` (kulta/report.py) -->
-Run: `signoff run signoff/kulta.toml` on 2026-12-20, schematic netlists. A blank cell was not measured at that corner.
+Run: `signoff run signoff/kulta.toml` on 2026-12-20, with the quad extracted from its layout and the other blocks as schematics. A blank cell was not measured at that corner.
 
 | Row | Limit | Unit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|---|
 | function_tt | at least 4 |  | 4 |  |  |  |
 | function | at least 4 |  | 4 | 4 | 4 | 4 |
-| delay_step | at most 10 | ps | 4.06 | 3.116 | 3.916 | 5.884 |
-| gain_ratio_4 | reported |  | 0.2218 | 0.2228 | 0.2097 | 0.2207 |
-| gain_ratio_16 | reported |  | 0.0552 | 0.05538 | 0.05187 | 0.05508 |
-| walk | at most 35 | ps | 12.48 | 16.85 | 10.08 | 16.67 |
-| noise | at most 10 | pA/rtHz | 8.56 | 8.481 | 7.531 | 8.643 |
-| transimpedance | at least 20 | kOhm | 23.17 | 25.59 | 25.11 | 20.6 |
-| bandwidth | 130 to 250 | MHz | 184.9 | 141.3 | 149.3 | 227.8 |
+| delay_step | at most 10 | ps | 2.648 | 1.907 | 3.638 | 4.584 |
+| gain_ratio_4 | reported |  | 0.2208 | 0.2218 | 0.2091 | 0.22 |
+| gain_ratio_16 | reported |  | 0.05493 | 0.05514 | 0.05174 | 0.0549 |
+| walk | at most 35 | ps | 17.08 | 19.07 | 28.41 | 21.71 |
+| noise | at most 10 | pA/rtHz | 8.872 | 8.688 | 7.768 | 9.132 |
+| transimpedance | at least 20 | kOhm | 23.35 | 25.64 | 25.36 | 21 |
+| bandwidth | 130 to 250 | MHz | 195 | 148.7 | 158.4 | 240.1 |
 | delay_sigma | at most 5 | ps |  |  |  |  |
-| power | at most 60 | mW | 35.38 |  |  |  |
-| vce_max | at most 1.5 | V | 1.284 | 1.197 | 1.317 | 1.381 |
-| quad_vce | at least 0.5 | V | 0.6795 | 0.5756 | 0.7109 | 0.7335 |
-| emitter_current | at most 1 | % | 0.1564 | 0.1487 | 0.1875 | 0.1549 |
-| input_bias | at least 600 | uA | 1525 | 1353 | 1301 | 1734 |
-| tia_loop | at least 45 | deg | 68.5 | 72.17 | 75.69 | 68.19 |
-| cmfb_loop | at least 45 | deg | 90.08 | 90.26 | 77.09 | 81.9 |
-| offset_loop | at least 45 | deg | 86.22 | 84.15 | 87.69 | 88.45 |
-| post_loop | at least 45 | deg | 83.89 | 86.26 | 86.99 | 80.9 |
-| bias_loop | at least 45 | deg | 82.69 | 83.51 | 76.6 | 77.88 |
-| startup | at most 20 | us | 8.825 | 12.28 | 15.79 | 7.163 |
+| power | at most 60 | mW | 34.75 |  |  |  |
+| vce_max | at most 1.5 | V |  |  |  |  |
+| quad_vce | at least 0.5 | V |  |  |  |  |
+| emitter_current | at most 1 | % |  |  |  |  |
+| input_bias | at least 600 | uA |  |  |  |  |
+| tia_loop | at least 45 | deg | 66.99 | 70.15 | 69.03 | 66.89 |
+| cmfb_loop | at least 45 | deg | 89.85 | 90.22 | 90.04 | 89.77 |
+| offset_loop | at least 45 | deg | 92.13 | 88.97 | 96.58 | 95.17 |
+| post_loop | at least 45 | deg | 78.11 | 79.41 | 78.3 | 77.86 |
+| bias_loop | at least 45 | deg | 82.63 | 83.94 | 83.64 | 81.82 |
+| startup | at most 20 | us |  |  |  |  |
 | model_walk | at most 10 | ps |  |  |  |  |
 | model_points | at least 200 |  |  |  |  |  |
-| jitter | at most 30 | ps | 23.48 | 20.9 | 19.15 | 26.47 |
+| jitter | at most 30 | ps | 22.81 | 20.05 | 18.67 | 26.72 |
 | logic_bench | at most 0 |  |  |  |  |  |
 | logic_reset | at most 0 |  |  |  |  |  |
 | flow_route | at most 0 |  |  |  |  |  |
 | flow_slack_slow | at least 0 | ns |  |  |  |  |
 | flow_slack_fast | at least 0 | ns |  |  |  |  |
 | weak_echo_yield | at least 0.9 |  |  |  |  |  |
-| tia_compression | at most 0.3 | % | 0.002413 | 0.06836 | 0.1623 | 0.00421 |
+| tia_compression | at most 0.3 | % | 0.05319 | 0.1484 | 0.06388 | 0.1636 |
 | offset_settle | at most 2 | mV |  |  |  |  |
+| tia_offset | at most 3 | mV |  |  |  |  |
+| post_saturation | at most 0.4 | V |  |  |  |  |
+| walk_mismatch | at most 35 | ps | 14.76 |  |  |  |
+| quad_offset_walk | at most 35 | ps | 2.884 |  |  |  |
+| quad_offset_vce | at most 1.5 | V | 1.286 |  |  |  |
 | gain_ratio_4_spread | reported |  |  |  |  |  |
 | gain_ratio_16_spread | reported |  |  |  |  |  |
 <!-- end of results -->
 
-A blank cell was not measured, either because the row is judged at fewer corners or because its bench stopped there. Every row that is not met, and every bench that stopped, stands on `signoff/pending` with its reason. The main open rows are delay_sigma (13.0 ps at tt against 5 ps; the spread starts in the TIA loop and is not yet traced), and startup and the headroom rows at the corners where ngspice stalls in the kit's HBT self-heating model in a limiting stage of the post-amplifier or discriminator. The model, the control register and its flow are not built yet. `doc/failures.rst` gives the causes found so far.
+The table keeps one value per row and corner as signoff records it. From the same run's folders: tia_offset has a sigma of 0.93 mV over 20 samples, weak_echo_yield is 20 of 20, the worst walk_mismatch sample is 24.5 ps, the worst quad_offset_walk 8.9 ps and quad_offset_vce 1.31 V, and the headroom bench gives vce_max 1.35, 1.26 and 1.38 V, quad_vce 0.68, 0.57 and 0.71 V, input_bias 1516, 1354 and 1290 uA, emitter_current 0.003 to 0.012 % and post_saturation 0.27, 0.25 and 0.29 V at tt, ss_hot and ss_cold; at ff_cold that bench stopped.
+
+A blank cell was not measured, either because the row is judged at fewer corners or because its bench stopped there. Every row that is not met, and every bench that stopped, stands on `signoff/pending` with its reason. The main open rows are delay_sigma (13.3, 19.3, 7.6 and 6.4 ps at tt, ss_hot, ss_cold and ff_cold against 5 ps, 18 of 20 samples at ss_hot; the spread starts in the TIA loop and is not yet traced), and startup and the headroom rows at the corners where ngspice stalls in the kit's HBT self-heating model in a limiting stage of the post-amplifier or discriminator. The model, the control register and its flow are not built yet. `doc/failures.rst` gives the causes found so far.
 
 ## Layout
 
