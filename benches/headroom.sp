@@ -25,12 +25,18 @@ alterparam amp=0
 alterparam gain1_code=0
 alterparam gain1_next=1
 alterparam gain1_at=100n
+* Hold the time step to the truncation error with trtol=1 (7 by default):
+* with larger steps a Newton iterate in these microsecond transients reaches
+* an HBT sitting at zero current, the kit's self-heating model returns NaN
+* and the run stops with "timestep too small".
 reset
+option trtol=1
 tran 1n 5.1u 0 5n
 write step_00_10.raw
 alterparam gain1_code=1
 alterparam gain1_next=0
 reset
+option trtol=1
 tran 1n 5.1u 0 5n
 write step_10_00.raw
 

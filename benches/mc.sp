@@ -9,8 +9,9 @@
 .control
 set filetype=binary
 
+* 16 ns: the output crosses by 14.2 ns at the slowest corner (echo at 5 ns)
 * code 00, gain 1, 20 uA
-tran 20p 20n 0 100p
+tran 20p 16n 0 100p
 write mc.raw v(outp) v(outn) v(xk.xdisc.vi) v(xk.xdisc.di)
 .endc
 .end

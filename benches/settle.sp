@@ -7,6 +7,12 @@
 .param gain1_at=100n
 .save v(xk.tp) v(xk.tn) v(xk.vcn)
 
+* Hold the time step to the truncation error with trtol=1 (7 by default):
+* with larger steps a Newton iterate in these microsecond transients reaches
+* an HBT sitting at zero current, the kit's self-heating model returns NaN
+* and the run stops with "timestep too small".
+.option trtol=1
+
 .control
 set filetype=binary
 

@@ -6,5 +6,6 @@
 * The quad is extracted and its devices renamed, so its emitter current is
 * watched as the drop across its emitter resistors.
 .save v(inp) v(inn)
-.save @n.xk.xtia.xmtail1.nsg13_hv_nmos[ids] @n.xk.xtia.xmtail2.nsg13_hv_nmos[ids]
+* The TIA is extracted as well, so its stages are watched at their tail nodes.
+.save v(xk.xtia.tail1) v(xk.xtia.tail2)
 .save @n.xk.xpost.xmtail1.nsg13_hv_nmos[ids]

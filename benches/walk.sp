@@ -13,11 +13,12 @@ set filetype=binary
 * before it came 6 ps early at 5 uA, because the discriminator had not
 * recovered from the earlier echo.
 
+* 16 ns: the output crosses by 14.2 ns at the slowest corner (echo at 5 ns)
 * gain 1 below 37.5 uA
 foreach peak 2u 3u 5u 8u 12u 20u 30u 36u
   alterparam amp=$peak
   reset
-  tran 20p 20n 0 100p
+  tran 20p 16n 0 100p
   write walk_{$peak}.raw v(outp) v(outn)
 end
 
@@ -26,7 +27,7 @@ alterparam gain0_code=1
 foreach peak 40u 70u 120u
   alterparam amp=$peak
   reset
-  tran 20p 20n 0 100p
+  tran 20p 16n 0 100p
   write walk_{$peak}.raw v(outp) v(outn)
 end
 
@@ -36,7 +37,7 @@ alterparam gain0_code=0
 foreach peak 150u 300u 600u
   alterparam amp=$peak
   reset
-  tran 20p 20n 0 100p
+  tran 20p 16n 0 100p
   write walk_{$peak}.raw v(outp) v(outn)
 end
 .endc

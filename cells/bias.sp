@@ -29,24 +29,101 @@ xmpb Y B VDD VDD sg13_hv_pmos w=4u l=0.5u ng=1 as=1.52p ad=1.52p ps=8.76u pd=8.7
 * Generate PTAT core current
 * The gate resistor gives the core loop a net with exactly two terminals, where it can be broken for a loop-gain run.
 xrcore_gate core_gate core_left_gate VSS rppd w=1u l=2u
-xmcore_left core_cascode core_left_gate VDD VDD sg13_hv_pmos w=20u l=2u ng=1 as=7.6p ad=7.6p ps=40.76u pd=40.76u $ 25 uA unit, gm/ID 4.6 /V
-xmcore_right core_gate core_gate VDD VDD sg13_hv_pmos w=20u l=2u ng=1 as=7.6p ad=7.6p ps=40.76u pd=40.76u
-xmcascode_left core_cascode core_cascode core_base VSS sg13_hv_nmos w=40u l=1u ng=1 as=15.2p ad=15.2p ps=80.76u pd=80.76u $ gm/ID 14 /V, low VGS leaves the left PMOS 0.4 V at 2.25 V, -40 C
+xmcore_left core_cascode core_left_gate VDD VDD sg13_hv_pmos w=160u l=2u ng=8 as=60.8p ad=60.8p ps=321.6u pd=321.6u $ eight 25 uA units, so Q1 runs at 8 times Q2's current
+xmcore_right core_gate core_gate VDD VDD sg13_hv_pmos w=20u l=2u ng=1 as=7.6p ad=7.6p ps=40.76u pd=40.76u $ 25 uA unit, gm/ID 4.6 /V
+xmcascode_left core_cascode core_cascode core_base VSS sg13_hv_nmos w=320u l=1u ng=8 as=121.6p ad=121.6p ps=641.6u pd=641.6u $ eight units at gm/ID 14 /V, low VGS leaves the left PMOS 0.4 V at 2.25 V, -40 C
 xmcascode_right core_gate core_cascode core_collector VSS sg13_hv_nmos w=40u l=1u ng=1 as=15.2p ad=15.2p ps=80.76u pd=80.76u $ holds Q2 VCE near 0.7 V
-* Self-heating is off in the core units. They dissipate about 20 uW (0.2 K),
+* Q1 is 16 units and Q2 is 64, each a separate instance, because the kit
+* draws each instance's saturation current with 10 % sigma whatever its
+* size. With the 8:1 current ratio, VT ln 32 = 90 mV sits across the
+* resistor and the core current varies by about 0.8 % (sigma) between
+* chips, against 5 % for a single-unit Q1 over an 8-unit Q2. Every bias
+* current follows it, and the channel delay moves about 2 ps per percent.
+* Self-heating is off in the core units. They dissipate at most 10 uW (0.1 K),
 * and the kit's thermal model stalls the time step at zero current when cold,
 * which stops start-up and ramped operating-point runs at -40 C.
-xq1 core_base core_base VSS VSS npn13G2 Nx=1 selft=0
-xq2a core_collector core_base core_emitter VSS npn13G2 Nx=1 selft=0
-xq2b core_collector core_base core_emitter VSS npn13G2 Nx=1 selft=0
-xq2c core_collector core_base core_emitter VSS npn13G2 Nx=1 selft=0
-xq2d core_collector core_base core_emitter VSS npn13G2 Nx=1 selft=0
-xq2e core_collector core_base core_emitter VSS npn13G2 Nx=1 selft=0
-xq2f core_collector core_base core_emitter VSS npn13G2 Nx=1 selft=0
-xq2g core_collector core_base core_emitter VSS npn13G2 Nx=1 selft=0
-xq2h core_collector core_base core_emitter VSS npn13G2 Nx=1 selft=0
-xrcore_a core_emitter core_mid VSS rsil w=2u l=77.6u b=3 $ two halves of 2.15 kOhm, VT ln 8 over 25 uA
-xrcore_b core_mid VSS VSS rsil w=2u l=77.6u b=3
+xq1_01 core_base core_base VSS VSS npn13G2 Nx=1 selft=0
+xq1_02 core_base core_base VSS VSS npn13G2 Nx=1 selft=0
+xq1_03 core_base core_base VSS VSS npn13G2 Nx=1 selft=0
+xq1_04 core_base core_base VSS VSS npn13G2 Nx=1 selft=0
+xq1_05 core_base core_base VSS VSS npn13G2 Nx=1 selft=0
+xq1_06 core_base core_base VSS VSS npn13G2 Nx=1 selft=0
+xq1_07 core_base core_base VSS VSS npn13G2 Nx=1 selft=0
+xq1_08 core_base core_base VSS VSS npn13G2 Nx=1 selft=0
+xq1_09 core_base core_base VSS VSS npn13G2 Nx=1 selft=0
+xq1_10 core_base core_base VSS VSS npn13G2 Nx=1 selft=0
+xq1_11 core_base core_base VSS VSS npn13G2 Nx=1 selft=0
+xq1_12 core_base core_base VSS VSS npn13G2 Nx=1 selft=0
+xq1_13 core_base core_base VSS VSS npn13G2 Nx=1 selft=0
+xq1_14 core_base core_base VSS VSS npn13G2 Nx=1 selft=0
+xq1_15 core_base core_base VSS VSS npn13G2 Nx=1 selft=0
+xq1_16 core_base core_base VSS VSS npn13G2 Nx=1 selft=0
+xq2_01 core_collector core_base core_emitter VSS npn13G2 Nx=1 selft=0
+xq2_02 core_collector core_base core_emitter VSS npn13G2 Nx=1 selft=0
+xq2_03 core_collector core_base core_emitter VSS npn13G2 Nx=1 selft=0
+xq2_04 core_collector core_base core_emitter VSS npn13G2 Nx=1 selft=0
+xq2_05 core_collector core_base core_emitter VSS npn13G2 Nx=1 selft=0
+xq2_06 core_collector core_base core_emitter VSS npn13G2 Nx=1 selft=0
+xq2_07 core_collector core_base core_emitter VSS npn13G2 Nx=1 selft=0
+xq2_08 core_collector core_base core_emitter VSS npn13G2 Nx=1 selft=0
+xq2_09 core_collector core_base core_emitter VSS npn13G2 Nx=1 selft=0
+xq2_10 core_collector core_base core_emitter VSS npn13G2 Nx=1 selft=0
+xq2_11 core_collector core_base core_emitter VSS npn13G2 Nx=1 selft=0
+xq2_12 core_collector core_base core_emitter VSS npn13G2 Nx=1 selft=0
+xq2_13 core_collector core_base core_emitter VSS npn13G2 Nx=1 selft=0
+xq2_14 core_collector core_base core_emitter VSS npn13G2 Nx=1 selft=0
+xq2_15 core_collector core_base core_emitter VSS npn13G2 Nx=1 selft=0
+xq2_16 core_collector core_base core_emitter VSS npn13G2 Nx=1 selft=0
+xq2_17 core_collector core_base core_emitter VSS npn13G2 Nx=1 selft=0
+xq2_18 core_collector core_base core_emitter VSS npn13G2 Nx=1 selft=0
+xq2_19 core_collector core_base core_emitter VSS npn13G2 Nx=1 selft=0
+xq2_20 core_collector core_base core_emitter VSS npn13G2 Nx=1 selft=0
+xq2_21 core_collector core_base core_emitter VSS npn13G2 Nx=1 selft=0
+xq2_22 core_collector core_base core_emitter VSS npn13G2 Nx=1 selft=0
+xq2_23 core_collector core_base core_emitter VSS npn13G2 Nx=1 selft=0
+xq2_24 core_collector core_base core_emitter VSS npn13G2 Nx=1 selft=0
+xq2_25 core_collector core_base core_emitter VSS npn13G2 Nx=1 selft=0
+xq2_26 core_collector core_base core_emitter VSS npn13G2 Nx=1 selft=0
+xq2_27 core_collector core_base core_emitter VSS npn13G2 Nx=1 selft=0
+xq2_28 core_collector core_base core_emitter VSS npn13G2 Nx=1 selft=0
+xq2_29 core_collector core_base core_emitter VSS npn13G2 Nx=1 selft=0
+xq2_30 core_collector core_base core_emitter VSS npn13G2 Nx=1 selft=0
+xq2_31 core_collector core_base core_emitter VSS npn13G2 Nx=1 selft=0
+xq2_32 core_collector core_base core_emitter VSS npn13G2 Nx=1 selft=0
+xq2_33 core_collector core_base core_emitter VSS npn13G2 Nx=1 selft=0
+xq2_34 core_collector core_base core_emitter VSS npn13G2 Nx=1 selft=0
+xq2_35 core_collector core_base core_emitter VSS npn13G2 Nx=1 selft=0
+xq2_36 core_collector core_base core_emitter VSS npn13G2 Nx=1 selft=0
+xq2_37 core_collector core_base core_emitter VSS npn13G2 Nx=1 selft=0
+xq2_38 core_collector core_base core_emitter VSS npn13G2 Nx=1 selft=0
+xq2_39 core_collector core_base core_emitter VSS npn13G2 Nx=1 selft=0
+xq2_40 core_collector core_base core_emitter VSS npn13G2 Nx=1 selft=0
+xq2_41 core_collector core_base core_emitter VSS npn13G2 Nx=1 selft=0
+xq2_42 core_collector core_base core_emitter VSS npn13G2 Nx=1 selft=0
+xq2_43 core_collector core_base core_emitter VSS npn13G2 Nx=1 selft=0
+xq2_44 core_collector core_base core_emitter VSS npn13G2 Nx=1 selft=0
+xq2_45 core_collector core_base core_emitter VSS npn13G2 Nx=1 selft=0
+xq2_46 core_collector core_base core_emitter VSS npn13G2 Nx=1 selft=0
+xq2_47 core_collector core_base core_emitter VSS npn13G2 Nx=1 selft=0
+xq2_48 core_collector core_base core_emitter VSS npn13G2 Nx=1 selft=0
+xq2_49 core_collector core_base core_emitter VSS npn13G2 Nx=1 selft=0
+xq2_50 core_collector core_base core_emitter VSS npn13G2 Nx=1 selft=0
+xq2_51 core_collector core_base core_emitter VSS npn13G2 Nx=1 selft=0
+xq2_52 core_collector core_base core_emitter VSS npn13G2 Nx=1 selft=0
+xq2_53 core_collector core_base core_emitter VSS npn13G2 Nx=1 selft=0
+xq2_54 core_collector core_base core_emitter VSS npn13G2 Nx=1 selft=0
+xq2_55 core_collector core_base core_emitter VSS npn13G2 Nx=1 selft=0
+xq2_56 core_collector core_base core_emitter VSS npn13G2 Nx=1 selft=0
+xq2_57 core_collector core_base core_emitter VSS npn13G2 Nx=1 selft=0
+xq2_58 core_collector core_base core_emitter VSS npn13G2 Nx=1 selft=0
+xq2_59 core_collector core_base core_emitter VSS npn13G2 Nx=1 selft=0
+xq2_60 core_collector core_base core_emitter VSS npn13G2 Nx=1 selft=0
+xq2_61 core_collector core_base core_emitter VSS npn13G2 Nx=1 selft=0
+xq2_62 core_collector core_base core_emitter VSS npn13G2 Nx=1 selft=0
+xq2_63 core_collector core_base core_emitter VSS npn13G2 Nx=1 selft=0
+xq2_64 core_collector core_base core_emitter VSS npn13G2 Nx=1 selft=0
+xrcore_a core_emitter core_mid VSS rsil w=2u l=130.2u b=3 $ two halves of 3.58 kOhm, VT ln 32 over 25 uA
+xrcore_b core_mid VSS VSS rsil w=2u l=130.2u b=3
 
 * Start the core
 xmstart_pullup startup VSS VDD VDD sg13_hv_pmos w=0.5u l=20u ng=1 as=0.19p ad=0.19p ps=1.76u pd=1.76u $ about 1 uA

@@ -3,16 +3,29 @@
 .subckt tia XP XN TP TN VXR IBT VDD VSS
 
 * Bias reference
-xmref IBT IBT VSS VSS sg13_hv_nmos w=10u l=1u ng=2 as=3.8p ad=1.9p ps=21.52u pd=10.76u
-xmpref pbias IBT VSS VSS sg13_hv_nmos w=10u l=1u ng=2 as=3.8p ad=1.9p ps=21.52u pd=10.76u
+* The channel delay moves about 1.3 ps per percent of IBT's copies, so the
+* reference and the tails are drawn at L = 2 um, four times the area of the
+* 1 um mirror at the same W/L and VGS.
+xmref IBT IBT VSS VSS sg13_hv_nmos w=20u l=2u ng=2 as=7.6p ad=3.8p ps=41.52u pd=20.76u $ 20/2 um: 1.1 mV sigma of VT, about 1 % on every TIA current
+xmpref pbias IBT VSS VSS sg13_hv_nmos w=20u l=2u ng=2 as=7.6p ad=3.8p ps=41.52u pd=20.76u
 xmpbias pbias pbias VDD VDD sg13_hv_pmos w=80u l=1u ng=8 as=19p ad=15.2p ps=103.8u pd=83.04u
 
 * Stage 1
-* One unit per side at 250 uA (gm/IC 29 /V), so each collector net joins
-* exactly the HBT and its cascode.
-xq5p coll1p XP tail1 VSS npn13G2 Nx=1
-xq5n coll1n XN tail1 VSS npn13G2 Nx=1
-xmtail1 tail1 IBT VSS VSS sg13_hv_nmos w=50u l=1u ng=10 as=11.4p ad=9.5p ps=64.56u pd=53.8u
+* Four units per side at 62.5 uA each (gm/IC 29 /V for the side). The kit
+* draws each instance's area, and with it the saturation current, the
+* junction capacitances and the thermal resistance, with 10 % sigma. One
+* unit per side, heated by 0.25 mW, moved the channel delay by about 4 ps
+* (sigma); four separate units average the draw and dissipate a quarter
+* each.
+xq5p_1 coll1p XP tail1 VSS npn13G2 Nx=1
+xq5p_2 coll1p XP tail1 VSS npn13G2 Nx=1
+xq5p_3 coll1p XP tail1 VSS npn13G2 Nx=1
+xq5p_4 coll1p XP tail1 VSS npn13G2 Nx=1
+xq5n_1 coll1n XN tail1 VSS npn13G2 Nx=1
+xq5n_2 coll1n XN tail1 VSS npn13G2 Nx=1
+xq5n_3 coll1n XN tail1 VSS npn13G2 Nx=1
+xq5n_4 coll1n XN tail1 VSS npn13G2 Nx=1
+xmtail1 tail1 IBT VSS VSS sg13_hv_nmos w=100u l=2u ng=10 as=22.8p ad=19p ps=129.1u pd=107.6u
 * Gate the cascodes from VDD. They sit in triode at idle and only hold the
 * collector near VDD - VGS when an overload switches the pair, which keeps
 * the HBT below 1.4 V VCE at ff_cold.
@@ -32,7 +45,7 @@ xq6n_1 coll2n load1n tail2 VSS npn13G2 Nx=1
 xq6n_2 coll2n load1n tail2 VSS npn13G2 Nx=1
 xq6n_3 coll2n load1n tail2 VSS npn13G2 Nx=1
 xq6n_4 coll2n load1n tail2 VSS npn13G2 Nx=1
-xmtail2 tail2 IBT VSS VSS sg13_hv_nmos w=200u l=1u ng=40 as=39.9p ad=38p ps=226u pd=215.2u
+xmtail2 tail2 IBT VSS VSS sg13_hv_nmos w=400u l=2u ng=40 as=79.8p ad=76p ps=452u pd=430.4u
 xmc2p TP VDD coll2p VSS sg13_hv_nmos w=80u l=0.45u ng=8 as=19p ad=15.2p ps=103.8u pd=83.04u
 xmc2n TN VDD coll2n VSS sg13_hv_nmos w=80u l=0.45u ng=8 as=19p ad=15.2p ps=103.8u pd=83.04u
 xr2p VDD TP VSS rppd w=4u l=12u
@@ -46,10 +59,10 @@ xccn load1n TN cap_cmim w=14u l=14u
 xrfp TP XN VSS rppd w=2u l=95.6u
 xrfn TN XP VSS rppd w=2u l=95.6u
 * Each Cf is two units, so that the pair can be drawn ABBA
-xcfp_1 XN TP cap_cmim w=5.16u l=5.16u
-xcfp_2 XN TP cap_cmim w=5.16u l=5.16u
-xcfn_1 XP TN cap_cmim w=5.16u l=5.16u
-xcfn_2 XP TN cap_cmim w=5.16u l=5.16u
+xcfp_1 XN TP cap_cmim w=5.37u l=5.37u
+xcfp_2 XN TP cap_cmim w=5.37u l=5.37u
+xcfn_1 XP TN cap_cmim w=5.37u l=5.37u
+xcfn_2 XP TN cap_cmim w=5.37u l=5.37u
 
 * X-node sources
 * About 0.4 V across each degeneration resistor, the most that 2.25 V

@@ -178,8 +178,9 @@ channel, and E1 to E4 from a review of the revised plan.
        at DC the hysteresis current splits evenly. The disc's null
        integrator has a bounded DC gain. Self-heating is off in the arm's
        HBTs, whose switching stages stalled the kit's thermal model at zero
-       current in transients; such stalls remain in the post and
-       discriminator (see doc/failures.rst).
+       current in transients. The start-up, headroom and settle benches,
+       whose microsecond transients stalled the same way elsewhere, hold
+       their time step with trtol=1 (see doc/failures.rst).
      - every bench at every corner; the CI run's logs are searched for the
        transient fallback (see the README)
    * - D7
@@ -191,7 +192,11 @@ channel, and E1 to E4 from a review of the revised plan.
    * - D8
      - The transimpedance and bandwidth margins were thin at the corners.
      - moderate
-     - Crossed corners run; see doc/crossed_corners.rst.
+     - Crossed corners run; see doc/crossed_corners.rst. With stage 1 of
+       the TIA at four units per side and the TIA extracted in the channel,
+       the bandwidth reached 261 MHz at ff_cold; Cf grew from 5.16 to
+       5.37 um square units, which recentred it to 145 to 233 MHz over the
+       locked corners (ac bench, 2026-12-20).
      - transimpedance, bandwidth; crossed-corner record
    * - D9
      - The gainstep and walk benches disagreed by 6 ps on one 5 uA echo.
@@ -228,3 +233,10 @@ channel, and E1 to E4 from a review of the revised plan.
        step between edges, the walk echoes as short single runs, and no
        transient fallback.
      - CI time and CPU table in the README
+
+After the repairs, delay_sigma still stood at 13 ps at tt. Its cause was
+outside the review's findings: the kit draws each HBT instance's area with
+10 % sigma, and the single-unit Q1 of the PTAT core moved every bias current
+by 5 % (sigma), to which the TIA's speed, and with it the channel delay, is
+sensitive. The core, stage 1 of the TIA and the TIA's current mirror were
+rebuilt for it; doc/failures.rst gives the runs that traced it.

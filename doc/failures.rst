@@ -243,3 +243,51 @@ post and discriminator as well made the whole channel's operating point
 fail at tt, in an off device of the extracted quad, whose netlist carries no
 self-heating setting (full run of 2026-12-20 in a work tree), so that change
 was reverted. The remaining stalls stand on the pending list.
+
+Delay spread from single-instance devices
+-----------------------------------------
+delay_sigma stayed at 13 ps at tt through three redesigns of the post and
+the null loop. The kit draws each npn13G2 instance's area, and with it the
+saturation current, the junction capacitances and the thermal resistance,
+with 10 % sigma whatever its size. Mismatch runs of the mc deck at tt with
+one class of device drawn at a time (8 seeds each, scratch copies of the
+bench's run folder, 2026-12-20) gave a spread of about 14 ps for the HBTs
+alone, 2 ps for the MOS devices, 1.3 ps for the resistors and 0.6 ps for
+the capacitors. With the draw left on in one block at a time, the bias
+block alone gave the whole HBT spread, and within it the PTAT core: its Q1
+was one unit and Q2 eight, so the core current, and every bias current
+with it, varied by 5 % (sigma). Raising one bias output by 5 % at a time
+moved the delay by -6.7 ps for the TIA's (IBT), -2.3 ps for the quad's,
+-1.7 ps for the post's and less than 0.5 ps for the others. The TIA's one
+unit per side in stage 1, heated by 0.25 mW, gave another 4 ps. The core is
+now 16 Q1 and 64 Q2 units at an 8:1 current ratio (VT ln 32 across the
+resistor, 0.8 % sigma), stage 1 of the TIA has four units per side, and the
+TIA's current mirror is drawn at L = 2 um. The same deck then gave 4.6 ps
+over 12 seeds with the core at 8 and 32 units, and 5.7 ps over 16 seeds
+with 16 and 64 (different draws, since the number of instances changed);
+the full run's figures are in the README.
+
+Crossed-corner runs shared their folders
+----------------------------------------
+``make crossed`` ran one bench at several corners side by side, and each
+``signoff sim`` empties its output folder first, so the runs of one bench
+could remove each other's files. Each run now has a folder of its own.
+
+Self-heating stalls, the time-step fix
+--------------------------------------
+The stalls above are not limited to switching stages. ngspice prints "The
+temperature limiting function received NaN" before each of them: a Newton
+iterate over a large time step carries a NaN into an HBT's thermal node,
+and the device's temperature state keeps it from then on. With
+self-heating off in one block, the stall moved to the next one (post,
+discriminator, TIA clamps, extracted quad), and only with self-heating off
+everywhere did the start-up deck run through (scratch copies of the start-up
+run folder at tt, 2026-12-20). A 1 TOhm shunt on every node
+(``rshunt=1e12``) let start-up run at tt but not the settle bench at tt or
+headroom at ff_cold; ``gmin=1e-10``, ``itl4=100`` and the trapezoidal method
+did not help either. A truncation-error tolerance of 1 (``trtol=1``, 7 by
+default) in the three microsecond benches (start-up, headroom, settle)
+keeps the step small enough: headroom at ff_cold and settle at tt ran
+through with it (both with the shunt). Self-heating stays on in every HBT
+but those of the arm and the PTAT core, and the shunt stays in the
+channel's options.

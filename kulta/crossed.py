@@ -24,7 +24,9 @@ def run(bench, corner, out):
     log = out / f"{bench}_{corner}.log"
     print(f"{bench} at {corner}: running", flush=True)
     result = subprocess.run(
-        ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0"],
+        # One run folder per job: runs of one bench at several corners side by
+        # side would otherwise share and empty the same folder.
+        ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0", "--out", str(out / f"{bench}_{corner}"), "-j", "1"],
         cwd=kit.ROOT,
         capture_output=True,
         text=True,

@@ -39,7 +39,7 @@ def table(values, command, date):
         found.setdefault(record["row"], {})[corner] = record
     lines = [
         START,
-        f"Run: `{command}` on {date}, with the quad extracted from its layout and the other blocks as schematics. A blank cell was not measured at that corner.",
+        f"Run: `{command}` on {date}, with the quad and the TIA extracted from their layouts and the other blocks as schematics. A blank cell was not measured at that corner.",
         "",
         "| Row | Limit | Unit | " + " | ".join(CORNERS) + " |",
         "|---|---|---|" + "---|" * len(CORNERS),

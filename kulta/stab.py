@@ -4,6 +4,11 @@ Each loop is opened at named device terminals inside its cell. The terminal
 is renamed to a new node and a 0 V probe source joins it back, so the DC
 point stays as it was. A differential loop is opened on both sides and
 driven in antiphase.
+
+An extracted cell names its devices anew and splits their fingers. There the
+break is found by what the named schematic device connects: every device of
+the same model on the same nets (drain and source either way round) has the
+terminal on the probed net renamed.
 """
 
 import concurrent.futures
@@ -40,32 +45,72 @@ HARNESS = """
 """
 
 
+def schematic_device(cell, instance):
+    """The nets and model of a named device in the cell's schematic."""
+    for line in (ROOT / "cells" / f"{cell}.sp").read_text().splitlines():
+        fields = line.split()
+        if fields and fields[0].lower() == instance:
+            nets = [field for field in fields[1:] if "=" not in field]
+            return [net.lower() for net in nets[:-1]], nets[-1].lower()
+    raise ValueError(f"cells/{cell}.sp has no device {instance}")
+
+
+def same_device(fields, nets, model):
+    """Whether an extracted line is a finger of the schematic device (MOS
+    drain and source either way round, other devices terminal by terminal)."""
+    words = [field.lower() for field in fields[1:] if "=" not in field]
+    if len(words) != len(nets) + 1 or words[-1] != model:
+        return False
+    found = words[:-1]
+    if found == nets:
+        return True
+    return "mos" in model and len(nets) == 4 and [found[2], found[1], found[0], found[3]] == nets
+
+
+def cell_lines(lines, cell):
+    """Indices of the lines inside the cell's subckt."""
+    inside = False
+    for index, line in enumerate(lines):
+        fields = line.split()
+        if not fields:
+            continue
+        if fields[0].lower() == ".subckt":
+            inside = fields[1].lower() == cell
+            continue
+        if fields[0].lower().startswith(".ends"):
+            inside = False
+            continue
+        if inside:
+            yield index
+
+
 def open_loops(netlist, loops):
     """Rename each probed terminal in the cell netlist; return new text and probes."""
     lines = netlist.splitlines()
     probes = {}
     for figure, (_, cell, breaks) in loops.items():
-        inside = False
-        found = 0
-        for index, line in enumerate(lines):
-            fields = line.split()
-            if not fields:
-                continue
-            if fields[0].lower() == ".subckt":
-                inside = fields[1].lower() == cell
-                continue
-            if fields[0].lower().startswith(".ends"):
-                inside = False
-                continue
-            for number, (instance, terminal, sign) in enumerate(breaks):
-                if inside and fields[0].lower() == instance:
-                    node = fields[terminal]
-                    fields[terminal] = f"tian_{figure}_{number}"
+        inside = list(cell_lines(lines, cell))
+        for number, (instance, terminal, sign) in enumerate(breaks):
+            opened = f"tian_{figure}_{number}"
+            named = [index for index in inside if lines[index].split()[0].lower() == instance]
+            if named:
+                fields = lines[named[0]].split()
+                node = fields[terminal]
+                fields[terminal] = opened
+                lines[named[0]] = " ".join(fields)
+            else:
+                nets, model = schematic_device(cell, instance)
+                node = nets[terminal - 1]
+                fingers = [index for index in inside if same_device(lines[index].split(), nets, model)]
+                if not fingers:
+                    raise ValueError(f"{figure}: no device {instance} or any finger of it in cell {cell}")
+                for index in fingers:
+                    fields = lines[index].split()
+                    position = [field.lower() for field in fields].index(node)
+                    node = fields[position]
+                    fields[position] = opened
                     lines[index] = " ".join(fields)
-                    probes.setdefault(figure, []).append((cell, node, fields[terminal], sign))
-                    found += 1
-        if found != len(breaks):
-            raise ValueError(f"{figure}: found {found} of {len(breaks)} break points in cell {cell}")
+            probes.setdefault(figure, []).append((cell, node, opened, sign))
     return "\n".join(lines) + "\n", probes
 
 

@@ -681,15 +681,15 @@ def tia_modules(layout):
     def res_pair(name, w, l, a, b):
         return res(name + "p", w, l, a, b), res(name + "n", w, l, *twin([a, b]))
 
-    # Stage 2 units as p n n p p n n p, one centroid for both sides
+    # Stage 1 and stage 2 units as p n n p p n n p, one centroid for both sides
     order = "pnnppnnp"
     stage2 = hbt_module(layout, "tia_q6", [("coll2" + s, "load1" + s, "tail2") for s in order])
-    stage1 = hbt_module(layout, "tia_q5", [("coll1p", "XP", "tail1"), ("coll1n", "XN", "tail1")])
+    stage1 = hbt_module(layout, "tia_q5", [("coll1" + s, "X" + s.upper(), "tail1") for s in order])
 
     # Rf as two serial halves per side, ABBA; Cf as two parallel units per side, ABBA
     halves = [("TP", "rfmidp"), ("TN", "rfmidn"), ("rfmidn", "XP"), ("rfmidp", "XN")]
     rf = group(layout, "tia_rf", [resistor_module(layout, f"tia_rf{index}", 2.0, 47.8, ends) for index, ends in enumerate(halves)])
-    cf = cap_module(layout, "tia_cf", 5.16, [("XN", "TP"), ("XP", "TN"), ("XP", "TN"), ("XN", "TP")])
+    cf = cap_module(layout, "tia_cf", 5.37, [("XN", "TP"), ("XP", "TN"), ("XP", "TN"), ("XN", "TP")])
 
     sense = {}
     for side in "pn":
@@ -729,10 +729,10 @@ def tia_modules(layout):
     ]
 
     lower_pairs = [
-        (mos("tia_mtail1", "nmos", 50, 1, 10, "tail1", "IBT", "VSS", "VSS"),
-         mos("tia_mtail2", "nmos", 200, 1, 20, "tail2", "IBT", "VSS", "VSS")),
-        (mos("tia_mref", "nmos", 10, 1, 2, "IBT", "IBT", "VSS", "VSS"),
-         mos("tia_mpref", "nmos", 10, 1, 2, "pbias", "IBT", "VSS", "VSS")),
+        (mos("tia_mtail1", "nmos", 100, 2, 10, "tail1", "IBT", "VSS", "VSS"),
+         mos("tia_mtail2", "nmos", 400, 2, 40, "tail2", "IBT", "VSS", "VSS")),
+        (mos("tia_mref", "nmos", 20, 2, 2, "IBT", "IBT", "VSS", "VSS"),
+         mos("tia_mpref", "nmos", 20, 2, 2, "pbias", "IBT", "VSS", "VSS")),
         (mos("tia_mpbias", "pmos", 80, 1, 8, "pbias", "pbias", "VDD", "VDD"),
          mos("tia_mtrimtail", "pmos", 448, 1, 32, "trimtail", "pbias", "VDD", "VDD")),
         (mos("tia_mtr", "pmos", 10, 0.45, 1, "trimref", "trimref", "replica", "replica"),
