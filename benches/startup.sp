@@ -9,12 +9,6 @@ vvdd vdd 0 pwl(0 0 10u {vdd})
 vdvdd dvdd 0 pwl(0 0 10u {dvdd})
 .include benches/startup.inc
 
-* Hold the time step to the truncation error with trtol=1 (7 by default):
-* with larger steps a Newton iterate in these microsecond transients reaches
-* an HBT sitting at zero current, the kit's self-heating model returns NaN
-* and the run stops with "timestep too small".
-.option trtol=1
-
 .control
 set filetype=binary
 

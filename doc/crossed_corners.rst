@@ -35,9 +35,12 @@ locked ss_cold.
 
 What ran
 --------
-The run of 2026-12-20 (``make crossed``, stopped before the end to free the
-machine for the CI run) covered ff_hot_low and part of ss_rbcs_hot_low on
-the channel with the extracted quad. The other three corners did not run.
+``make crossed`` of 2026-12-20 ran all five corners on the channel with the
+quad and the TIA extracted, after the PTAT core, stage 1 of the TIA and Cf
+had been rebuilt, and before the TIA's common-mode amplifier was enlarged
+(doc/failures.rst). Each run used one ngspice thread; the start-up bench
+then still held its time step with ``trtol=1``. The table is the run's
+``build/crossed/table.md`` in short.
 
 .. list-table::
    :header-rows: 1
@@ -45,45 +48,74 @@ the channel with the extracted quad. The other three corners did not run.
    * - Bench
      - ff_hot_low
      - ss_rbcs_hot_low
-   * - ac
-     - 21.21 kOhm, 226.6 MHz, noise 10.01 pA/rtHz (misses 10)
-     - 20.96 kOhm, 220.9 MHz, noise 10.09 pA/rtHz (misses 10)
-   * - pulse
-     - 4 of 4 codes correct
-     - 4 of 4 codes correct
-   * - stab
-     - TIA 68.2, CMFB 90.4, offset 86.7, post 78.2, bias 82.7 deg
-     - not run
-   * - headroom
-     - no figure (bench fault, mended)
-     - not finished
-   * - startup
-     - transient stopped at 12.9 us, "timestep too small" in the arm's
-       third stage (mended, see below)
-     - no figure (bench fault, mended)
+     - ss_rbcs_cold_high
+     - ff_rwcs_hot_low
+     - ff_rwcs_cold_high
+   * - ac: noise, pA/rtHz
+     - 9.42
+     - 9.48
+     - 8.59
+     - 8.21
+     - 7.36
+   * - ac: transimpedance, kOhm
+     - 21.14
+     - 20.94
+     - 20.74
+     - 25.81
+     - 25.38
+   * - ac: bandwidth, MHz
+     - 223.7
+     - 222.8
+     - 239.4
+     - 144.9
+     - 150.0
+   * - pulse: correct codes
+     - 4 of 4
+     - 4 of 4
+     - 4 of 4
+     - 4 of 4
+     - 4 of 4
+   * - stab: TIA, CMFB, offset, post, bias loops, deg
+     - 62.1, 89.2, 84.8, 79.9, 82.6
+     - 61.7, 89.5, 82.8, 82.2, 83.9
+     - 58.1, 86.3, 91.3, 81.3, 85.1
+     - 64.5, 88.8, 89.2, 78.7, 83.1
+     - 62.4, 87.2, 97.1, 77.7, 82.0
+   * - headroom: vce_max V, quad_vce V, post_saturation V
+     - stopped at 12.1 ns in the 600 uA echo ("timestep too small" in a
+       TIA HBT)
+     - 1.319, 0.604, 0.261
+     - 1.456, 0.723, 0.281
+     - 1.233, 0.572, 0.253
+     - 1.372, 0.697, 0.271
+   * - headroom: input_bias uA, emitter_current %
+     - stopped
+     - 1784, 0.026
+     - 1701, 0.084
+     - 1353, 0.005
+     - 1281, 0.012
+   * - startup: settling after the ramp, us
+     - 7.83
+     - stopped at 16.5 us (post's second stage)
+     - not finished in 30 minutes
+     - stopped at 35.0 us (post's second stage)
+     - not finished in 30 minutes
 
 What failed and what was mended
 -------------------------------
-Two failures were faults of the benches, not of the circuit. The headroom
-figure counted the quad's HBTs from the listing and found 100 instead of 64,
-because the extracted quad carries its 36 dummies; it now counts the devices
-whose emitters sit on INP or INN. The start-up bench watched two quad HBTs
-by name, and the extraction renames them, so one watched current read zero;
-it now watches the drop across the emitter resistors (V(INP) and V(INN)).
+The earlier run (two corners, before the rebuild) missed the noise row at
+both hot corners with low-resistance passives, 10.01 and 10.09 pA/rtHz.
+Four units per side in stage 1 of the TIA lowered the base-resistance noise
+at X, and the same corners now give 9.42 and 9.48 pA/rtHz. With stage 1
+rebuilt and the TIA extracted, the bandwidth reached 261 MHz at the locked
+ff_cold corner; Cf was recentred (5.16 to 5.37 um square units), which is
+the D8 repair, and the crossed corners now span 144.9 to 239.4 MHz. The
+transimpedance keeps at least 20.74 kOhm.
 
-The noise row misses at both hot crossed corners with low-resistance
-passives, by 0.1 and 0.9 %. The thermal noise current of the rsil emitter
-resistors and of the X-source degeneration rises with temperature and falls
-with resistance, and the locked ss_hot corner pairs the hot end with high
-resistors (8.7 pA/rtHz there). The transimpedance and bandwidth keep their
-margins at both corners (at least 20.96 kOhm, at most 226.6 MHz), so Rf and
-Cf were not recentred. The noise misses stand on the pending list.
-
-The start-up transient at ff_hot_low stopped with "timestep too small" in
-the arm's third stage 2.9 us after the ramp, in two runs. The same deck ran
-through with the first cut's arm, and with the new arm with self-heating off
-in its HBTs, and both settled 2.9 us after the ramp (scratch copies of the
-run folder, 2026-12-20). The kit's thermal model stalls where a switching
-stage leaves one side at zero current, as it did in the PTAT core, and the
-arm's units dissipate tens of uW, so self-heating is now off in every arm
-unit.
+What fails is numerical, not the circuit: four of the five start-up runs
+and the headroom run at ff_hot_low stop in ngspice's time step, where the
+kit's HBT self-heating model takes a NaN (doc/failures.rst), or, with
+``trtol=1``, take over 30 minutes at the cold corners. Where they ran, the
+rows are met. These cases stand on the pending list under crossed_corners.
+The earlier bench faults (headroom counting the quad's dummies, start-up
+watching renamed quad devices) were mended before this run.

@@ -53,7 +53,7 @@ def main():
     best = min(measured, key=measured.get)
     summary = ", ".join(f"{code} {results[code]:.1f}" if results[code] is not None else f"{code} failed" for code in CODES)
     lines = [
-        "* WALK code for every corner, written by `make trim` (kulta/trim.py) from the walk bench at tt",
+        "* WALK code for every corner, written by `make trim` (kulta/trim.py) from the walk bench at tt, every block as its schematic",
         f"* run {datetime.date.today().isoformat()}: walk in ps by code: {summary}",
         code_params(best),
         "",
