@@ -32,14 +32,21 @@ def limit(row):
     return "reported"
 
 
+def worst(row, records):
+    """The record nearest its limit: the largest under a maximum, else the smallest."""
+    key = lambda record: float(record["value"])
+    return max(records, key=key) if row.get("max") is not None or row.get("min") is None else min(records, key=key)
+
+
 def table(values, command, date):
     found = {}
     for record in values:
-        corner = record["where"].split()[0]
-        found.setdefault(record["row"], {})[corner] = record
+        # "tt", "tt sample 3" or "tt, sigma of 20 samples"
+        corner = record["where"].split()[0].rstrip(",")
+        found.setdefault(record["row"], {}).setdefault(corner, []).append(record)
     lines = [
         START,
-        f"Run: `{command}` on {date}, with the quad and the TIA extracted from their layouts and the other blocks as schematics. A blank cell was not measured at that corner.",
+        f"Run: `{command}` on {date}, with the quad and the TIA extracted from their layouts and the other blocks as schematics. Where a row has several samples at a corner, the cell holds the worst. A blank cell was not measured at that corner.",
         "",
         "| Row | Limit | Unit | " + " | ".join(CORNERS) + " |",
         "|---|---|---|" + "---|" * len(CORNERS),
@@ -47,8 +54,8 @@ def table(values, command, date):
     for row in rows():
         cells = []
         for corner in CORNERS:
-            record = found.get(row["name"], {}).get(corner)
-            cells.append(f"{float(record['value']):.4g}" if record else "")
+            records = found.get(row["name"], {}).get(corner)
+            cells.append(f"{float(worst(row, records)['value']):.4g}" if records else "")
         lines.append(f"| {row['name']} | {limit(row)} | {row.get('unit', '')} | " + " | ".join(cells) + " |")
     lines.append(END)
     return "\n".join(lines)

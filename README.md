@@ -52,57 +52,57 @@ The photocurrent leaves the anode, so the echo current flows into INP and out of
 
 ## Results
 
-Every figure below is from `signoff run signoff/kulta.toml` of 2026-12-20 on the final cells, in a work tree rather than a clean clone, with the quad extracted from its layout and the other blocks as transistor-level schematics with estimated wire loads on the inter-block nets; no figure comes from a model yet. The rows are the specification's, held by `signoff run signoff/kulta.toml` at four corners: tt (2.5 V, 27 C), ss_hot (2.25 V, 85 C), ss_cold (2.25 V, -40 C) and ff_cold (2.75 V, -40 C). Rows with mismatch give the statistic of their fixed-seed samples. Rows that are not met are listed, with their reasons, in `signoff/pending`.
+Every figure below is from the one full clean-clone CI run of this work (`bash .ci/run` with an empty HOME, commit 677f59e, 2026-12-20), in which the channel's `signoff run signoff/kulta.toml` simulated the quad (resistance and capacitance) and the TIA (capacitance) extracted from their layouts and the bias, post-amplifier, discriminator and arm as transistor-level schematics with estimated wire loads on the nets between blocks; no figure comes from a model yet. The rows are the specification's, held at four corners: tt (2.5 V, 27 C), ss_hot (2.25 V, 85 C), ss_cold (2.25 V, -40 C) and ff_cold (2.75 V, -40 C). Rows with mismatch give the statistic of their fixed-seed samples, or the worst sample. Rows that are not met are listed, with their reasons, in `signoff/pending`.
 
 <!-- results: written by `make report` (kulta/report.py) -->
-Run: `signoff run signoff/kulta.toml` on 2026-12-20, with the quad extracted from its layout and the other blocks as schematics. A blank cell was not measured at that corner.
+Run: `signoff run signoff/kulta.toml` on 2026-12-20, with the quad and the TIA extracted from their layouts and the other blocks as schematics. Where a row has several samples at a corner, the cell holds the worst. A blank cell was not measured at that corner.
 
 | Row | Limit | Unit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|---|
 | function_tt | at least 4 |  | 4 |  |  |  |
 | function | at least 4 |  | 4 | 4 | 4 | 4 |
-| delay_step | at most 10 | ps | 2.648 | 1.907 | 3.638 | 4.584 |
-| gain_ratio_4 | reported |  | 0.2208 | 0.2218 | 0.2091 | 0.22 |
-| gain_ratio_16 | reported |  | 0.05493 | 0.05514 | 0.05174 | 0.0549 |
-| walk | at most 35 | ps | 17.08 | 19.07 | 28.41 | 21.71 |
-| noise | at most 10 | pA/rtHz | 8.872 | 8.688 | 7.768 | 9.132 |
-| transimpedance | at least 20 | kOhm | 23.35 | 25.64 | 25.36 | 21 |
-| bandwidth | 130 to 250 | MHz | 195 | 148.7 | 158.4 | 240.1 |
+| delay_step | at most 10 | ps | 2.825 | 1.97 | 3.646 | 4.758 |
+| gain_ratio_4 | reported |  | 0.2198 | 0.2213 | 0.2077 | 0.2185 |
+| gain_ratio_16 | reported |  | 0.05468 | 0.05501 | 0.05138 | 0.05454 |
+| walk | at most 35 | ps | 15.53 | 14 | 26.68 | 20.67 |
+| noise | at most 10 | pA/rtHz | 8.383 | 8.266 | 7.394 | 8.546 |
+| transimpedance | at least 20 | kOhm | 23.27 | 25.63 | 25.25 | 20.86 |
+| bandwidth | 130 to 250 | MHz | 190.8 | 145.1 | 151.4 | 232.6 |
 | delay_sigma | at most 5 | ps |  |  |  |  |
-| power | at most 60 | mW | 34.75 |  |  |  |
+| power | at most 60 | mW | 35.06 |  |  |  |
 | vce_max | at most 1.5 | V |  |  |  |  |
 | quad_vce | at least 0.5 | V |  |  |  |  |
 | emitter_current | at most 1 | % |  |  |  |  |
 | input_bias | at least 600 | uA |  |  |  |  |
-| tia_loop | at least 45 | deg | 66.99 | 70.15 | 69.03 | 66.89 |
-| cmfb_loop | at least 45 | deg | 89.85 | 90.22 | 90.04 | 89.77 |
-| offset_loop | at least 45 | deg | 92.13 | 88.97 | 96.58 | 95.17 |
-| post_loop | at least 45 | deg | 78.11 | 79.41 | 78.3 | 77.86 |
-| bias_loop | at least 45 | deg | 82.63 | 83.94 | 83.64 | 81.82 |
+| tia_loop | at least 45 | deg | 60.32 | 64.25 | 62.13 | 59.29 |
+| cmfb_loop | at least 45 | deg | 81.13 | 85.4 | 83.73 | 78.96 |
+| offset_loop | at least 45 | deg | 90.15 | 87.26 | 94.75 | 92.94 |
+| post_loop | at least 45 | deg | 79.47 | 80.64 | 79.23 | 79.22 |
+| bias_loop | at least 45 | deg | 82.14 | 83.73 | 83.28 | 81.09 |
 | startup | at most 20 | us |  |  |  |  |
 | model_walk | at most 10 | ps |  |  |  |  |
 | model_points | at least 200 |  |  |  |  |  |
-| jitter | at most 30 | ps | 22.81 | 20.05 | 18.67 | 26.72 |
+| jitter | at most 30 | ps | 21.71 | 19.06 | 18.18 | 25.49 |
 | logic_bench | at most 0 |  |  |  |  |  |
 | logic_reset | at most 0 |  |  |  |  |  |
 | flow_route | at most 0 |  |  |  |  |  |
 | flow_slack_slow | at least 0 | ns |  |  |  |  |
 | flow_slack_fast | at least 0 | ns |  |  |  |  |
-| weak_echo_yield | at least 0.9 |  |  |  |  |  |
-| tia_compression | at most 0.3 | % | 0.05319 | 0.1484 | 0.06388 | 0.1636 |
-| offset_settle | at most 2 | mV |  |  |  |  |
-| tia_offset | at most 3 | mV |  |  |  |  |
+| weak_echo_yield | at least 0.9 |  | 1 |  |  |  |
+| tia_compression | at most 0.3 | % | 0.2357 | 0.3827 | 0.2632 | 0.02786 |
+| offset_settle | at most 2 | mV | 0.0218 |  |  |  |
+| tia_offset | at most 3 | mV | 1.093 |  |  |  |
 | post_saturation | at most 0.4 | V |  |  |  |  |
-| walk_mismatch | at most 35 | ps | 14.76 |  |  |  |
-| quad_offset_walk | at most 35 | ps | 2.884 |  |  |  |
-| quad_offset_vce | at most 1.5 | V | 1.286 |  |  |  |
-| gain_ratio_4_spread | reported |  |  |  |  |  |
-| gain_ratio_16_spread | reported |  |  |  |  |  |
+| walk_mismatch | at most 35 | ps | 22.65 |  |  |  |
+| quad_offset_walk | at most 35 | ps | 7.292 |  |  |  |
+| quad_offset_vce | at most 1.5 | V | 1.264 |  |  |  |
+| gain_ratio_4_spread | reported |  | 0.04145 |  |  |  |
+| gain_ratio_16_spread | reported |  | 0.1704 |  |  |  |
 <!-- end of results -->
 
-The table keeps one value per row and corner as signoff records it. From the same run's folders: tia_offset has a sigma of 0.93 mV over 20 samples, weak_echo_yield is 20 of 20, the worst walk_mismatch sample is 24.5 ps, the worst quad_offset_walk 8.9 ps and quad_offset_vce 1.31 V, and the headroom bench gives vce_max 1.35, 1.26 and 1.38 V, quad_vce 0.68, 0.57 and 0.71 V, input_bias 1516, 1354 and 1290 uA, emitter_current 0.003 to 0.012 % and post_saturation 0.27, 0.25 and 0.29 V at tt, ss_hot and ss_cold; at ff_cold that bench stopped.
+From the same run's folders: delay_sigma is 5.14, 11.15, 4.55 and 3.67 ps at tt, ss_hot, ss_cold and ff_cold (sample sigma over 20 samples, 19 at ss_hot, where sample 8 found no operating point), so the row is met at the two cold corners and not at tt or ss_hot; the headroom bench gives vce_max 1.34, 1.26 and 1.37 V, quad_vce 0.68, 0.59 and 0.70 V, input_bias 1508, 1350 and 1279 uA and post_saturation 0.27, 0.25 and 0.30 V at tt, ss_hot and ss_cold; start-up settles 13.2 us after the ramp at tt and 15.5 us at ss_cold. weak_echo_yield is 20 of 20, tia_offset has a sigma of 1.09 mV over 20 samples, and the worst walk_mismatch sample is 22.7 ps.
 
-A blank cell was not measured, either because the row is judged at fewer corners or because its bench stopped there. Every row that is not met, and every bench that stopped, stands on `signoff/pending` with its reason. The main open rows are delay_sigma (13.3, 19.3, 7.6 and 6.4 ps at tt, ss_hot, ss_cold and ff_cold against 5 ps, 18 of 20 samples at ss_hot; the spread starts in the TIA loop and is not yet traced), and startup and the headroom rows at the corners where ngspice stalls in the kit's HBT self-heating model in a limiting stage of the post-amplifier or discriminator. The model, the control register and its flow are not built yet. `doc/failures.rst` gives the causes found so far.
+A blank cell was not measured, either because the row is judged at fewer corners or because its bench stopped there. The open rows: delay_sigma at tt and ss_hot (four attempts; the PTAT core, stage 1 of the TIA, its mirror and its common-mode amplifier were rebuilt for it, which brought tt from 13.3 to 5.14 ps and ss_hot from 19.3 to 11.15 ps); tia_compression at ss_hot (0.38 %, a regression of the four-unit TIA stage 1); and start-up (ss_hot, ff_cold), the headroom rows (ff_cold) and offset_settle, which ran at tt only in that run (0.022 mV) and now runs at every corner as the design review asks, and whose bench stops at ss_hot (`signoff sim signoff/kulta.toml settle --corner tt,ss_hot,ss_cold --samples 2`, 2026-12-20), where ngspice stops with "timestep too small" after the kit's HBT self-heating model takes a NaN. The model, the control register and its flow are not built yet. `doc/failures.rst` gives the causes found so far.
 
 ## Layout
 
@@ -111,7 +111,7 @@ The matched core is drawn by one KLayout Python script, `layout/core.py`, which 
 | Cell | Size | Arrangement | Own row |
 |---|---|---|---|
 | quad | 170.4 x 180.7 um | 10 x 10 npn13G2 units, the outer ring dummies; each straight unit has a crossed twin on the same collector stub and track; emitter resistors interdigitated P N N P P N N P; base bypasses beside the array | quad_delay_step, the change of the TIA output's 50 % point between 5 uA at gain 1 and 80 uA at gain 1/16, at most 10 ps |
-| tia | 1623 x 377 um | signal path mirror-symmetric about a vertical axis; stage 1 and stage 2 each as one 8-unit common-centroid block; Rf and Cf interdigitated ABBA; the integrator and CMFB capacitors as MIM arrays at the two ends | tia_zt, transimpedance at gain 1, at least 20 kOhm; tia_bw, bandwidth 130 to 250 MHz |
+| tia | 1682 x 377 um | signal path mirror-symmetric about a vertical axis; stage 1 and stage 2 each as one 8-unit common-centroid block; Rf and Cf interdigitated ABBA; the integrator and CMFB capacitors as MIM arrays at the two ends | tia_zt, transimpedance at gain 1, at least 20 kOhm; tia_bw, bandwidth 130 to 250 MHz |
 
 Every row of `signoff/kulta.toml` simulates the extracted quad (resistance and capacitance) and the extracted TIA (capacitance), which replace the estimated wire loads on XP, XN, VCP and VCN. In an extracted cell the stability bench finds each loop's break point by the nets of the named schematic device, and opens every finger of it. The quad's planted layout fault turns the left dummy column into live units, which LVS catches. A longer crossed collector route cannot be caught by any extracted row, because signoff extracts no wire resistance in the routes to an npn13G2 terminal, and that item stands on the pending list with a `tool:` reason.
 
@@ -137,7 +137,7 @@ You need ngspice 45, the IHP SG13G2 kit under `PDK_ROOT`, Python 3.11 with numpy
 | `make layout` | draws the quad and the TIA into `build/layout/` with the kit's PCells |
 | `make layout-plot` | writes the layout pictures in `doc/` |
 | `make crossed` | runs each block's shortest bench at the crossed corners (outside CI) |
-| `make walk-mismatch` | runs the walk bench over every band on 10 mismatch samples at tt (outside CI) |
+| `make walk-mismatch` | runs the walk bench over every band on 10 mismatch samples at tt (outside CI; not yet run on the final cells, so no result is recorded) |
 
 The cells are hand-written SPICE in `cells/`, one block a file, and `cells/kulta.sp` wires them. The benches are plain ngspice decks in `benches/`. What a deck cannot print directly (crossing times, walk spread, loop phase margins, noise means, headroom over all HBTs) is measured by the `kulta` Python package, which has its own tests in `tests/`. The stability bench opens each feedback loop at a named device terminal and measures it by Tian's method with a 0 V probe, so the operating point is unchanged.
 
@@ -147,33 +147,32 @@ Newton or gmin stepping finds the whole channel's operating point at every corne
 
 ## Run time
 
-The one full clean-clone run of this work (`bash .ci/run` with an empty HOME, commit ba556d0, 2026-12-20) spent 2285 s in the channel's `signoff run` on 8 cores, 38 minutes, against the 30 minutes planned. It stopped there with SIGNOFF FAIL: the headroom, startup and settle benches stalled in ngspice's time step in switching HBT stages (self-heating is off in the arm since; see doc/failures.rst) and the planted arm fault no longer applied to the new arm (rewritten since). The quad and TIA configurations did not run in it; alone, `signoff run signoff/quad.toml` takes about 7 minutes and `signoff/tia.toml` about 1.5 minutes on 2 jobs.
+The one full clean-clone run of this work (`bash .ci/run` with an empty HOME, commit 677f59e, 2026-12-20) spent 4405 s, 73 minutes, in the spec check of the channel's `signoff run` on 8 cores, against the 30 minutes planned. It ended SIGNOFF FAIL: tia_compression missed at ss_hot and was not listed, and offset_settle, then judged at tt only, was met there while listed; both are settled on the pending list and in the configuration since, and `make test` stopped before the quad and TIA configurations. Those ran alone on the final layouts (`signoff run signoff/tia.toml` and `signoff run signoff/quad.toml`, SIGNOFF PASS, 2026-12-20).
 
 The table gives the time of each bench in that run, summed over its corners and samples, from each run folder's first and last file (`python3 -m kulta.cputime`). With 8 runs side by side on 8 cores it is close to CPU time; the stab bench runs its own four ngspice processes, so its CPU time is higher.
 
 | Bench | Runs | Seconds |
 |---|---|---|
-| ac | 4 | 147 |
-| gainstep | 4 | 630 |
-| headroom | 4 | 1730 |
-| jitter | 4 | 300 |
-| linearity | 4 | 337 |
-| mc | 80 | 3910 |
-| offset | 20 | 236 |
-| power | 1 | 26 |
-| pulse | 4 | 824 |
-| pulse2 | 20 | 997 |
-| quad_offset | 10 | 878 |
-| ratios | 10 | 376 |
-| settle | 2 | 426 |
-| stab | 4 | 459 |
-| startup | 4 | 632 |
-| walk | 4 | 2742 |
-| walk_gain1 | 10 | 3326 |
-| total | | 17974 |
+| ac | 4 | 290 |
+| gainstep | 4 | 1476 |
+| headroom | 4 | 3453 |
+| jitter | 4 | 501 |
+| linearity | 4 | 640 |
+| mc | 80 | 6971 |
+| offset | 20 | 538 |
+| power | 1 | 69 |
+| pulse | 4 | 2057 |
+| pulse2 | 20 | 1792 |
+| quad_offset | 10 | 1603 |
+| ratios | 10 | 889 |
+| settle | 2 | 887 |
+| stab | 4 | 1139 |
+| startup | 4 | 1391 |
+| walk | 4 | 4887 |
+| walk_gain1 | 10 | 6310 |
+| total | | 34893 |
 
-One 40 ns pulse run of the whole channel at tt, with its operating point, took 37 s on one ngspice thread while the machine was busy (`signoff sim signoff/kulta.toml pulse --corner tt`, 2026-12-20), so an 80 ns transient takes about a minute, twice the 30 s planned. The largest costs are the mismatch samples of the mc and walk_gain1 benches and the 14 single-echo runs of the walk bench at each corner.
-
+The total is about twice that of the run before the TIA was extracted into the channel (17974 s): the extraction splits every multi-finger MOS device of the TIA into its fingers, 295 hv MOS instances in place of 56, and adds 983 capacitors. One 40 ns pulse run of the whole channel with its operating point takes about 2057 / 16 = 129 s in that run, so an 80 ns transient takes several times the 30 s planned. No mc run fell back on the transient operating point except ss_hot sample 8, where that fallback failed as well.
 
 ## Documents
 
