@@ -286,11 +286,16 @@ run folder at tt, 2026-12-20). A 1 TOhm shunt on every node
 (``rshunt=1e12``) let start-up run at tt but not the settle bench at tt or
 headroom at ff_cold; ``gmin=1e-10``, ``itl4=100`` and the trapezoidal method
 did not help either. A truncation-error tolerance of 1 (``trtol=1``, 7 by
-default) in the three microsecond benches (start-up, headroom, settle)
-keeps the step small enough: headroom at ff_cold and settle at tt ran
-through with it (both with the shunt). Self-heating stays on in every HBT
-but those of the arm and the PTAT core, and the shunt stays in the
-channel's options.
+default) let headroom at ff_cold and settle at tt run through (both with
+the shunt), so it stays in the headroom bench's code changes and in the
+settle bench. It does not cure the stall: in the clean-clone CI run of
+2026-12-20 headroom still stopped at ff_cold, 11 ns into the 600 uA echo,
+and the settle bench stopped at ss_hot in a PTAT core unit whose
+self-heating is off. Start-up went back to the default tolerance, because
+with ``trtol=1`` it stopped at two crossed corners as well and ran over
+30 minutes at the cold ones. Self-heating stays on in every HBT but those
+of the arm and the PTAT core, the shunt stays in the channel's options,
+and the remaining stalls stand on the pending list.
 
 TIA common-mode offset under mismatch
 -------------------------------------
