@@ -290,8 +290,9 @@ default) let headroom at ff_cold and settle at tt run through (both with
 the shunt), so it stays in the headroom bench's code changes and in the
 settle bench. It does not cure the stall: in the clean-clone CI run of
 2026-12-20 headroom still stopped at ff_cold, 11 ns into the 600 uA echo,
-and the settle bench stopped at ss_hot in a PTAT core unit whose
-self-heating is off. Start-up went back to the default tolerance, because
+and in ``signoff sim signoff/kulta.toml settle --corner tt,ss_hot,ss_cold
+--samples 2`` of the final cells the settle bench stopped at ss_hot, once
+in a PTAT core unit whose self-heating is off. Start-up went back to the default tolerance, because
 with ``trtol=1`` it stopped at two crossed corners as well and ran over
 30 minutes at the cold ones. Self-heating stays on in every HBT but those
 of the arm and the PTAT core, the shunt stays in the channel's options,
