@@ -143,7 +143,7 @@ The cells are hand-written SPICE in `cells/`, one block a file, and `cells/kulta
 
 ## Operating point and arming
 
-Newton or gmin stepping finds the whole channel's operating point at every corner and gain code, and in all but 2 of the 80 mismatch samples of the mc bench in the full run of 2026-12-20 (two at ss_hot, where the PTAT core stalls the ramped fallback too). The arming comparator trips at 20 mV and releases at 15 mV of TIA output. Its hysteresis current is steered through a 100 ns high-pass, so at DC it splits evenly and no latch closes around the comparator and the TIA offset loop; the release point therefore holds for about 100 ns after a trip, which covers an echo. A ramped transient operating point stays in the configuration as a fallback, and a run that needs it says "Transient op started" in its log.
+Newton or gmin stepping finds the whole channel's operating point at every corner and gain code, and in all but 1 of the 80 mismatch samples of the mc bench in the clean-clone CI run of 2026-12-20 (sample 8 at ss_hot, where the ramped fallback stops in an HBT of the extracted TIA too). The arming comparator trips at 20 mV and releases at 15 mV of TIA output. Its hysteresis current is steered through a 100 ns high-pass, so at DC it splits evenly and no latch closes around the comparator and the TIA offset loop; the release point therefore holds for about 100 ns after a trip, which covers an echo. A ramped transient operating point stays in the configuration as a fallback, and a run that needs it says "Transient op started" in its log.
 
 ## Run time
 
