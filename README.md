@@ -102,6 +102,8 @@ Run: `signoff run signoff/kulta.toml` on 2026-12-20, with the quad and the TIA e
 
 From the same run's folders: delay_sigma is 5.14, 11.15, 4.55 and 3.67 ps at tt, ss_hot, ss_cold and ff_cold (sample sigma over 20 samples, 19 at ss_hot, where sample 8 found no operating point), so the row is met at the two cold corners and not at tt or ss_hot; the headroom bench gives vce_max 1.34, 1.26 and 1.37 V, quad_vce 0.68, 0.59 and 0.70 V, input_bias 1508, 1350 and 1279 uA and post_saturation 0.27, 0.25 and 0.30 V at tt, ss_hot and ss_cold; start-up settles 13.2 us after the ramp at tt and 15.5 us at ss_cold. weak_echo_yield is 20 of 20, tia_offset has a sigma of 1.09 mV over 20 samples, and the worst walk_mismatch sample is 22.7 ps.
 
+Walk over every band (2 to 600 uA, all three gains) under mismatch, `make walk-mismatch` (`signoff sim signoff/kulta.toml walk --corner tt --samples 10` on the final cells with the extracted core, 2026-12-20, outside CI): 14.0 to 27.8 ps over the 10 samples (sigma 4.8 ps), every sample within the 35 ps limit, against 15.5 ps without mismatch.
+
 A blank cell was not measured, either because the row is judged at fewer corners or because its bench stopped there. The open rows: delay_sigma at tt and ss_hot (four attempts; the PTAT core, stage 1 of the TIA, its mirror and its common-mode amplifier were rebuilt for it, which brought tt from 13.3 to 5.14 ps and ss_hot from 19.3 to 11.15 ps); tia_compression at ss_hot (0.38 %, a regression of the four-unit TIA stage 1); and start-up (ss_hot, ff_cold), the headroom rows (ff_cold) and offset_settle, which ran at tt only in that run (0.022 mV) and now runs at every corner as the design review asks, and whose bench stops at ss_hot (`signoff sim signoff/kulta.toml settle --corner tt,ss_hot,ss_cold --samples 2`, 2026-12-20), where ngspice stops with "timestep too small" after the kit's HBT self-heating model takes a NaN. The model, the control register and its flow are not built yet. `doc/failures.rst` gives the causes found so far.
 
 ## Layout
@@ -137,7 +139,7 @@ You need ngspice 45, the IHP SG13G2 kit under `PDK_ROOT`, Python 3.11 with numpy
 | `make layout` | draws the quad and the TIA into `build/layout/` with the kit's PCells |
 | `make layout-plot` | writes the layout pictures in `doc/` |
 | `make crossed` | runs each block's shortest bench at the crossed corners (outside CI) |
-| `make walk-mismatch` | runs the walk bench over every band on 10 mismatch samples at tt (outside CI; not yet run on the final cells, so no result is recorded) |
+| `make walk-mismatch` | runs the walk bench over every band on 10 mismatch samples at tt (outside CI) |
 
 The cells are hand-written SPICE in `cells/`, one block a file, and `cells/kulta.sp` wires them. The benches are plain ngspice decks in `benches/`. What a deck cannot print directly (crossing times, walk spread, loop phase margins, noise means, headroom over all HBTs) is measured by the `kulta` Python package, which has its own tests in `tests/`. The stability bench opens each feedback loop at a named device terminal and measures it by Tian's method with a 0 V probe, so the operating point is unchanged.
 
