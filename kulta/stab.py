@@ -100,13 +100,13 @@ def open_loops(netlist, loops):
                 lines[named[0]] = " ".join(fields)
             else:
                 nets, model = schematic_device(cell, instance)
-                node = nets[terminal - 1]
+                probed = nets[terminal - 1]
                 fingers = [index for index in inside if same_device(lines[index].split(), nets, model)]
                 if not fingers:
                     raise ValueError(f"{figure}: no device {instance} or any finger of it in cell {cell}")
                 for index in fingers:
                     fields = lines[index].split()
-                    position = [field.lower() for field in fields].index(node)
+                    position = [field.lower() for field in fields].index(probed)
                     node = fields[position]
                     fields[position] = opened
                     lines[index] = " ".join(fields)

@@ -36,3 +36,12 @@ def test_a_missing_device_fails():
     netlist = (CASES / "tia_fingers.spice").read_text().replace("X252 cmfbdiode sensegate", "X252 cmfbdiode other")
     with pytest.raises(ValueError, match="tia_cmfb"):
         stab.open_loops(netlist, TIA_LOOPS)
+
+
+def test_extracted_break_on_an_upper_case_net_opens_every_finger():
+    loops = {"probe": ("tia_pm_deg", "tia", [("xmtp", 1, 1)])}
+    netlist = (CASES / "tia_fingers.spice").read_text()
+    text, probes = stab.open_loops(netlist, loops)
+    assert probes["probe"] == [("tia", "XP", "tian_probe_0", 1)]
+    assert "X9 tian_probe_0 trimgate trimsp trimsp sg13_hv_pmos w=10u l=0.45u" in text.splitlines()
+    assert "X7 trimsp trimgate tian_probe_0 trimsp sg13_hv_pmos w=10u l=0.45u" in text.splitlines()
