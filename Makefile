@@ -4,12 +4,12 @@ CONFIG := signoff/kulta.toml
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: all pulse tables trim speed test pytest signoff bench report clean crossed walk-mismatch layout layout-plot
+.PHONY: all pulse tables trim speed test pytest signoff bench report clean crossed walk-mismatch layout layout-plot extract
 
 all: pulse
 
 # Run the pulse test on the whole channel
-pulse:
+pulse: extract
 	signoff sim $(CONFIG) pulse --corner $(CORNER)
 
 # Write gm/IC tables at typical
@@ -17,19 +17,19 @@ tables:
 	$(PYTHON) -m kulta.tables --corner tt --out build/tables
 
 # Find the WALK code at typical
-trim:
+trim: extract
 	$(PYTHON) -m kulta.trim --out build/trim
 
 # Run one bench, e.g. make bench BENCH=ac CORNER=ss_hot
-bench:
+bench: extract
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # Run each block's shortest bench at the crossed corners, outside CI
-crossed:
+crossed: extract
 	$(PYTHON) -m kulta.crossed --out build/crossed
 
 # Run walk over every band under mismatch at typical, outside CI
-walk-mismatch:
+walk-mismatch: extract
 	signoff sim $(CONFIG) walk --corner tt --samples 10
 
 # Write the echo shape
@@ -43,6 +43,14 @@ KLAYOUT_ENV = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 layout:
 	$(KLAYOUT_ENV) $(KLAYOUT) -zz -r layout/core.py
 
+# Extract the quad and the TIA with Magic through signoff, then merge each MOS device's
+# parallel fingers back into one device for the channel's benches (the
+# channel's configuration names the merged netlist)
+extract: layout
+	signoff extract signoff/kulta.toml quad
+	signoff extract signoff/tia.toml tia
+	$(PYTHON) -m kulta.merge build/extracted/tia.spice build/extracted/tia_merged.spice
+
 # Plot the drawn cells for the docs
 layout-plot: layout
 	$(KLAYOUT_ENV) $(KLAYOUT) -zz -r layout/plot.py
@@ -50,7 +58,7 @@ layout-plot: layout
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: layout
+signoff: layout extract
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  echo "signoff run $$config"; \
@@ -67,5 +75,5 @@ report:
 	$(PYTHON) -m kulta.report
 
 # Time one 80 ns whole-channel transient at tt
-speed:
+speed: extract
 	$(PYTHON) -m kulta.speed

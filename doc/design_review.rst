@@ -231,7 +231,10 @@ channel, and E1 to E4 from a review of the revised plan.
      - serious
      - Walk under mismatch over the gain 1 band only, settle with a 10 ns
        step between edges, the walk echoes as short single runs, and no
-       transient fallback.
+       transient fallback. The extracted TIA doubled the time; the channel
+       now simulates it with its MOS fingers merged back into multi-finger
+       devices (``make extract``). Not met: the CI run and the 80 ns
+       transient still take longer than planned.
      - CI time and CPU table in the README
 
 After the repairs, delay_sigma still stood at 13 ps at tt. Its cause was

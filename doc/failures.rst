@@ -298,6 +298,17 @@ with ``trtol=1`` it stopped at two crossed corners as well and ran over
 of the arm and the PTAT core, the shunt stays in the channel's options,
 and the remaining stalls stand on the pending list.
 
+With the KLU solver (see the run-time note below) headroom at ff_cold ran
+through, but start-up still stopped at ss_hot and ff_cold and the settle
+bench at ss_hot, in the same devices. A start-up run at ss_hot with the
+post's and the TIA's nodes saved (scratch copy of its run folder) shows
+nothing moving fast when it stops at 16.97 us: the post sits at its
+operating point, and the TIA's stage 1 is only then turning on, with its
+tail node at 38 mV while the input nodes rise at 0.1 V/us. ngspice names
+the post's HBT with the largest error, but the NaN arrives while stage 1
+carries almost no current, the case in which the kit's self-heating
+model is known to fail.
+
 TIA common-mode offset under mismatch
 -------------------------------------
 After the bias and stage 1 repairs, delay_sigma was 7.2 ps at tt and
@@ -315,16 +326,34 @@ at ss_hot gave 11.1 ps over 19 of 20 samples (one had not finished when the
 run was stopped; ``signoff sim signoff/kulta.toml mc --corner ss_hot
 --samples 20``, 2026-12-20). The rest of the spread is not yet traced.
 
-TIA compression after stage 1 was split
----------------------------------------
+TIA compression figure counted the offset
+-----------------------------------------
 The clean-clone CI run of 2026-12-20 (commit 677f59e) gave tia_compression
-0.38 % at ss_hot against 0.3 % (0.24 % at tt), where the single-unit stage 1
-had given at most 0.16 %. Each of the four units per side carries a quarter
-of the current through the same 28.5 Ohm ohmic emitter resistance of the
-card, so the pair keeps a quarter of the degeneration it had. Not yet
-mended: a matched emitter resistor per unit, or fewer, larger units at the
-cost of the mismatch average, are the candidates. The row stands on the
-pending list.
+0.38 % at ss_hot against 0.3 % (0.24, 0.26 and 0.03 % at tt, ss_cold and
+ff_cold). It was put down to the four-unit stage 1, whose units each keep a
+quarter of the degeneration of the card's 28.5 Ohm ohmic emitter
+resistance. A matched 85 Ohm rsil emitter resistor per unit was drawn
+(DRC and LVS clean, ``signoff run signoff/tia.toml``), and it did not
+help: with the extracted TIA the channel gave 0.25, 0.27, 0.31 and 0.13 %
+(``signoff sim signoff/kulta.toml linearity`` at each corner, 2026-12-20).
+
+The cause was the measure. It took each peak of TP - TN from 0 V, so the
+TIA's settled offset, -0.25 mV at ss_hot, counted as 0.3 % of the small
+echo's 89 mV peak. The figure now takes each peak above the mean output in
+the nanosecond before the echo (``kulta/post.py``, with a test in
+``tests/test_post.py``); the limit is unchanged. Measured so, the drawn TIA
+without the emitter resistors gives 0.20, 0.13, 0.30 and 0.11 % at tt,
+ss_hot, ss_cold and ff_cold, and with them 0.21 % at tt and 0.31 % at
+ss_cold, so they were taken out again.
+
+What remains at ss_cold is expansion, not compression: the 37.5 uA pulse
+peaks 0.3 % higher than ten times the 3.75 uA one and about 30 ps later. It
+belongs to the drawn TIA: the schematic gives 0.10 % at ss_cold. With the
+extraction's coupling capacitors between signal nets left out (scratch
+copies, ss_cold) it falls to 0.16 %, and with only those touching the X and
+T nets left out to 0.20 %. Widening the gap between the IBT track and the
+coll1n track, the one asymmetric coupling found (20 fF to 4 fF), left it at
+0.30 %. The row is met at every corner, with 0.005 % to spare at ss_cold.
 
 Channel run time with the extracted TIA
 ---------------------------------------
@@ -332,3 +361,34 @@ The same run took 73 minutes in the channel's spec check, twice the run
 before it, because the TIA's extraction splits its multi-finger MOS devices
 into 295 instances (56 in the schematic) and adds 983 capacitors. The CI
 budget of 30 minutes and the 80 ns transient in 30 s are not met.
+
+A profile of one 40 ns pulse transient at tt (scratch copy of the pulse
+bench's run folder, ngspice's ``rusage all``, 2026-12-20) gave 7856
+equations, 1222 time points and 3605 iterations, with most of the time in
+loading the devices and in Sparse's factorisation, and a further 23 s in
+the operating point, where Newton fails from the start and dynamic gmin
+stepping takes about 1400 iterations. No option tried changed that count
+much (``noopiter``, ``itl1`` of 30 to 300, ``gminfactor=3``, ``reltol=1e-3``,
+``vntol=1e-5``, ``gmin=1e-10``, ``rshunt=1e15``); the fixed gmin ladder and
+source stepping fail outright, and with self-heating off everywhere it
+took 2856 iterations.
+
+Two changes were tried:
+
+- KLU in place of Sparse cut the same transient from 58 to 34 s with the
+  same time points and iterations, and headroom at ff_cold ran through.
+  But it meets a singular matrix in gmin stepping where Sparse does not:
+  4 of the 20 mc samples at tt fell back on the transient operating point
+  (``signoff run signoff/kulta.toml``, stopped after the mc bench), the
+  linearity bench at ss_hot found no operating point at all, and the 80 ns
+  timing deck (``kulta/speed.py``) failed with NaN node voltages with the
+  quad as its own configuration extracts it. The start-up stalls at ss_hot
+  and ff_cold and the settle stall at ss_hot stayed. Sparse stays.
+- The channel now simulates Magic's extraction of the TIA with each set of
+  parallel fingers merged back into one device of ng fingers
+  (``kulta/merge.py``, run by ``make extract``; the configuration's
+  ``extracted`` key names it, and signoff's LVS matches it to the
+  schematic uniquely). Every capacitor stays. The same pulse deck has 6043
+  equations and its transient took 39 s in place of 55 s side by side on
+  the same loaded machine; the first output crossing moved by 1.3 ps
+  (13.5765 against 13.5752 ns) and the TIA output peak by 0.06 %.

@@ -185,10 +185,24 @@ def voltage(vectors, node):
     return rawfile.node(vectors, node)
 
 
+def pulse_peak(vectors):
+    """Peak of the TIA output above its level in the nanosecond before the
+    echo. The settled offset (up to a few mV under mismatch, 0.25 mV at
+    ss_hot) is no part of the pulse, and measured from 0 V it would read as
+    a gain error of its ratio to the small echo's 90 mV peak."""
+    time, output = vectors["time"], tia_output(vectors)
+    before = (time > ECHO_START - 1e-9) & (time < ECHO_START)
+    if not before.any():
+        raise ValueError("no time points in the nanosecond before the echo")
+    baseline = float(np.mean(output[before]))
+    return float(np.max(output)) - baseline, baseline
+
+
 def linearity(folder):
-    small = float(np.max(tia_output(rawfile.read(folder / "small.raw"))))
-    large = float(np.max(tia_output(rawfile.read(folder / "large.raw"))))
-    print(f"TIA peak {small * 1e3:.3f} mV at 3.75 uA, {large * 1e3:.2f} mV at 37.5 uA")
+    small, small_base = pulse_peak(rawfile.read(folder / "small.raw"))
+    large, large_base = pulse_peak(rawfile.read(folder / "large.raw"))
+    print(f"TIA peak {small * 1e3:.3f} mV at 3.75 uA and {large * 1e3:.2f} mV at 37.5 uA, "
+          f"above baselines of {small_base * 1e3:.3f} and {large_base * 1e3:.3f} mV")
     figure("gain_error_pct", abs(1 - large / (10 * small)) * 100)
 
 

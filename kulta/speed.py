@@ -1,9 +1,17 @@
-"""Time one 80 ns whole-channel transient at tt on one ngspice thread."""
+"""Time one 80 ns whole-channel transient at tt on one ngspice thread.
+
+The core is the drawn one: the quad as Magic extracts it and the TIA with
+its fingers merged (`make extract` writes both into build/extracted); the
+other blocks are their schematics. The options are the channel's.
+"""
 
 import pathlib
 import re
+import tomllib
 
 from kulta import kit, spice
+
+EXTRACTED = {"quad": "build/extracted/quad.spice", "tia": "build/extracted/tia_merged.spice"}
 
 DECK = """* KULTA transient speed
 .include header.lib
@@ -13,9 +21,10 @@ DECK = """* KULTA transient speed
 .include benches/trim.inc
 .include benches/channel.inc
 .include benches/supplies.inc
-.options method=gear reltol=1e-4
+.options {options}
 .save v(outp) v(outn)
 .control
+set num_threads=1
 tran 20p 80n 0 100p
 rusage time
 .endc
@@ -23,10 +32,24 @@ rusage time
 """
 
 
+def core_cells():
+    """Schematics of the other blocks, and the extracted quad and TIA."""
+    with open(kit.ROOT / "signoff" / "kulta.toml", "rb") as handle:
+        config = tomllib.load(handle)
+    parts = []
+    for cell in config["library"]["cells"]:
+        path = kit.ROOT / (EXTRACTED.get(cell) or config["library"]["schematic"].format(cell=cell))
+        if not path.is_file():
+            raise SystemExit(f"cell {cell} has no netlist {path}: run make extract")
+        parts.append(path.read_text())
+    return "\n".join(parts), config["spice"]["options"]
+
+
 def main():
     folder = kit.write_run_folder(pathlib.Path("build/speed"), "tt")
-    print("running an 80 ns transient of the whole channel at tt")
-    log = spice.run(DECK.format(cells=kit.cells()), folder, "speed")
+    print("running an 80 ns transient of the whole channel at tt, drawn core")
+    cells, options = core_cells()
+    log = spice.run(DECK.format(cells=cells, options=options), folder, "speed")
     times = re.findall(r"Total analysis time \(seconds\) = (\S+)", log)
     if not times:
         raise SystemExit("ngspice printed no analysis time")

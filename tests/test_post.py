@@ -4,10 +4,10 @@ import pytest
 from kulta import echo, post
 
 
-def write_raw(path, time, outp, outn):
+def write_raw(path, time, outp, outn, names=("v(outp)", "v(outn)")):
     header = (
         "Title: test\nPlotname: Transient Analysis\nFlags: real\nNo. Variables: 3\n"
-        f"No. Points: {len(time)}\nVariables:\n\t0\ttime\ttime\n\t1\tv(outp)\tvoltage\n\t2\tv(outn)\tvoltage\nBinary:\n"
+        f"No. Points: {len(time)}\nVariables:\n\t0\ttime\ttime\n\t1\t{names[0]}\tvoltage\n\t2\t{names[1]}\tvoltage\nBinary:\n"
     )
     data = np.column_stack([time, outp, outn]).astype("<f8")
     path.write_bytes(header.encode() + data.tobytes())
@@ -142,3 +142,28 @@ def test_mc_fails_without_the_null_nodes(tmp_path):
     write_raw(tmp_path / "mc.raw", *echo_output(8.5e-9))
     with pytest.raises(KeyError):
         post.mc(tmp_path)
+
+
+def test_pulse_peak_is_taken_above_the_baseline():
+    time = np.arange(0, 25e-9, 10e-12)
+    offset = -0.3e-3
+    pulse = np.where(time > post.ECHO_START, 0.09 * np.sin(np.pi * (time - post.ECHO_START) / 10e-9) ** 2, 0.0)
+    pulse = np.where(time > post.ECHO_START + 10e-9, 0.0, pulse)
+    vectors = {"time": time, "v(xk.tp)": (pulse + offset) / 2, "v(xk.tn)": -(pulse + offset) / 2}
+    peak, baseline = post.pulse_peak(vectors)
+    assert baseline == pytest.approx(offset)
+    assert peak == pytest.approx(0.09, rel=1e-4)
+
+
+def test_linearity_ignores_a_common_offset(tmp_path, capsys):
+    time = np.arange(0, 25e-9, 10e-12)
+    shape = np.where((time > post.ECHO_START) & (time < post.ECHO_START + 10e-9),
+                     np.sin(np.pi * (time - post.ECHO_START) / 10e-9) ** 2, 0.0)
+    for name, height in (("small", 0.09), ("large", 0.9 * 1.002)):
+        out = height * shape - 0.3e-3
+        write_raw(tmp_path / f"{name}.raw", time, out / 2, -out / 2, ("v(xk.tp)", "v(xk.tn)"))
+    post.linearity(tmp_path)
+    printed = capsys.readouterr().out
+    value = float(printed.split("gain_error_pct = ")[1].split()[0])
+    assert value == pytest.approx(0.2, abs=1e-3)
+
