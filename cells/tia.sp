@@ -219,14 +219,18 @@ xcg_4 gate VDD cap_cmim w=57.5u l=57.5u
 
 * X clamps
 * The replica sits 0.14 V below the X common mode, so the cross devices stay
-* off until one X node has moved about 0.14 V.
+* off until one X node has moved about 0.14 V. That margin is the difference
+* of the sink and source currents times the two 126 kOhm legs in parallel,
+* so both devices are drawn at L = 4 um: at 0.6/1 and 4.1/1 um their
+* mismatch moved it by about 20 mV (sigma), and at ss_hot the samples whose
+* clamps sat nearest to conduction crossed 35 ps late.
 xqc1_1 XP clampbase XN VSS npn13G2 Nx=1
 xqc1_2 XP clampbase XN VSS npn13G2 Nx=1
 xqc2_1 XN clampbase XP VSS npn13G2 Nx=1
 xqc2_2 XN clampbase XP VSS npn13G2 Nx=1
 xqcr clampbase clampbase clampref VSS npn13G2 Nx=1
-xmcr clampbase pbias VDD VDD sg13_hv_pmos w=4.1u l=1u ng=1 as=1.558p ad=1.558p ps=8.96u pd=8.96u
-xmcs clampref IBT VSS VSS sg13_hv_nmos w=0.6u l=1u ng=1 as=0.228p ad=0.228p ps=1.96u pd=1.96u
+xmcr clampbase pbias VDD VDD sg13_hv_pmos w=16.4u l=4u ng=1 as=6.232p ad=6.232p ps=33.56u pd=33.56u
+xmcs clampref IBT VSS VSS sg13_hv_nmos w=2.75u l=4u ng=1 as=1.045p ad=1.045p ps=6.26u pd=6.26u
 xrdp XP clampref VSS rppd w=0.5u l=242u
 xrdn XN clampref VSS rppd w=0.5u l=242u
 xccl clampbase VSS cap_cmim w=25u l=25u

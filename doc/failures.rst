@@ -326,6 +326,23 @@ at ss_hot gave 11.1 ps over 19 of 20 samples (one had not finished when the
 run was stopped; ``signoff sim signoff/kulta.toml mc --corner ss_hot
 --samples 20``, 2026-12-20). The rest of the spread is not yet traced.
 
+Late samples at ss_hot from the X clamp
+---------------------------------------
+With the TIA's fingers merged, the full run of 2026-12-20 (``signoff run
+signoff/kulta.toml``, work tree) gave delay_sigma 4.18 ps at tt but
+14.28 ps at ss_hot, where samples 1, 2 and 12 crossed 32 to 37 ps later
+than the mean of the other 17 (sigma 7.3 ps). Operating points of four
+samples (scratch ``op`` decks of their run folders) differed most in the
+X clamp: its base sat 20 to 40 mV higher in the late samples. The clamp's
+margin below the X common mode is the difference of two small currents,
+from a 4.1/1 um PMOS and a 0.6/1 um NMOS, times the two 126 kOhm legs in
+parallel, so their mismatch moved it by about 20 mV (sigma); at 85 C the
+cross devices then conduct enough to load X. Both devices are now at
+L = 4 um (16.4/4 and 2.75/4 um), which also puts the margin at 154 mV at tt
+and 149 mV at ss_hot (134 and 96 mV before). The first 12 samples at
+ss_hot then crossed within 14 ps of each other, sigma 4.3 ps
+(``signoff sim signoff/kulta.toml mc --corner ss_hot --samples 12``).
+
 TIA compression figure counted the offset
 -----------------------------------------
 The clean-clone CI run of 2026-12-20 (commit 677f59e) gave tia_compression

@@ -113,7 +113,7 @@ The matched core is drawn by one KLayout Python script, `layout/core.py`, which 
 | Cell | Size | Arrangement | Own row |
 |---|---|---|---|
 | quad | 170.4 x 180.7 um | 10 x 10 npn13G2 units, the outer ring dummies; each straight unit has a crossed twin on the same collector stub and track; emitter resistors interdigitated P N N P P N N P; base bypasses beside the array | quad_delay_step, the change of the TIA output's 50 % point between 5 uA at gain 1 and 80 uA at gain 1/16, at most 10 ps |
-| tia | 1682 x 377 um | signal path mirror-symmetric about a vertical axis; stage 1 and stage 2 each as one 8-unit common-centroid block; Rf and Cf interdigitated ABBA; the integrator and CMFB capacitors as MIM arrays at the two ends | tia_zt, transimpedance at gain 1, at least 20 kOhm; tia_bw, bandwidth 130 to 250 MHz |
+| tia | 1688 x 377 um | signal path mirror-symmetric about a vertical axis; stage 1 and stage 2 each as one 8-unit common-centroid block; Rf and Cf interdigitated ABBA; the integrator and CMFB capacitors as MIM arrays at the two ends | tia_zt, transimpedance at gain 1, at least 20 kOhm; tia_bw, bandwidth 130 to 250 MHz |
 
 Every row of `signoff/kulta.toml` simulates the extracted quad (resistance and capacitance) and the extracted TIA (capacitance), which replace the estimated wire loads on XP, XN, VCP and VCN. Magic gives every finger of a MOS device as a device of its own, 295 in the TIA; `make extract` merges each set of parallel fingers back into one device of ng fingers with the summed drain and source areas and keeps every capacitor (`kulta/merge.py`), and the configuration's `extracted` key hands that netlist to signoff, whose LVS matches it to the schematic. In an extracted cell the stability bench finds each loop's break point by the nets of the named schematic device, and opens every finger of it. The quad's planted layout fault turns the left dummy column into live units, which LVS catches. A longer crossed collector route cannot be caught by any extracted row, because signoff extracts no wire resistance in the routes to an npn13G2 terminal, and that item stands on the pending list with a `tool:` reason.
 
