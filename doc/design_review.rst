@@ -242,4 +242,7 @@ outside the review's findings: the kit draws each HBT instance's area with
 10 % sigma, and the single-unit Q1 of the PTAT core moved every bias current
 by 5 % (sigma), to which the TIA's speed, and with it the channel delay, is
 sensitive. The core, stage 1 of the TIA and the TIA's current mirror were
-rebuilt for it; doc/failures.rst gives the runs that traced it.
+rebuilt for it; doc/failures.rst gives the runs that traced it. The last
+of it, a few late samples at ss_hot, came from the X clamp, whose margin
+below the X common mode is set by the difference of two small bias
+currents; those two devices are now drawn at L = 4 um.

@@ -341,7 +341,10 @@ cross devices then conduct enough to load X. Both devices are now at
 L = 4 um (16.4/4 and 2.75/4 um), which also puts the margin at 154 mV at tt
 and 149 mV at ss_hot (134 and 96 mV before). The first 12 samples at
 ss_hot then crossed within 14 ps of each other, sigma 4.3 ps
-(``signoff sim signoff/kulta.toml mc --corner ss_hot --samples 12``).
+(``signoff sim signoff/kulta.toml mc --corner ss_hot --samples 12``). Over
+all 20 samples in the clean-clone CI run of commit 7c7d89e they lie within
+20 ps (9159 to 9179 ps), with a sigma of 5.19 ps, still above the 5 ps
+limit; tt, ss_cold and ff_cold gave 3.17, 3.25 and 2.77 ps.
 
 TIA compression figure counted the offset
 -----------------------------------------

@@ -52,7 +52,7 @@ The photocurrent leaves the anode, so the echo current flows into INP and out of
 
 ## Results
 
-Every figure below is from the one full clean-clone CI run of this work (`bash .ci/run` with an empty HOME, commit 677f59e, 2026-12-20), in which the channel's `signoff run signoff/kulta.toml` simulated the quad (resistance and capacitance) and the TIA (capacitance) extracted from their layouts and the bias, post-amplifier, discriminator and arm as transistor-level schematics with estimated wire loads on the nets between blocks; no figure comes from a model yet. The rows are the specification's, held at four corners: tt (2.5 V, 27 C), ss_hot (2.25 V, 85 C), ss_cold (2.25 V, -40 C) and ff_cold (2.75 V, -40 C). Rows with mismatch give the statistic of their fixed-seed samples, or the worst sample. Rows that are not met are listed, with their reasons, in `signoff/pending`.
+Every figure below is from the clean-clone CI run of commit 7c7d89e (`bash .ci/run` with an empty HOME, 2026-12-20), in which the channel's `signoff run signoff/kulta.toml` simulated the quad (resistance and capacitance) and the TIA (capacitance, its MOS fingers merged) extracted from their layouts and the bias, post-amplifier, discriminator and arm as transistor-level schematics with estimated wire loads on the nets between blocks; no figure comes from a model yet. The commits after it change only the pending list and the documents. The rows are the specification's, held at four corners: tt (2.5 V, 27 C), ss_hot (2.25 V, 85 C), ss_cold (2.25 V, -40 C) and ff_cold (2.75 V, -40 C). Rows with mismatch give the statistic of their fixed-seed samples, or the worst sample. Rows that are not met are listed, with their reasons, in `signoff/pending`.
 
 <!-- results: written by `make report` (kulta/report.py) -->
 Run: `signoff run signoff/kulta.toml` on 2026-12-20, with the quad and the TIA extracted from their layouts and the other blocks as schematics. Where a row has several samples at a corner, the cell holds the worst. A blank cell was not measured at that corner.
@@ -61,50 +61,50 @@ Run: `signoff run signoff/kulta.toml` on 2026-12-20, with the quad and the TIA e
 |---|---|---|---|---|---|---|
 | function_tt | at least 4 |  | 4 |  |  |  |
 | function | at least 4 |  | 4 | 4 | 4 | 4 |
-| delay_step | at most 10 | ps | 2.825 | 1.97 | 3.646 | 4.758 |
+| delay_step | at most 10 | ps | 2.783 | 1.967 | 3.701 | 4.798 |
 | gain_ratio_4 | reported |  | 0.2198 | 0.2213 | 0.2077 | 0.2185 |
-| gain_ratio_16 | reported |  | 0.05468 | 0.05501 | 0.05138 | 0.05454 |
-| walk | at most 35 | ps | 15.53 | 14 | 26.68 | 20.67 |
-| noise | at most 10 | pA/rtHz | 8.383 | 8.266 | 7.394 | 8.546 |
-| transimpedance | at least 20 | kOhm | 23.27 | 25.63 | 25.25 | 20.86 |
-| bandwidth | 130 to 250 | MHz | 190.8 | 145.1 | 151.4 | 232.6 |
-| delay_sigma | at most 5 | ps |  |  |  |  |
+| gain_ratio_16 | reported |  | 0.05468 | 0.05501 | 0.05138 | 0.05453 |
+| walk | at most 35 | ps | 16.14 | 13.2 | 26.23 | 20.56 |
+| noise | at most 10 | pA/rtHz | 8.689 | 8.572 | 7.626 | 8.823 |
+| transimpedance | at least 20 | kOhm | 23.27 | 25.69 | 25.25 | 20.86 |
+| bandwidth | 130 to 250 | MHz | 192.4 | 151.7 | 151.8 | 233.3 |
+| delay_sigma | at most 5 | ps | 3.168 | 5.193 | 3.246 | 2.765 |
 | power | at most 60 | mW | 35.06 |  |  |  |
 | vce_max | at most 1.5 | V |  |  |  |  |
 | quad_vce | at least 0.5 | V |  |  |  |  |
 | emitter_current | at most 1 | % |  |  |  |  |
 | input_bias | at least 600 | uA |  |  |  |  |
-| tia_loop | at least 45 | deg | 60.32 | 64.25 | 62.13 | 59.29 |
-| cmfb_loop | at least 45 | deg | 81.13 | 85.4 | 83.73 | 78.96 |
+| tia_loop | at least 45 | deg | 60.12 | 62.42 | 62.22 | 59.36 |
+| cmfb_loop | at least 45 | deg | 80.97 | 85.2 | 83.93 | 78.7 |
 | offset_loop | at least 45 | deg | 90.15 | 87.26 | 94.75 | 92.94 |
-| post_loop | at least 45 | deg | 79.47 | 80.64 | 79.23 | 79.22 |
-| bias_loop | at least 45 | deg | 82.14 | 83.73 | 83.28 | 81.09 |
+| post_loop | at least 45 | deg | 79.43 | 80.62 | 79.18 | 79.15 |
+| bias_loop | at least 45 | deg | 82.13 | 83.72 | 83.29 | 81.08 |
 | startup | at most 20 | us |  |  |  |  |
 | model_walk | at most 10 | ps |  |  |  |  |
 | model_points | at least 200 |  |  |  |  |  |
-| jitter | at most 30 | ps | 21.71 | 19.06 | 18.18 | 25.49 |
+| jitter | at most 30 | ps | 22.44 | 19.68 | 18.67 | 26.25 |
 | logic_bench | at most 0 |  |  |  |  |  |
 | logic_reset | at most 0 |  |  |  |  |  |
 | flow_route | at most 0 |  |  |  |  |  |
 | flow_slack_slow | at least 0 | ns |  |  |  |  |
 | flow_slack_fast | at least 0 | ns |  |  |  |  |
 | weak_echo_yield | at least 0.9 |  | 1 |  |  |  |
-| tia_compression | at most 0.3 | % | 0.2357 | 0.3827 | 0.2632 | 0.02786 |
-| offset_settle | at most 2 | mV | 0.0218 |  |  |  |
-| tia_offset | at most 3 | mV | 1.093 |  |  |  |
+| tia_compression | at most 0.3 | % | 0.2064 | 0.22 | 0.2964 | 0.1052 |
+| offset_settle | at most 2 | mV |  |  |  |  |
+| tia_offset | at most 3 | mV | 1.638 |  |  |  |
 | post_saturation | at most 0.4 | V |  |  |  |  |
-| walk_mismatch | at most 35 | ps | 22.65 |  |  |  |
-| quad_offset_walk | at most 35 | ps | 7.292 |  |  |  |
-| quad_offset_vce | at most 1.5 | V | 1.264 |  |  |  |
-| gain_ratio_4_spread | reported |  | 0.04145 |  |  |  |
-| gain_ratio_16_spread | reported |  | 0.1704 |  |  |  |
+| walk_mismatch | at most 35 | ps | 12.26 |  |  |  |
+| quad_offset_walk | at most 35 | ps | 8.443 |  |  |  |
+| quad_offset_vce | at most 1.5 | V | 1.26 |  |  |  |
+| gain_ratio_4_spread | reported |  | 0.04146 |  |  |  |
+| gain_ratio_16_spread | reported |  | 0.1705 |  |  |  |
 <!-- end of results -->
 
-From the same run's folders: delay_sigma is 5.14, 11.15, 4.55 and 3.67 ps at tt, ss_hot, ss_cold and ff_cold (sample sigma over 20 samples, 19 at ss_hot, where sample 8 found no operating point), so the row is met at the two cold corners and not at tt or ss_hot; the headroom bench gives vce_max 1.34, 1.26 and 1.37 V, quad_vce 0.68, 0.59 and 0.70 V, input_bias 1508, 1350 and 1279 uA and post_saturation 0.27, 0.25 and 0.30 V at tt, ss_hot and ss_cold; start-up settles 13.2 us after the ramp at tt and 15.5 us at ss_cold. weak_echo_yield is 20 of 20, tia_offset has a sigma of 1.09 mV over 20 samples, and the worst walk_mismatch sample is 22.7 ps.
+From the same run's folders: delay_sigma is 3.17, 5.19, 3.25 and 2.77 ps at tt, ss_hot, ss_cold and ff_cold (sample sigma over 20 samples each, every one of which found its operating point by Newton or gmin stepping), so the row is met except at ss_hot; the headroom bench gives vce_max 1.34 and 1.26 V, quad_vce 0.66 and 0.53 V, input_bias 1508 and 1350 uA and post_saturation 0.27 and 0.25 V at tt and ss_hot; start-up settles 15.5 us after the ramp at ss_cold; offset_settle is at most 0.17 mV at tt, ss_cold and ff_cold. weak_echo_yield is 20 of 20, tia_offset has a sigma of 1.64 mV over 20 samples, and the worst walk_mismatch sample is 12.3 ps.
 
-Walk over every band (2 to 600 uA, all three gains) under mismatch, `make walk-mismatch` (`signoff sim signoff/kulta.toml walk --corner tt --samples 10` on the final cells with the extracted core, 2026-12-20, outside CI): 14.0 to 27.8 ps over the 10 samples (sigma 4.8 ps), every sample within the 35 ps limit, against 15.5 ps without mismatch.
+Walk over every band (2 to 600 uA, all three gains) under mismatch, `make walk-mismatch` (`signoff sim signoff/kulta.toml walk --corner tt --samples 10` with the extracted core, 2026-12-20, outside CI, on the cells of commit f77416f, before the TIA's fingers were merged in simulation and its X-clamp bias was redrawn): 14.0 to 27.8 ps over the 10 samples (sigma 4.8 ps), every sample within the 35 ps limit, against 15.5 ps without mismatch. It has not been rerun on the present cells.
 
-A blank cell was not measured, either because the row is judged at fewer corners or because its bench stopped there. The open rows: delay_sigma at tt and ss_hot (four attempts; the PTAT core, stage 1 of the TIA, its mirror and its common-mode amplifier were rebuilt for it, which brought tt from 13.3 to 5.14 ps and ss_hot from 19.3 to 11.15 ps); tia_compression at ss_hot (0.38 %, a regression of the four-unit TIA stage 1); and start-up (ss_hot, ff_cold), the headroom rows (ff_cold) and offset_settle, which ran at tt only in that run (0.022 mV) and now runs at every corner as the design review asks, and whose bench stops at ss_hot (`signoff sim signoff/kulta.toml settle --corner tt,ss_hot,ss_cold --samples 2`, 2026-12-20), where ngspice stops with "timestep too small" after the kit's HBT self-heating model takes a NaN. The model, the control register and its flow are not built yet. `doc/failures.rst` gives the causes found so far.
+A blank cell was not measured, either because the row is judged at fewer corners or because its bench stopped there. The open rows: delay_sigma at ss_hot (5.19 ps against 5, six attempts; the PTAT core, stage 1 of the TIA, its mirror, its common-mode amplifier and its X-clamp bias were rebuilt for it, which brought ss_hot from 19.3 to 5.19 ps and tt from 13.3 to 3.17 ps); and start-up (tt, ss_hot, ff_cold), the headroom rows (ss_cold, ff_cold) and offset_settle (ss_hot), whose benches stop there with "timestep too small" after the kit's HBT self-heating model takes a NaN. The corners at which they stop move with every change of the netlist. The model, the control register and its flow are not built yet. `doc/failures.rst` gives the causes found so far.
 
 ## Layout
 
@@ -147,36 +147,36 @@ The cells are hand-written SPICE in `cells/`, one block a file, and `cells/kulta
 
 ## Operating point and arming
 
-Newton or gmin stepping finds the whole channel's operating point at every corner and gain code, and in all but 1 of the 80 mismatch samples of the mc bench in the clean-clone CI run of 2026-12-20 (sample 8 at ss_hot, where the ramped fallback stops in an HBT of the extracted TIA too). The arming comparator trips at 20 mV and releases at 15 mV of TIA output. Its hysteresis current is steered through a 100 ns high-pass, so at DC it splits evenly and no latch closes around the comparator and the TIA offset loop; the release point therefore holds for about 100 ns after a trip, which covers an echo. A ramped transient operating point stays in the configuration as a fallback, and a run that needs it says "Transient op started" in its log.
+Newton or gmin stepping finds the whole channel's operating point at every corner and gain code, and in every mismatch sample: no run of the clean-clone CI run of commit 7c7d89e fell back on the transient operating point. Newton alone fails from the start in every run and dynamic gmin stepping takes about 1400 iterations, 12 s of a run at tt. The arming comparator trips at 20 mV and releases at 15 mV of TIA output. Its hysteresis current is steered through a 100 ns high-pass, so at DC it splits evenly and no latch closes around the comparator and the TIA offset loop; the release point therefore holds for about 100 ns after a trip, which covers an echo. A ramped transient operating point stays in the configuration as a fallback, and a run that needs it says "Transient op started" in its log.
 
 ## Run time
 
-The one full clean-clone run of this work (`bash .ci/run` with an empty HOME, commit 677f59e, 2026-12-20) spent 4405 s, 73 minutes, in the spec check of the channel's `signoff run` on 8 cores, against the 30 minutes planned. It ended SIGNOFF FAIL: tia_compression missed at ss_hot and was not listed, and offset_settle, then judged at tt only, was met there while listed; both are settled on the pending list and in the configuration since, and `make test` stopped before the quad and TIA configurations. Those ran alone on the final layouts (`signoff run signoff/tia.toml` and `signoff run signoff/quad.toml`, SIGNOFF PASS, 2026-12-20).
+The clean-clone CI run of commit 7c7d89e (`bash .ci/run` with an empty HOME, 2026-12-20) took 55 minutes 48 seconds: 3139 s in the spec check of the channel's `signoff run` on 8 cores and 190 s in its planted fault, against the 30 minutes planned. It ended SIGNOFF FAIL, because delay_sigma missed at ss_hot (5.19 ps) after it had been taken off the pending list; it stands there again since, and `make test` stopped before the quad and TIA configurations, which ran alone on the same layouts (`signoff run signoff/tia.toml`, SIGNOFF PASS, 2026-12-20; the quad is unchanged since its last pass). For its first 10 minutes a three-process mc run of 12 samples shared the machine.
 
 The table gives the time of each bench in that run, summed over its corners and samples, from each run folder's first and last file (`python3 -m kulta.cputime`). With 8 runs side by side on 8 cores it is close to CPU time; the stab bench runs its own four ngspice processes, so its CPU time is higher.
 
 | Bench | Runs | Seconds |
 |---|---|---|
-| ac | 4 | 290 |
-| gainstep | 4 | 1476 |
-| headroom | 4 | 3453 |
-| jitter | 4 | 501 |
-| linearity | 4 | 640 |
-| mc | 80 | 6971 |
-| offset | 20 | 538 |
-| power | 1 | 69 |
-| pulse | 4 | 2057 |
-| pulse2 | 20 | 1792 |
-| quad_offset | 10 | 1603 |
-| ratios | 10 | 889 |
-| settle | 2 | 887 |
-| stab | 4 | 1139 |
-| startup | 4 | 1391 |
-| walk | 4 | 4887 |
-| walk_gain1 | 10 | 6310 |
-| total | | 34893 |
+| ac | 4 | 110 |
+| gainstep | 4 | 658 |
+| headroom | 4 | 2206 |
+| jitter | 4 | 285 |
+| linearity | 4 | 459 |
+| mc | 80 | 4525 |
+| offset | 20 | 316 |
+| power | 1 | 41 |
+| pulse | 4 | 847 |
+| pulse2 | 20 | 1264 |
+| quad_offset | 10 | 1115 |
+| ratios | 10 | 458 |
+| settle | 8 | 2107 |
+| stab | 4 | 915 |
+| startup | 4 | 1276 |
+| walk | 4 | 2837 |
+| walk_gain1 | 10 | 4051 |
+| total | | 23468 |
 
-The total is about twice that of the run before the TIA was extracted into the channel (17974 s): the extraction splits every multi-finger MOS device of the TIA into its fingers, 295 hv MOS instances in place of 56, and adds 983 capacitors. One 40 ns pulse run of the whole channel with its operating point takes about 2057 / 16 = 129 s in that run, so an 80 ns transient takes several times the 30 s planned. No mc run fell back on the transient operating point except ss_hot sample 8, where that fallback failed as well.
+The run before the TIA was extracted into the channel took 17974 s in all, and the first run with the extracted TIA 34893 s, because Magic gives the TIA's multi-finger MOS devices as 295 single fingers. With the fingers merged back into 36 devices (`make extract`) the total is 23468 s, with settle now run at all four corners (2107 s for 8 runs, against 887 s for 2). One 80 ns transient of the whole channel with the drawn core at tt, with its operating point, takes 40.9 s on one thread on an idle machine (`make speed`, 2026-12-20), of which the operating point is about 12 s; the plan's 30 s is not met, and the CI's 30 minutes would need the total near 13000 s. The KLU solver cut a transient by 40 % but broke operating points in 4 of 20 mc samples at tt, so Sparse stays (`doc/failures.rst`).
 
 ## Documents
 
