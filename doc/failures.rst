@@ -412,3 +412,8 @@ Two changes were tried:
   equations and its transient took 39 s in place of 55 s side by side on
   the same loaded machine; the first output crossing moved by 1.3 ps
   (13.5765 against 13.5752 ns) and the TIA output peak by 0.06 %.
+
+With the merge, the clean-clone CI run of commit d21a702 summed 22614 s
+of bench time (34893 s before, with settle now at four corners) and took
+56 minutes, and one 80 ns transient with the drawn core takes 40.9 s on an
+idle machine (``make speed``). Both targets stay missed.

@@ -151,32 +151,32 @@ Newton or gmin stepping finds the whole channel's operating point at every corne
 
 ## Run time
 
-The clean-clone CI run of commit 7c7d89e (`bash .ci/run` with an empty HOME, 2026-12-20) took 55 minutes 48 seconds: 3139 s in the spec check of the channel's `signoff run` on 8 cores and 190 s in its planted fault, against the 30 minutes planned. It ended SIGNOFF FAIL, because delay_sigma missed at ss_hot (5.19 ps) after it had been taken off the pending list; it stands there again since, and `make test` stopped before the quad and TIA configurations, which ran alone on the same layouts (`signoff run signoff/tia.toml`, SIGNOFF PASS, 2026-12-20; the quad is unchanged since its last pass). For its first 10 minutes a three-process mc run of 12 samples shared the machine.
+The clean-clone CI run of commit d21a702 (`bash .ci/run` with an empty HOME, 2026-12-20) passed in 3348 s, 56 minutes, on 8 cores, against the 30 minutes planned: 2998 s in the spec check of the channel's `signoff run` and 142 s in its planted fault (SIGNOFF OPEN, every open item on the pending list), then SIGNOFF PASS for the quad and for the TIA. Its figures equal those of the run of commit 7c7d89e that the results above come from (the same values.csv; the two commits differ only in the pending list and the documents).
 
 The table gives the time of each bench in that run, summed over its corners and samples, from each run folder's first and last file (`python3 -m kulta.cputime`). With 8 runs side by side on 8 cores it is close to CPU time; the stab bench runs its own four ngspice processes, so its CPU time is higher.
 
 | Bench | Runs | Seconds |
 |---|---|---|
-| ac | 4 | 110 |
-| gainstep | 4 | 658 |
-| headroom | 4 | 2206 |
-| jitter | 4 | 285 |
-| linearity | 4 | 459 |
-| mc | 80 | 4525 |
-| offset | 20 | 316 |
-| power | 1 | 41 |
-| pulse | 4 | 847 |
-| pulse2 | 20 | 1264 |
-| quad_offset | 10 | 1115 |
-| ratios | 10 | 458 |
-| settle | 8 | 2107 |
-| stab | 4 | 915 |
-| startup | 4 | 1276 |
-| walk | 4 | 2837 |
-| walk_gain1 | 10 | 4051 |
-| total | | 23468 |
+| ac | 4 | 125 |
+| gainstep | 4 | 643 |
+| headroom | 4 | 2222 |
+| jitter | 4 | 275 |
+| linearity | 4 | 340 |
+| mc | 80 | 4786 |
+| offset | 20 | 342 |
+| power | 1 | 44 |
+| pulse | 4 | 852 |
+| pulse2 | 20 | 1032 |
+| quad_offset | 10 | 895 |
+| ratios | 10 | 495 |
+| settle | 8 | 2009 |
+| stab | 4 | 945 |
+| startup | 4 | 1207 |
+| walk | 4 | 2887 |
+| walk_gain1 | 10 | 3515 |
+| total | | 22614 |
 
-The run before the TIA was extracted into the channel took 17974 s in all, and the first run with the extracted TIA 34893 s, because Magic gives the TIA's multi-finger MOS devices as 295 single fingers. With the fingers merged back into 36 devices (`make extract`) the total is 23468 s, with settle now run at all four corners (2107 s for 8 runs, against 887 s for 2). One 80 ns transient of the whole channel with the drawn core at tt, with its operating point, takes 40.9 s on one thread on an idle machine (`make speed`, 2026-12-20), of which the operating point is about 12 s; the plan's 30 s is not met, and the CI's 30 minutes would need the total near 13000 s. The KLU solver cut a transient by 40 % but broke operating points in 4 of 20 mc samples at tt, so Sparse stays (`doc/failures.rst`).
+The run before the TIA was extracted into the channel took 17974 s in all, and the first run with the extracted TIA 34893 s, because Magic gives the TIA's multi-finger MOS devices as 295 single fingers. With the fingers merged back into 36 devices (`make extract`) the total is 22614 s, with settle now run at all four corners (2009 s for 8 runs, against 887 s for 2). One 80 ns transient of the whole channel with the drawn core at tt, with its operating point, takes 40.9 s on one thread on an idle machine (`make speed`, 2026-12-20), of which the operating point is about 12 s; the plan's 30 s is not met, and the CI's 30 minutes would need the total near 13000 s. The KLU solver cut a transient by 40 % but broke operating points in 4 of 20 mc samples at tt, so Sparse stays (`doc/failures.rst`).
 
 ## Documents
 
