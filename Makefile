@@ -17,7 +17,7 @@ tables:
 	$(PYTHON) -m kulta.tables --corner tt --out build/tables
 
 # Find the WALK code at typical
-trim: extract
+trim:
 	$(PYTHON) -m kulta.trim --out build/trim
 
 # Run one bench, e.g. make bench BENCH=ac CORNER=ss_hot

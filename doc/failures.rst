@@ -415,5 +415,5 @@ Two changes were tried:
 
 With the merge, the clean-clone CI run of commit d21a702 summed 22614 s
 of bench time (34893 s before, with settle now at four corners) and took
-56 minutes, and one 80 ns transient with the drawn core takes 40.9 s on an
-idle machine (``make speed``). Both targets stay missed.
+56 minutes, and one 80 ns transient with the drawn core takes 41.8 s on an
+idle machine (``make speed`` on the final cells). Both targets stay missed.

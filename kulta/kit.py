@@ -58,17 +58,25 @@ def header(name, mismatch=False):
     return "\n".join(lines) + "\n"
 
 
-def cells():
-    """The leaf cells as the signoff configuration lists them, in one netlist."""
+def cells(netlists=None):
+    """The leaf cells as the signoff configuration lists them, in one netlist.
+    netlists maps a cell to another netlist file (an extraction) to use in
+    place of its schematic."""
     with open(ROOT / "signoff" / "kulta.toml", "rb") as handle:
         library = tomllib.load(handle)["library"]
     parts = []
     for cell in library["cells"]:
-        path = ROOT / library["schematic"].format(cell=cell)
+        path = ROOT / (netlists or {}).get(cell, library["schematic"].format(cell=cell))
         if not path.is_file():
-            raise FileNotFoundError(f"cell {cell} has no schematic {path}")
+            raise FileNotFoundError(f"cell {cell} has no netlist {path}")
         parts.append(path.read_text())
     return "\n".join(parts)
+
+
+def spice_options():
+    """The channel's ngspice options from its signoff configuration."""
+    with open(ROOT / "signoff" / "kulta.toml", "rb") as handle:
+        return tomllib.load(handle)["spice"]["options"]
 
 
 def write_run_folder(folder, name, mismatch=False):

@@ -7,7 +7,6 @@ other blocks are their schematics. The options are the channel's.
 
 import pathlib
 import re
-import tomllib
 
 from kulta import kit, spice
 
@@ -32,24 +31,14 @@ rusage time
 """
 
 
-def core_cells():
-    """Schematics of the other blocks, and the extracted quad and TIA."""
-    with open(kit.ROOT / "signoff" / "kulta.toml", "rb") as handle:
-        config = tomllib.load(handle)
-    parts = []
-    for cell in config["library"]["cells"]:
-        path = kit.ROOT / (EXTRACTED.get(cell) or config["library"]["schematic"].format(cell=cell))
-        if not path.is_file():
-            raise SystemExit(f"cell {cell} has no netlist {path}: run make extract")
-        parts.append(path.read_text())
-    return "\n".join(parts), config["spice"]["options"]
-
-
 def main():
     folder = kit.write_run_folder(pathlib.Path("build/speed"), "tt")
     print("running an 80 ns transient of the whole channel at tt, drawn core")
-    cells, options = core_cells()
-    log = spice.run(DECK.format(cells=cells, options=options), folder, "speed")
+    try:
+        cells = kit.cells(EXTRACTED)
+    except FileNotFoundError as error:
+        raise SystemExit(f"{error}: run make extract")
+    log = spice.run(DECK.format(cells=cells, options=kit.spice_options()), folder, "speed")
     times = re.findall(r"Total analysis time \(seconds\) = (\S+)", log)
     if not times:
         raise SystemExit("ngspice printed no analysis time")

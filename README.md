@@ -176,7 +176,7 @@ The table gives the time of each bench in that run, summed over its corners and 
 | walk_gain1 | 10 | 3515 |
 | total | | 22614 |
 
-The run before the TIA was extracted into the channel took 17974 s in all, and the first run with the extracted TIA 34893 s, because Magic gives the TIA's multi-finger MOS devices as 295 single fingers. With the fingers merged back into 36 devices (`make extract`) the total is 22614 s, with settle now run at all four corners (2009 s for 8 runs, against 887 s for 2). One 80 ns transient of the whole channel with the drawn core at tt, with its operating point, takes 40.9 s on one thread on an idle machine (`make speed`, 2026-12-20), of which the operating point is about 12 s; the plan's 30 s is not met, and the CI's 30 minutes would need the total near 13000 s. The KLU solver cut a transient by 40 % but broke operating points in 4 of 20 mc samples at tt, so Sparse stays (`doc/failures.rst`).
+The run before the TIA was extracted into the channel took 17974 s in all, and the first run with the extracted TIA 34893 s, because Magic gives the TIA's multi-finger MOS devices as 295 single fingers. With the fingers merged back into 36 devices (`make extract`) the total is 22614 s, with settle now run at all four corners (2009 s for 8 runs, against 887 s for 2). One 80 ns transient of the whole channel with the drawn core at tt, with its operating point, takes 41.8 s on one thread on an idle machine (`make speed` on the final cells, 2026-12-20; 40.9 s before the X-clamp change), of which the operating point is about 12 s; the plan's 30 s is not met, and the CI's 30 minutes would need the total near 13000 s. The KLU solver cut a transient by 40 % but broke operating points in 4 of 20 mc samples at tt, so Sparse stays (`doc/failures.rst`).
 
 ## Documents
 
