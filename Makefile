@@ -40,8 +40,11 @@ benches/echo.inc: kulta/echo.py
 KLAYOUT ?= klayout
 KLAYOUT_ENV = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
+# Stand in for the collector route skew that signoff cannot extract: measure
+# the straight and crossed routes in the written GDS
 layout:
 	$(KLAYOUT_ENV) $(KLAYOUT) -zz -r layout/core.py
+	$(KLAYOUT_ENV) $(KLAYOUT) -zz -r layout/routes.py
 
 # Extract the quad and the TIA with Magic through signoff, then merge each MOS device's
 # parallel fingers back into one device for the channel's benches (the

@@ -136,14 +136,13 @@ def quad_array(draw):
     trunk_right = trunk_x("right", RIGHT_TRUNKS[0]) + TRUNK_WIDTH / 2
 
     # Place the units, wire the live ones and short the dummies
-    stubs = {}
     for row in range(LIVE_ROWS + 2):
         for column in range(LIVE_COLUMNS + 2):
             x, y = unit_origin(row, column)
             draw.place("npn13G2", {"Nx": 1}, x, y)
             live = 0 < row <= LIVE_ROWS and 0 < column <= LIVE_COLUMNS
             if live:
-                stubs[row, column] = unit_routes(draw, row, column, x, y)
+                unit_routes(draw, row, column, x, y)
             else:
                 dummy_short(draw, row, column, x, y)
 
@@ -166,7 +165,6 @@ def quad_array(draw):
             x = trunk_x(side, net)
             low, high = trunk_span(net)
             draw.box("Metal4", x - TRUNK_WIDTH / 2, low, x + TRUNK_WIDTH / 2, high)
-    return stubs
 
 
 def trunk_span(net):
@@ -191,7 +189,6 @@ def unit_routes(draw, row, column, x, y):
     draw.vias(1, stub, y + 1.13)
     draw.box("Metal2", stub - 0.37, y + 1.03, stub + 0.37, y + high)
     draw.vias(2, stub, y + (low + high) / 2)
-    collector_stub = high - 1.03
 
     # Run the base down to its track
     low, high = tracks["base"][nets["base"]]
@@ -203,7 +200,6 @@ def unit_routes(draw, row, column, x, y):
     # Drop Via2 onto the emitter's own Metal2
     low, high = tracks["emitter"][nets["emitter"]]
     draw.vias(2, x, y + (low + high) / 2)
-    return collector_stub
 
 
 def dummy_short(draw, row, column, x, y):
@@ -352,37 +348,12 @@ def bypass_caps(draw):
     draw.label("Metal3", "VCN", stack_x, (low + high) / 2)
 
 
-def collector_routes(stubs):
-    """Mean collector route of each device: its drawn Metal2 stub, the Metal3
-    track to the nearer trunk of its X net and the Metal4 trunk to the bar."""
-    lengths = {}
-    for (row, column), stub in stubs.items():
-        device = ROWS[row - 1][column - 1]
-        net = DEVICES[device]["collector"]
-        x, y = unit_origin(row, column)
-        low, high = row_tracks(row)["collector"][net]
-        track_y = y + (low + high) / 2
-        along = min(abs(trunk_x(side, net) - (x + COLLECTOR_STUB)) for side in ("left", "right"))
-        bar_low, bar_high = bar_y(net)
-        lengths.setdefault(device, []).append(stub + along + abs((bar_low + bar_high) / 2 - track_y))
-    return {device: sum(values) / len(values) for device, values in lengths.items()}
-
-
-def check_collector_routes(stubs):
-    """Fail when a straight route and the crossed route to the same X node differ."""
-    means = collector_routes(stubs)
-    for net, straight, crossed in (("XP", "q1", "q4"), ("XN", "q2", "q3")):
-        print(f"quad: {net} collector routes, straight {means[straight]:.3f} um, crossed {means[crossed]:.3f} um")
-        if abs(means[straight] - means[crossed]) > 0.005 * means[straight]:
-            raise SystemExit(f"quad: straight and crossed collector routes to {net} differ")
-
-
 def quad(layout):
     cell = layout.create_cell("quad")
     draw = Drawing(layout, cell)
 
     print("quad: unit array")
-    stubs = quad_array(draw)
+    quad_array(draw)
     bars(draw)
     print("quad: substrate ring")
     substrate_ring(draw)
@@ -390,7 +361,7 @@ def quad(layout):
     emitter_resistors(draw)
     print("quad: bypass capacitors")
     bypass_caps(draw)
-    return cell, stubs
+    return cell
 
 
 # TIA: one row of modules on each side of a routing channel. Every net has
@@ -531,9 +502,16 @@ def hbt_module(layout, name, units):
     module = Module(layout, name)
     draw = module.draw
     module.bottom = -6.0
-    for index, (collector, base, emitter) in enumerate(units):
+    for index, nets in enumerate(units):
         x = index * PITCH_X
         draw.place("npn13G2", {"Nx": 1}, x, 0)
+
+        # Short a dummy's terminals down to the substrate tap
+        if nets is None:
+            draw.box("Metal1", x - 0.3, -4.5, x + 0.3, 1.25)
+            continue
+
+        collector, base, emitter = nets
         draw.box("Metal1", x - 1.85, 1.01, x - 0.9, 1.25)
         module.via1(x - 1.6, 1.13)
         module.pin(collector, x - 1.6, 1.13)
@@ -681,10 +659,11 @@ def tia_modules(layout):
     def res_pair(name, w, l, a, b):
         return res(name + "p", w, l, a, b), res(name + "n", w, l, *twin([a, b]))
 
-    # Stage 1 and stage 2 units as p n n p p n n p, one centroid for both sides
-    order = "pnnppnnp"
-    stage2 = hbt_module(layout, "tia_q6", [("coll2" + s, "load1" + s, "tail2") for s in order])
-    stage1 = hbt_module(layout, "tia_q5", [("coll1" + s, "X" + s.upper(), "tail1") for s in order])
+    # Stage 1 and stage 2 units as p n n p n p p n, one centroid for both
+    # sides and one end unit each, between two dummies
+    order = "pnnpnppn"
+    stage2 = hbt_module(layout, "tia_q6", [None] + [("coll2" + s, "load1" + s, "tail2") for s in order] + [None])
+    stage1 = hbt_module(layout, "tia_q5", [None] + [("coll1" + s, "X" + s.upper(), "tail1") for s in order] + [None])
 
     # Rf as two serial halves per side, ABBA; Cf as two parallel units per side, ABBA
     halves = [("TP", "rfmidp"), ("TN", "rfmidn"), ("rfmidn", "XP"), ("rfmidp", "XN")]
@@ -828,11 +807,9 @@ def main():
     layout = pya.Layout()
     layout.technology_name = "sg13g2"
     layout.dbu = 0.001
-    cell, stubs = quad(layout)
+    cell = quad(layout)
     layout.write(OUTPUT)
     print(f"quad: {cell.dbbox().width():.1f} x {cell.dbbox().height():.1f} um, written to {OUTPUT}")
-    # Check the routes after writing, so that LVS still sees a faulty array
-    check_collector_routes(stubs)
 
     layout = pya.Layout()
     layout.technology_name = "sg13g2"
