@@ -4,7 +4,7 @@ CONFIG := signoff/kulta.toml
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: all pulse tables trim speed test pytest signoff bench report clean crossed walk-mismatch layout layout-plot extract
+.PHONY: all pulse tables trim speed test pytest signoff bench report clean crossed walk-mismatch delay-split layout layout-plot extract
 
 all: pulse
 
@@ -31,6 +31,10 @@ crossed: extract
 # Run walk over every band under mismatch at typical, outside CI
 walk-mismatch: extract
 	signoff sim $(CONFIG) walk --corner tt --samples 10
+
+# Split the delay spread under mismatch by block at ss_hot, outside CI
+delay-split: extract
+	$(PYTHON) -m kulta.split --corner ss_hot --samples 20 --out build/split
 
 # Write the echo shape
 benches/echo.inc: kulta/echo.py

@@ -60,7 +60,20 @@ def pulse2(folder):
 
 def mc(folder):
     figure("delay_ps", delay(folder, "mc.raw") * 1e12)
-    figure("null_v", null_drive(rawfile.read(folder / "mc.raw")))
+    vectors = rawfile.read(folder / "mc.raw")
+    figure("null_v", null_drive(vectors))
+    for name, value in x_node_bias(vectors).items():
+        figure(name, value)
+
+
+def x_node_bias(vectors):
+    """The TIA's X-node bias at the operating point, to trace a late sample."""
+    x_cm = (rawfile.node(vectors, "xk.xp")[0] + rawfile.node(vectors, "xk.xn")[0]) / 2
+    return {
+        "x_cm_v": float(x_cm),
+        "clamp_base_v": float(rawfile.node(vectors, "xk.xtia.clampbase")[0]),
+        "limit_gate_v": float(rawfile.node(vectors, "xk.xtia.limitgate")[0]),
+    }
 
 
 def null_drive(vectors):

@@ -126,16 +126,26 @@ def test_forward_vbc_refuses_a_listing_without_those_cells():
         post.forward_vbc({"c": np.zeros(2), "b": np.zeros(2)}, {"q.xk.xtia.xq1": ("c", "b", "e")}, (".xpost.",))
 
 
-def test_mc_prints_delay_and_the_null_drive_at_idle(tmp_path, capsys):
+def test_mc_prints_delay_and_the_bias_at_idle(tmp_path, capsys):
     time, outp, outn = echo_output(8.5e-9)
     vi = np.full(time.shape, 1.30)
     di = np.full(time.shape, 1.25)
     vi[200:] = 1.0
-    write_vectors(tmp_path / "mc.raw", time, {"outp": outp, "outn": outn, "xk.xdisc.vi": vi, "xk.xdisc.di": di})
+    xp = np.full(time.shape, 1.46)
+    xn = np.full(time.shape, 1.40)
+    xp[200:] = 2.0
+    clamp = np.full(time.shape, 2.07)
+    limit = np.full(time.shape, 1.61)
+    write_vectors(tmp_path / "mc.raw", time, {"outp": outp, "outn": outn, "xk.xdisc.vi": vi, "xk.xdisc.di": di,
+                                              "xk.xp": xp, "xk.xn": xn, "xk.xtia.clampbase": clamp,
+                                              "xk.xtia.limitgate": limit})
     post.mc(tmp_path)
     printed = capsys.readouterr().out
     assert "delay_ps = 8502.5" in printed
     assert "null_v = 0.05" in printed
+    assert "x_cm_v = 1.43" in printed
+    assert "clamp_base_v = 2.07" in printed
+    assert "limit_gate_v = 1.61" in printed
 
 
 def test_mc_fails_without_the_null_nodes(tmp_path):
