@@ -248,4 +248,14 @@ xrlimit limitgate limitref VSS rppd w=0.5u l=577u
 xmlimp VSS limitgate XP VDD sg13_hv_pmos w=100u l=0.45u ng=10 as=22.8p ad=19p ps=124.56u pd=103.8u
 xmlimn VSS limitgate XN VDD sg13_hv_pmos w=100u l=0.45u ng=10 as=22.8p ad=19p ps=124.56u pd=103.8u
 
+* Start-up clamp on the X-source gate
+* The gate capacitors return to VDD, so during the supply ramp the gate
+* follows VDD and only the CMFB sinks, about 2 uA, slew it down. X then sat
+* below one VBE until 13 us at tt and stage 1 turned on abruptly. This PMOS
+* holds the gate within one threshold of the X common mode, so the sources
+* turn on with the supply. Its well sits on its source to keep that
+* threshold low while VDD is still ramping. Settled, it sits 0.5 to 0.8 V
+* below threshold at every corner.
+xmstart VSS sense gate gate sg13_hv_pmos w=4u l=1u ng=1 as=1.52p ad=1.52p ps=8.76u pd=8.76u
+
 .ends tia

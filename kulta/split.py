@@ -2,10 +2,10 @@
 
 The mc bench runs first with mismatch everywhere. Each of its sample decks
 then runs again, with the same seed, once per block, with mm_ok=0 on every
-device outside that block. The kit draws no number for a device with
-mm_ok=0, so a block's draws in these runs are not the ones it got in the
-full run: each block's sigma is an estimate of its own share, from the same
-seeds, and the shares add in power only roughly.
+device outside that block. A device with mm_ok=0 draws no number, so a
+block's draws in these runs are not the ones it got in the full run: each
+block's sigma estimates its own share from the same seeds, and the shares
+add in power only roughly.
 """
 
 import argparse
@@ -61,6 +61,7 @@ def run_sample(source, target, block):
         shutil.rmtree(target)
     target.mkdir(parents=True)
     shutil.copy(source / "run.sp", target / "run.sp")
+    (target / ".spiceinit").write_text(kit.SPICEINIT.format(models=kit.models_dir(), root=kit.ROOT))
     cells, _ = block_only((source / "cells.spice").read_text(), block)
     (target / "cells.spice").write_text(cells)
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=target, capture_output=True, text=True)
@@ -70,11 +71,13 @@ def run_sample(source, target, block):
     return post.delay(target, "mc.raw") * 1e12
 
 
-def full_run(corner, samples, out, jobs):
+def full_run(corner, samples, out, jobs, reuse):
     folder = out / "all"
-    print(f"mc at {corner} with mismatch everywhere, {samples} samples", flush=True)
-    subprocess.run(["signoff", "sim", CONFIG, "mc", "--corner", corner, "--samples", str(samples),
-                    "-j", str(jobs), "--out", str(folder)], cwd=kit.ROOT, check=True)
+    if not reuse:
+        # A missed row makes signoff exit 1; the sample folders are still complete
+        print(f"mc at {corner} with mismatch everywhere, {samples} samples", flush=True)
+        subprocess.run(["signoff", "sim", CONFIG, "mc", "--corner", corner, "--samples", str(samples),
+                        "-j", str(jobs), "--out", str(folder)], cwd=kit.ROOT)
     decks = sorted((folder / "spec" / "mc").glob(f"{corner}_sample_*"),
                    key=lambda path: int(path.name.rsplit("_", 1)[1]))
     if len(decks) != samples:
@@ -90,11 +93,12 @@ def main():
     parser.add_argument("--jobs", type=int, default=4)
     parser.add_argument("--blocks", nargs="*", default=list(BLOCKS))
     parser.add_argument("--out", default="build/split")
+    parser.add_argument("--reuse", action="store_true", help="take the full run from an earlier split in --out")
     args = parser.parse_args()
     out = kit.ROOT / args.out
     out.mkdir(parents=True, exist_ok=True)
 
-    decks, delays = full_run(args.corner, args.samples, out, args.jobs)
+    decks, delays = full_run(args.corner, args.samples, out, args.jobs, args.reuse)
     results = {"all": delays}
 
     # Rerun every sample deck with one block's mismatch
