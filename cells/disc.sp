@@ -149,6 +149,12 @@ xq4d01 D2P S1 EMD VSS npn13G2 Nx=1
 xq4d02 D2P S1 EMD VSS npn13G2 Nx=1
 xq4d03 D2P S1 EMD VSS npn13G2 Nx=1
 xq4d04 D2P S1 EMD VSS npn13G2 Nx=1
+* Keep 10 uA in the dump cascode while armed. With the steering device off, EMD
+* otherwise sat between two junctions at nanoamperes and Newton diverged there
+* during a large echo (headroom at ss_cold). The same 10 uA is drawn from D2N,
+* so the second stage stays balanced.
+xmkd EMD IBD VSS VSS sg13_hv_nmos w=4u l=1u ng=1 as=1.52p ad=1.52p ps=8.76u pd=8.76u
+xmkb D2N IBD VSS VSS sg13_hv_nmos w=4u l=1u ng=1 as=1.52p ad=1.52p ps=8.76u pd=8.76u
 
 * arm steering
 xq5p01 EM4 ARMP EM5 VSS npn13G2 Nx=1

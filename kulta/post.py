@@ -138,9 +138,8 @@ def headroom(folder):
     quad_min = np.inf
     totals = {}
     sides = []
-    idle = {"00": "echo_00.raw", "01": "op_01.raw", "10": "echo_10.raw", "11": "op_11.raw"}
-    for code, name in idle.items():
-        vectors = rawfile.read(folder / name)
+    for code in ("00", "01", "10", "11"):
+        vectors = rawfile.read(folder / f"op_{code}.raw")
         for device, (collector, _, emitter) in devices.items():
             vce = float(voltage(vectors, collector)[0] - voltage(vectors, emitter)[0])
             vce_max = max(vce_max, vce)
@@ -161,8 +160,11 @@ def headroom(folder):
             if device in quad:
                 quad_min = min(quad_min, float(vce.min()))
         print(f"{label}: running VCE max {vce_max:.3f} V, quad VCE min {quad_min:.3f} V")
-    vbc_max = forward_vbc(rawfile.read(folder / "echo_10.raw"), devices, (".xpost.", ".xdisc."))
-    print(f"600 uA echo at code 10: largest forward base-collector voltage of the post and disc HBTs {vbc_max:.3f} V")
+    vbc_max = -np.inf
+    for label, name in (("600 uA echo at code 10", "echo_10.raw"), ("36 uA echo at code 00", "echo36_00.raw")):
+        vbc = forward_vbc(rawfile.read(folder / name), devices, (".xpost.", ".xdisc."))
+        print(f"{label}: largest forward base-collector voltage of the post and disc HBTs {vbc:.3f} V")
+        vbc_max = max(vbc_max, vbc)
     step = max(abs(total - totals["00"]) for total in totals.values()) / totals["00"]
     figure("vce_max_v", vce_max)
     figure("vbc_post_v", vbc_max)

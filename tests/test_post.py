@@ -167,3 +167,74 @@ def test_linearity_ignores_a_common_offset(tmp_path, capsys):
     value = float(printed.split("gain_error_pct = ")[1].split()[0])
     assert value == pytest.approx(0.2, abs=1e-3)
 
+
+
+def write_named(path, time, vectors):
+    names = list(vectors)
+    header = (
+        f"Title: test\nPlotname: Transient Analysis\nFlags: real\nNo. Variables: {len(names) + 1}\n"
+        f"No. Points: {len(time)}\nVariables:\n\t0\ttime\ttime\n"
+        + "".join(f"\t{index + 1}\t{name}\tvoltage\n" for index, name in enumerate(names))
+        + "Binary:\n"
+    )
+    data = np.column_stack([time] + [vectors[name] for name in names]).astype("<f8")
+    path.write_bytes(header.encode() + data.tobytes())
+
+
+def write_headroom(folder, post_bc, disc_bc):
+    """A channel of 64 quad devices, one post and one disc HBT; post_bc and
+    disc_bc give each echo's peak base-collector voltage of those two."""
+    lines = []
+    for index in range(64):
+        side = "inp" if index < 32 else "inn"
+        lines.append(f"    {index} : q.xk.xquad.x{index}.qnpn13g2 xk.xp xk.vcp {side} 0 t model")
+    lines.append("    64 : q.xk.xpost.xq2p01.qnpn13g2 xk.pon xk.xpost.ap xk.xpost.tail2 0 t model")
+    lines.append("    65 : q.xk.xdisc.xq3p01.qnpn13g2 xk.xdisc.d1p xk.pop xk.xdisc.em3 0 t model")
+    (folder / "headroom_listing.txt").write_text("\n".join(lines) + "\n")
+    idle = {"xk.xp": 1.6, "xk.vcp": 1.0, "inp": 0.2, "inn": 0.2, "xk.pon": 1.9, "xk.xpost.ap": 1.7,
+            "xk.xpost.tail2": 0.9, "xk.xdisc.d1p": 2.1, "xk.pop": 1.9, "xk.xdisc.em3": 1.1}
+    for code, share in (("00", 1.0), ("01", 1.002), ("10", 0.997), ("11", 1.0)):
+        vectors = {f"v({node})": np.array([value]) for node, value in idle.items()}
+        for index in range(64):
+            vectors[f"i(@q.xk.xquad.x{index}.qnpn13g2[ie])"] = np.array([-20e-6 * share])
+        write_named(folder / f"op_{code}.raw", np.zeros(1), vectors)
+    time = np.arange(0, 60e-9, 0.1e-9)
+    for name in ("echo_00", "step_00_10", "step_10_00"):
+        write_named(folder / f"{name}.raw", time, {f"v({node})": np.full(time.shape, value) for node, value in idle.items()})
+    for name, (post_peak, disc_peak) in zip(("echo_10", "echo36_00"), zip(post_bc, disc_bc)):
+        vectors = {f"v({node})": np.full(time.shape, value) for node, value in idle.items()}
+        vectors["v(xk.xpost.ap)"][300] = 1.9 + post_peak
+        vectors["v(xk.pop)"][310] = 2.1 + disc_peak
+        write_named(folder / f"{name}.raw", time, vectors)
+
+
+def figures(printed):
+    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in printed.splitlines() if " = " in line}
+
+
+@pytest.mark.parametrize("post_bc, disc_bc, worst", [((0.35, 0.10), (0.05, 0.20), 0.35), ((0.10, 0.35), (0.05, 0.20), 0.35), ((0.05, 0.10), (0.30, -0.2), 0.30)])
+def test_headroom_takes_the_worst_forward_bc_over_both_echoes(tmp_path, capsys, post_bc, disc_bc, worst):
+    write_headroom(tmp_path, post_bc, disc_bc)
+    post.headroom(tmp_path)
+    values = figures(capsys.readouterr().out)
+    assert values["vbc_post_v"] == pytest.approx(worst)
+    assert values["vce_max_v"] == pytest.approx(1.4)
+    assert values["quad_vce_min_v"] == pytest.approx(1.4)
+    # 32 units of 20 uA at code 10, 0.3 % below code 00
+    assert values["input_bias_ua"] == pytest.approx(638.08)
+    assert values["emitter_step_pct"] == pytest.approx(0.3)
+
+
+def test_headroom_fails_without_the_36_ua_echo(tmp_path):
+    write_headroom(tmp_path, (0.1, 0.1), (0.1, 0.1))
+    (tmp_path / "echo36_00.raw").unlink()
+    with pytest.raises(FileNotFoundError):
+        post.headroom(tmp_path)
+
+
+def test_headroom_fails_on_a_node_missing_from_an_echo(tmp_path):
+    write_headroom(tmp_path, (0.1, 0.1), (0.1, 0.1))
+    time = np.arange(0, 60e-9, 0.1e-9)
+    write_named(tmp_path / "echo_10.raw", time, {"v(xk.xp)": np.full(time.shape, 1.6)})
+    with pytest.raises(KeyError):
+        post.headroom(tmp_path)
