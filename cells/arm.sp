@@ -19,8 +19,8 @@ xrtn TN BN VSS rppd w=2u l=15.3u b=0
 * closed a latch around the whole comparator and the TIA offset loop, in
 * which no operating-point method converged; at DC the current now splits
 * evenly, and during an echo it steers fully.
-xmhp ITH hystgatep HYST VSS sg13_hv_nmos w=4u l=2u ng=1 as=1.52p ad=1.52p ps=8.76u pd=8.76u
-xmhn BN hystgaten HYST VSS sg13_hv_nmos w=4u l=2u ng=1 as=1.52p ad=1.52p ps=8.76u pd=8.76u
+xmhp ITH hystgatep hystsrcp VSS sg13_hv_nmos w=4u l=2u ng=1 as=1.52p ad=1.52p ps=8.76u pd=8.76u
+xmhn BN hystgaten hystsrcn VSS sg13_hv_nmos w=4u l=2u ng=1 as=1.52p ad=1.52p ps=8.76u pd=8.76u
 xmht HYST IBA VSS VSS sg13_hv_nmos w=1u l=1u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u
 xchp ARMN hystgatep cap_cmim w=18.3u l=18.3u
 xchn ARMP hystgaten cap_cmim w=18.3u l=18.3u
@@ -108,5 +108,15 @@ xcsp A3P ARMP cap_cmim w=8u l=8u
 xcsn A3N ARMN cap_cmim w=8u l=8u
 xmsp ARMP IBA VSS VSS sg13_hv_nmos w=40u l=1u ng=4 as=9.5p ad=9.5p ps=51.9u pd=51.9u
 xmsn ARMN IBA VSS VSS sg13_hv_nmos w=40u l=1u ng=4 as=9.5p ad=9.5p ps=51.9u pd=51.9u
+
+* steering degeneration
+* The source resistors bound the steering pair's transconductance to 1/100k.
+* Undegenerated, the pair in weak inversion gave the hysteresis loop a gain
+* of about 12 through the high-pass, and at ss_hot the comparator regenerated
+* from the tails of its transfer while the TIA output drifted through the
+* threshold, so it flipped back as the high-pass decayed. Placed last to keep
+* the mismatch draws of every other instance.
+xrsrcp hystsrcp HYST VSS rhigh w=0.5u l=36.8u b=0
+xrsrcn hystsrcn HYST VSS rhigh w=0.5u l=36.8u b=0
 
 .ends arm
