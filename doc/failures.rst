@@ -417,3 +417,78 @@ With the merge, the clean-clone CI run of commit d21a702 summed 22614 s
 of bench time (34893 s before, with settle now at four corners) and took
 56 minutes, and one 80 ns transient with the drawn core takes 41.8 s on an
 idle machine (``make speed`` on the final cells). Both targets stay missed.
+
+X sources held off during start-up
+----------------------------------
+The start-up bench at tt (``signoff sim signoff/kulta.toml startup --corner
+tt``, 2026-12-21) showed the TIA's stage 1 turning on abruptly at 13.8 us,
+with TP and TN jumping by 0.1 V between accepted steps, and the same event
+stopped later runs in ngspice. The X-source gate (net gate) returns to VDD
+through its 20 pF of MIM, so it followed VDD up the ramp and left the X
+sources off, while the quad's emitter current pulled X down to 0.05 to
+0.4 V. Only the CMFB sinks, about 2 uA, slewed the gate down, at about
+0.1 V/us. Stage 1 then stayed unbiased until 13 us.
+
+A 4/1 um PMOS from gate to VSS, with its gate on the X common-mode sense
+node and its well on its source, now holds the gate within one threshold of
+the X common mode. Settled it sits 0.5 to 0.8 V below threshold at every
+corner (operating points of the four corners). The start-up bench then runs
+to its end at tt, ss_cold and ff_cold (8.1, 7.5 and 14.3 us). With its well
+on VDD the clamp released too late in the ramp and the run still stopped,
+at 10.3 us.
+
+Floating dump-cascode emitter while armed
+-----------------------------------------
+The headroom bench stopped at ss_cold 10.2 ns into the 600 uA echo, naming
+an HBT of the extracted TIA, which was stale. Once the arm steers the
+discriminator's 0.8 mA tail to the data pair, the arm-steering device on
+EMD is off (VBE 0.64 V at -40 C) and the dump cascode carries only its
+nanoamperes, so EMD had no defined DC path and drifted by 0.16 V during the
+echo. A 10 uA sink from IBD now holds the dump cascode on, and a second one
+draws the same current from D2N to keep the second stage balanced. The
+headroom bench then runs through at ss_cold and ff_cold with every row met
+(``signoff sim signoff/kulta.toml headroom``, 2026-12-21).
+
+Arm hysteresis regenerated near its threshold
+---------------------------------------------
+The settle bench stopped at ss_hot in both mismatch samples (4.31 and
+7.99 us), and the start-up bench at ss_hot stopped in the settled circuit at
+22.59 us, both in the arm while the TIA output drifted slowly through the
+arm's threshold (about 9 and 3 mV/us). At ss_hot the comparator's gain is
+about 195 in all, so its transition spans about +-3 mV at the input pair
+against 5.4 mV of hysteresis. The steering pair ran at 1.3 uA a side in weak
+inversion and gave the loop through the 100 ns high-pass a gain of about 12,
+so after each flip the loop regenerated again as the high-pass decayed and
+the arm relaxed back and forth. Its growing real pole passed through the
+10 ns steps and Newton diverged. The "trouble with" instance named by
+ngspice was a post-amplifier HBT, which was stale: with self-heating off in
+the post's second stage the run stopped at the same time, naming another
+unit.
+
+A 100 kOhm rhigh resistor in each source of the steering pair now bounds
+its transconductance and the loop gain to about 3, so regeneration needs
+the comparator's high-gain centre, about +-1 mV. Trip and release stay at
+20 and 15 mV. Settle at ss_hot then meets offset_settle (0.027 and
+0.149 mV), and pulse and pulse2 at tt still pass (``signoff sim`` of settle,
+pulse and pulse2, 2026-12-21). The resistors sit last in the arm, the last
+block of the channel, so no other instance is re-drawn.
+
+Post-amplifier tail impedance
+-----------------------------
+Finding F1 of the review of the drawn core pointed at a lightly damped
+common-mode mode at the post's TAIL2. The tail bench (``benches/tail.sp``,
+an AC current into TAIL2 at the operating point) shows none at any corner:
+the impedance falls steadily from about 190 Ohm at 1 MHz and its phase
+never turns positive.
+
+=========  ============  ============  ============  =============
+Corner     1 MHz         1 GHz         10 GHz        Largest phase
+=========  ============  ============  ============  =============
+tt         186.7 Ohm     89.8 Ohm      15.6 Ohm      -1.0 deg
+ss_hot     210.2 Ohm     93.1 Ohm      19.0 Ohm      -1.1 deg
+ss_cold    200.3 Ohm     89.0 Ohm      15.4 Ohm      -1.1 deg
+ff_cold    164.4 Ohm     84.5 Ohm      13.2 Ohm      -0.9 deg
+=========  ============  ============  ============  =============
+
+The tail node's growth in the traced divergence was a Newton iterate
+following the arm's regeneration above, not a mode of the post.
