@@ -16,15 +16,9 @@
 .control
 set filetype=binary
 
-* settled output at code 10
-alterparam gain1_code=1
-alterparam gain1_next=1
-reset
-op
-let settled_10 = v(xk.tp) - v(xk.tn)
-let vcn_10 = v(xk.vcn)
-echo settled at code 10: $&settled_10 V, VCN $&vcn_10 V
-set settled_10 = "$&settled_10"
+* Take each settled output from the first point of a step transient, which is
+* the operating point at the code before the step; a separate op at that code
+* would solve the same circuit again.
 
 * step from code 00 to code 10
 * The 10 ns step limit holds only between the edges; the code edge itself
@@ -34,20 +28,13 @@ alterparam gain1_next=1
 reset
 tran 1n 20.1u 0 10n
 let output_10 = v(xk.tp) - v(xk.tn)
-meas tran after_10 find output_10 at=20.1u
-let error_10 = abs(after_10 - $settled_10)
-echo 20 us after the step to code 10: $&after_10 V
-set error_10 = "$&error_10"
-
-* settled output at code 00
-alterparam gain1_code=0
-alterparam gain1_next=0
-reset
-op
-let settled_00 = v(xk.tp) - v(xk.tn)
-let vcn_00 = v(xk.vcn)
+let settled_00 = output_10[0]
+let vcn_00 = v(xk.vcn)[0]
 echo settled at code 00: $&settled_00 V, VCN $&vcn_00 V
+meas tran after_10 find output_10 at=20.1u
+echo 20 us after the step to code 10: $&after_10 V
 set settled_00 = "$&settled_00"
+set after_10 = "$&after_10"
 
 * step from code 10 to code 00
 alterparam gain1_code=1
@@ -55,11 +42,14 @@ alterparam gain1_next=0
 reset
 tran 1n 20.1u 0 10n
 let output_00 = v(xk.tp) - v(xk.tn)
+let settled_10 = output_00[0]
+let vcn_10 = v(xk.vcn)[0]
+echo settled at code 10: $&settled_10 V, VCN $&vcn_10 V
 meas tran after_00 find output_00 at=20.1u
-let error_00 = abs(after_00 - $settled_00)
 echo 20 us after the step to code 00: $&after_00 V
 
-let error_10 = $error_10
+let error_10 = abs($after_10 - settled_10)
+let error_00 = abs(after_00 - $settled_00)
 let worst = error_10
 if error_00 > error_10
   let worst = error_00
