@@ -25,7 +25,7 @@ DECK = """* KULTA transient speed
 .control
 set num_threads=1
 tran 20p 80n 0 100p
-rusage time
+rusage all
 .endc
 .end
 """
@@ -39,10 +39,28 @@ def main():
     except FileNotFoundError as error:
         raise SystemExit(f"{error}: run make extract")
     log = spice.run(DECK.format(cells=cells, options=kit.spice_options()), folder, "speed")
-    times = re.findall(r"Total analysis time \(seconds\) = (\S+)", log)
-    if not times:
-        raise SystemExit("ngspice printed no analysis time")
-    print(f"transient of 80 ns with its operating point: {float(times[-1]):.1f} s on one thread")
+    print(report(log))
+
+
+def report(log):
+    """Total, operating point and transient seconds from an ngspice log with rusage all."""
+    figures = {}
+    for key, pattern in (
+        ("total", r"Total analysis time \(seconds\) = (\S+)"),
+        ("transient", r"Transient analysis time = (\S+)"),
+        ("points", r"Transient timepoints = (\d+)"),
+        ("rejected", r"Rejected timepoints = (\d+)"),
+    ):
+        found = re.findall(pattern, log)
+        if not found:
+            raise SystemExit(f"ngspice printed no {key} in its resource usage")
+        figures[key] = float(found[-1])
+    operating_point = figures["total"] - figures["transient"]
+    return (
+        f"transient of 80 ns with its operating point: {figures['total']:.1f} s on one thread "
+        f"(operating point {operating_point:.1f} s, transient {figures['transient']:.1f} s, "
+        f"{figures['points']:.0f} time points, {figures['rejected']:.0f} rejected)"
+    )
 
 
 if __name__ == "__main__":
