@@ -1,6 +1,6 @@
 * KULTA delay step across gain codes
 .include cells/kulta.sp
-.param amp=5u echo_start=5n gain1_code=0 gain0_code=0
+.param amp=5u echo_start=1n gain1_code=0 gain0_code=0
 .include benches/trim.inc
 .include benches/channel.inc
 .include benches/supplies.inc
@@ -9,15 +9,17 @@
 .control
 set filetype=binary
 
+* 12 ns holds the crossing and the TIA peak; the step is as in the walk bench
+
 * gain 1 at 5 uA
-tran 20p 40n 0 100p
+tran 20p 12n 0 25p
 write step_00.raw v(outp) v(outn) v(xk.tp) v(xk.tn)
 
 * gain 1/4 at 20 uA
 alterparam amp=20u
 alterparam gain0_code=1
 reset
-tran 20p 40n 0 100p
+tran 20p 12n 0 25p
 write step_01.raw v(outp) v(outn) v(xk.tp) v(xk.tn)
 
 * gain 1/16 at 80 uA
@@ -25,7 +27,7 @@ alterparam amp=80u
 alterparam gain1_code=1
 alterparam gain0_code=0
 reset
-tran 20p 40n 0 100p
+tran 20p 12n 0 25p
 write step_10.raw v(outp) v(outn) v(xk.tp) v(xk.tn)
 .endc
 .end

@@ -1,6 +1,6 @@
 * KULTA single-shot jitter estimate
 .include cells/kulta.sp
-.param amp=20u echo_start=5n gain1_code=0 gain0_code=0
+.param amp=20u echo_start=1n gain1_code=0 gain0_code=0
 .include benches/trim.inc
 .include benches/channel.inc
 .include benches/supplies.inc
@@ -16,7 +16,7 @@ write jitter_noise.raw onoise_spectrum
 
 * crossing slope at 20 uA, gain 1
 reset
-tran 20p 30n 0 100p
+tran 20p 26n 0 25p
 write jitter.raw v(xk.pip) v(xk.pin)
 .endc
 .end

@@ -1,6 +1,6 @@
 * KULTA TIA compression at 37.5 uA
 .include cells/kulta.sp
-.param amp=3.75u echo_start=5n gain1_code=0 gain0_code=0
+.param amp=3.75u echo_start=1n gain1_code=0 gain0_code=0
 .include benches/trim.inc
 .include benches/channel.inc
 .include benches/supplies.inc
@@ -9,14 +9,16 @@
 .control
 set filetype=binary
 
+* 12 ns holds the TIA peak; the step is held to 25 ps as in the walk bench
+
 * small echo for the reference gain
-tran 20p 25n 0 100p
+tran 20p 12n 0 25p
 write small.raw v(xk.tp) v(xk.tn)
 
 * largest echo the TIA takes, 37.5 uA at gain 1
 alterparam amp=37.5u
 reset
-tran 20p 25n 0 100p
+tran 20p 12n 0 25p
 write large.raw v(xk.tp) v(xk.tn)
 .endc
 .end

@@ -1,6 +1,6 @@
 * KULTA channel delay under mismatch
 .include cells/kulta.sp
-.param amp=20u echo_start=5n gain1_code=0 gain0_code=0
+.param amp=20u echo_start=1n gain1_code=0 gain0_code=0
 .include benches/trim.inc
 .include benches/channel.inc
 .include benches/supplies.inc
@@ -9,9 +9,11 @@
 .control
 set filetype=binary
 
-* 16 ns: the output crosses by 14.2 ns at the slowest corner (echo at 5 ns)
+* 12 ns: the output crosses by 10.2 ns at the slowest corner (echo at 1 ns)
+* Hold the step to 25 ps. The comparator decides on microvolt differences that
+* the truncation error does not see, and 100 ps steps moved the 3 uA delay by 2 ps.
 * code 00, gain 1, 20 uA
-tran 20p 16n 0 100p
+tran 20p 12n 0 25p
 write mc.raw v(outp) v(outn) v(xk.xdisc.vi) v(xk.xdisc.di)
 .endc
 .end

@@ -1,6 +1,6 @@
 * KULTA weak echo under mismatch
 .include cells/kulta.sp
-.param amp=2u echo_start=5n gain1_code=0 gain0_code=0
+.param amp=2u echo_start=1n gain1_code=0 gain0_code=0
 .include benches/trim.inc
 .include benches/channel.inc
 .include benches/supplies.inc
@@ -10,7 +10,7 @@
 set filetype=binary
 
 * code 00, gain 1, 2 uA
-tran 20p 28n 0 100p
+tran 20p 24n 0 100p
 write pulse2.raw v(outp) v(outn)
 .endc
 .end

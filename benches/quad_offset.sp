@@ -1,23 +1,25 @@
 * KULTA largest echo at gain 1/16 under quad mismatch
 .include cells/kulta.sp
-.param amp=36u echo_start=5n gain1_code=0 gain0_code=0
+.param amp=36u echo_start=1n gain1_code=0 gain0_code=0
 .include benches/trim.inc
 .include benches/channel.inc
 .include benches/supplies.inc
 
 .control
 set filetype=binary
+
+* The step is held to 25 ps as in the walk bench
 listing e > quad_offset_listing.txt
 
 * 36 uA at gain 1, the top of the gain 1 band
-tran 20p 20n 0 100p
+tran 20p 16n 0 25p
 write top_00.raw v(outp) v(outn)
 
 * 600 uA at gain 1/16, with every node kept for the HBT voltages
 alterparam amp=600u
 alterparam gain1_code=1
 reset
-tran 20p 20n 0 100p
+tran 20p 16n 0 25p
 write large_10.raw
 .endc
 .end

@@ -1,6 +1,6 @@
 * KULTA walk from 2 to 600 uA
 .include cells/kulta.sp
-.param amp=0 echo_start=5n gain1_code=0 gain0_code=0
+.param amp=0 echo_start=1n gain1_code=0 gain0_code=0
 .include benches/trim.inc
 .include benches/channel.inc
 .include benches/supplies.inc
@@ -13,12 +13,14 @@ set filetype=binary
 * before it came 6 ps early at 5 uA, because the discriminator had not
 * recovered from the earlier echo.
 
-* 16 ns: the output crosses by 14.2 ns at the slowest corner (echo at 5 ns)
+* 12 ns: the output crosses by 10.2 ns at the slowest corner (echo at 1 ns)
+* Hold the step to 25 ps. The comparator decides on microvolt differences that
+* the truncation error does not see, and 100 ps steps moved the 3 uA delay by 2 ps.
 * gain 1 below 37.5 uA
 foreach peak 2u 3u 5u 8u 12u 20u 30u 36u
   alterparam amp=$peak
   reset
-  tran 20p 16n 0 100p
+  tran 20p 12n 0 25p
   write walk_{$peak}.raw v(outp) v(outn)
 end
 
@@ -27,7 +29,7 @@ alterparam gain0_code=1
 foreach peak 40u 70u 120u
   alterparam amp=$peak
   reset
-  tran 20p 16n 0 100p
+  tran 20p 12n 0 25p
   write walk_{$peak}.raw v(outp) v(outn)
 end
 
@@ -37,7 +39,7 @@ alterparam gain0_code=0
 foreach peak 150u 300u 600u
   alterparam amp=$peak
   reset
-  tran 20p 16n 0 100p
+  tran 20p 12n 0 25p
   write walk_{$peak}.raw v(outp) v(outn)
 end
 .endc

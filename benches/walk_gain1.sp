@@ -1,6 +1,6 @@
 * KULTA walk over the gain 1 band
 .include cells/kulta.sp
-.param amp=0 echo_start=5n gain1_code=0 gain0_code=0
+.param amp=0 echo_start=1n gain1_code=0 gain0_code=0
 .include benches/trim.inc
 .include benches/channel.inc
 .include benches/supplies.inc
@@ -9,12 +9,14 @@
 .control
 set filetype=binary
 
-* 16 ns: the output crosses by 14.2 ns at the slowest corner (echo at 5 ns)
+* 12 ns: the output crosses by 10.2 ns at the slowest corner (echo at 1 ns)
+* Hold the step to 25 ps. The comparator decides on microvolt differences that
+* the truncation error does not see, and 100 ps steps moved the 3 uA delay by 2 ps.
 * gain 1, 2 to 36 uA, each echo from the operating point
 foreach peak 2u 3u 5u 8u 12u 20u 30u 36u
   alterparam amp=$peak
   reset
-  tran 20p 16n 0 100p
+  tran 20p 12n 0 25p
   write walk_{$peak}.raw v(outp) v(outn)
 end
 .endc

@@ -6,7 +6,6 @@ import sys
 
 RISE = 5.08e-9
 FALL = 4.92e-9
-STEP = 50e-12
 
 
 def shape(time):
@@ -18,20 +17,26 @@ def shape(time):
     return 0.5 * (1 + math.cos(math.pi * (time - RISE) / FALL))
 
 
-def pwl_points():
-    count = round((RISE + FALL) / STEP)
-    return [(index * STEP, shape(index * STEP)) for index in range(count + 1)]
+def source():
+    """The echo as a behavioural current source with the shape above."""
+    start = "({echo_start})"
+    peak = f"({{echo_start+{RISE * 1e9:g}n}})"
+    end = f"({{echo_start+{(RISE + FALL) * 1e9:g}n}})"
+    rise = f"0.5 * (1 - cos(pi * (time - {start}) / {RISE * 1e9:g}n))"
+    fall = f"0.5 * (1 + cos(pi * (time - {peak}) / {FALL * 1e9:g}n))"
+    return f"becho inn inp i = ({{amp}}) * (time <= {start} ? 0 : time < {peak} ? {rise} : time < {end} ? {fall} : 0)"
 
 
 def write(path):
     lines = [
         "* Unit echo shape, written by kulta/echo.py: 3.0 ns 10-90 % rise, 5.0 ns FWHM",
         "* The bench delays it by echo_start and scales it by amp; the current flows into INP and out of INN.",
-        "iecho inn inp pwl(",
+        "* Use a behavioural source, because a PWL source puts a breakpoint at every",
+        "* corner and each one forces several short time steps. Inside its expression",
+        "* a brace is replaced by text, not by a value, so each stands in parentheses.",
+        source(),
+        "",
     ]
-    lines.append("+ 0 0")
-    lines += [f"+ {{echo_start+{time * 1e9:.3f}n}} {{amp*{value:.6f}}}" for time, value in pwl_points()]
-    lines += ["+ )", ""]
     pathlib.Path(path).write_text("\n".join(lines))
     print(f"wrote {path}")
 

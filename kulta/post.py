@@ -9,7 +9,7 @@ import numpy as np
 
 from kulta import echo, measure, netlist, rawfile
 
-ECHO_START = 5e-9
+ECHO_START = 1e-9
 
 
 def run_folder(argument):
