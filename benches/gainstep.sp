@@ -9,9 +9,11 @@
 .control
 set filetype=binary
 
-* 12 ns holds the crossing and the TIA peak; the step is as in the walk bench
+* 12 ns holds the crossing and the TIA peak; the step is as in the walk bench.
+* Each run stops past the rising crossing, after the TIA has peaked.
 
 * gain 1 at 5 uA
+stop when v(outp) > v(outn)
 tran 20p 12n 0 25p
 write step_00.raw v(outp) v(outn) v(xk.tp) v(xk.tn)
 
@@ -19,6 +21,7 @@ write step_00.raw v(outp) v(outn) v(xk.tp) v(xk.tn)
 alterparam amp=20u
 alterparam gain0_code=1
 reset
+stop when v(outp) > v(outn)
 tran 20p 12n 0 25p
 write step_01.raw v(outp) v(outn) v(xk.tp) v(xk.tn)
 
@@ -27,6 +30,7 @@ alterparam amp=80u
 alterparam gain1_code=1
 alterparam gain0_code=0
 reset
+stop when v(outp) > v(outn)
 tran 20p 12n 0 25p
 write step_10.raw v(outp) v(outn) v(xk.tp) v(xk.tn)
 .endc

@@ -12,7 +12,10 @@ set filetype=binary
 * 12 ns: the output crosses by 10.2 ns at the slowest corner (echo at 1 ns)
 * Hold the step to 25 ps. The comparator decides on microvolt differences that
 * the truncation error does not see, and 100 ps steps moved the 3 uA delay by 2 ps.
+* Stop at the first point past the output's rising crossing, because the delay
+* needs nothing later. reset clears the condition, so it follows each reset.
 * code 00, gain 1, 20 uA
+stop when v(outp) > v(outn)
 tran 20p 12n 0 25p
 write mc.raw v(outp) v(outn) v(xk.xdisc.vi) v(xk.xdisc.di)
 .endc

@@ -9,6 +9,8 @@
 .control
 set filetype=binary
 
+* Stop at the first point past the output's rising crossing, because the delay
+* needs nothing later. reset clears the condition, so it follows each reset.
 * 12 ns: the output crosses by 10.2 ns at the slowest corner (echo at 1 ns)
 * Hold the step to 25 ps. The comparator decides on microvolt differences that
 * the truncation error does not see, and 100 ps steps moved the 3 uA delay by 2 ps.
@@ -16,6 +18,7 @@ set filetype=binary
 foreach peak 2u 3u 5u 8u 12u 20u 30u 36u
   alterparam amp=$peak
   reset
+  stop when v(outp) > v(outn)
   tran 20p 12n 0 25p
   write walk_{$peak}.raw v(outp) v(outn)
 end
