@@ -15,8 +15,10 @@ setplot noise1
 write jitter_noise.raw onoise_spectrum
 
 * crossing slope at 20 uA, gain 1
+* The post input crosses back before the output does, by 10.2 ns at the
+* slowest corner; the step is held to 25 ps as in the walk bench.
 reset
-tran 20p 26n 0 25p
+tran 20p 12n 0 25p
 write jitter.raw v(xk.pip) v(xk.pin)
 .endc
 .end
