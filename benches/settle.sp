@@ -21,12 +21,12 @@ set filetype=binary
 * would solve the same circuit again.
 
 * step from code 00 to code 10
-* The 10 ns step limit holds only between the edges; the code edge itself
+* The 20 ns step limit holds only between the edges; the code edge itself
 * is a breakpoint of the drive and is resolved finely.
 alterparam gain1_code=0
 alterparam gain1_next=1
 reset
-tran 1n 20.1u 0 10n
+tran 1n 20.1u 0 20n
 let output_10 = v(xk.tp) - v(xk.tn)
 let settled_00 = output_10[0]
 let vcn_00 = v(xk.vcn)[0]
@@ -40,7 +40,7 @@ set after_10 = "$&after_10"
 alterparam gain1_code=1
 alterparam gain1_next=0
 reset
-tran 1n 20.1u 0 10n
+tran 1n 20.1u 0 20n
 let output_00 = v(xk.tp) - v(xk.tn)
 let settled_10 = output_00[0]
 let vcn_10 = v(xk.vcn)[0]
