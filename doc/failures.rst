@@ -417,3 +417,46 @@ With the merge, the clean-clone CI run of commit d21a702 summed 22614 s
 of bench time (34893 s before, with settle now at four corners) and took
 56 minutes, and one 80 ns transient with the drawn core takes 41.8 s on an
 idle machine (``make speed`` on the final cells). Both targets stay missed.
+
+Echo breakpoints set the time step
+----------------------------------
+A profile of one mc run at tt (scratch copy of the run folder of sample 1,
+``rusage all``, 2026-12-21) gave 980 time points in its 16 ns transient,
+901 of them between 5 and 15 ns. The echo was a PWL source with a corner
+every 50 ps, and ngspice cuts the step to a tenth of the corner spacing
+after each breakpoint, so every corner cost four or five points. The
+transient took 30.2 s of the run's 43.7 s.
+
+The echo is now a B-source that computes the same raised cosine from
+``time`` (``kulta/echo.py``; it differs from the PWL by at most 6e-5 of the
+peak) and places no breakpoint. The same run then had 221 points and a
+7.3 s transient, and its delay moved by 0.2 ps. The walk bench's 3 uA
+echo at tt, in 16 ns transients from the operating point (``signoff sim``
+and scratch decks, 2026-12-21), showed that 100 ps steps are too coarse
+without the breakpoints:
+
+============  =============  ============  ===========
+Echo source   Largest step   Time points   Delay (ps)
+============  =============  ============  ===========
+PWL           100 ps         966           8569.16
+PWL           10 ps          2212          8569.04
+B-source      10 ps          1609          8569.34
+B-source      25 ps          652           8569.81
+B-source      50 ps          340           8570.31
+B-source      100 ps         188           8571.30
+============  =============  ============  ===========
+
+The error comes from the discriminator's decision: forcing short steps
+between 11 and 14.5 ns alone brought the delay to 8569.66 ps, and neither
+trtol=1 nor chgtol=1e-16 or 1e-17 helped, because the microvolt difference
+on which the latch decides is far below the truncation-error tolerance of
+node charges near 2 V. The benches that measure a delay (mc, walk,
+walk_gain1, gainstep, quad_offset, linearity, jitter) therefore hold the
+step to 25 ps. The echo starts at 1 ns in place of 5 ns, with every stop
+time 4 ns earlier; the circuit is at its operating point until the echo,
+as the 125 ns test in "Walk echoes were not at rest" showed. mc, walk,
+walk_gain1 and gainstep stop at the first time point past the output's
+rising crossing. pulse and pulse2 judge a whole pulse and keep 100 ps
+steps. The settle bench takes each settled output from the first point of
+a step transient, which solves the same circuit as the separate operating
+point it replaces, so it computes two operating points instead of four.
