@@ -456,7 +456,9 @@ step to 25 ps. The echo starts at 1 ns in place of 5 ns, with every stop
 time 4 ns earlier; the circuit is at its operating point until the echo,
 as the 125 ns test in "Walk echoes were not at rest" showed. mc, walk,
 walk_gain1 and gainstep stop at the first time point past the output's
-rising crossing. pulse and pulse2 judge a whole pulse and keep 100 ps
-steps. The settle bench takes each settled output from the first point of
-a step transient, which solves the same circuit as the separate operating
-point it replaces, so it computes two operating points instead of four.
+rising crossing, and jitter stops at 12 ns. pulse and pulse2 judge a whole
+pulse and keep 100 ps steps. The settle bench takes each settled output
+from the first point of a step transient, which solves the same circuit as
+the separate operating point it replaces, so it computes two operating
+points instead of four, and its step limit between the code edges is
+20 ns in place of 10 ns.

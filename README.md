@@ -178,6 +178,18 @@ The table gives the time of each bench in that run, summed over its corners and 
 
 The run before the TIA was extracted into the channel took 17974 s in all, and the first run with the extracted TIA 34893 s, because Magic gives the TIA's multi-finger MOS devices as 295 single fingers. With the fingers merged back into 36 devices (`make extract`) the total is 22614 s, with settle now run at all four corners (2009 s for 8 runs, against 887 s for 2). One 80 ns transient of the whole channel with the drawn core at tt, with its operating point, takes 41.8 s on one thread on an idle machine (`make speed` on the final cells, 2026-12-20; 40.9 s before the X-clamp change), of which the operating point is about 12 s; the plan's 30 s is not met, and the CI's 30 minutes would need the total near 13000 s. The KLU solver cut a transient by 40 % but broke operating points in 4 of 20 mc samples at tt, so Sparse stays (`doc/failures.rst`).
 
+The benches were changed after that run to take fewer time points and operating points (`doc/failures.rst`, "Echo breakpoints set the time step"). The table compares single-bench runs at tt of commit 2ffc240 (before) and of the changed benches (after), on the 8-core machine while other simulations ran (`signoff sim signoff/kulta.toml BENCH --corner tt -j 1`, 2026-12-21; the mc run before was `-j 2`). Seconds are user CPU time from `/usr/bin/time`.
+
+| Bench | Runs | Before (s) | After (s) | Figures before | Figures after |
+|---|---|---|---|---|---|
+| mc | samples 1 and 2 | 97 | 63 | delay 8568.82 and 8565.37 ps | delay 8568.41 and 8564.81 ps |
+| walk | 1 | 721 | 418 | walk_ps 16.14 | walk_ps 16.47 |
+| quad_offset | samples 1 and 2 | 209 | 162 | walk_ps 6.157 and 3.441, vce_max_v 1.2559 and 1.2400 | walk_ps 5.924 and 3.379, vce_max_v 1.2559 and 1.2400 |
+| settle | no mismatch | 221 | 109 | offset_mv 0.000605 | offset_mv 0.000587 |
+| quad_step (quad.toml) | 1 | 147 | 128 | delay_step_ps 0.87 | delay_step_ps 0.86 |
+
+The other changed benches gave at tt, against the results table above: delay_step 2.797 ps (2.783), gain_ratio_4 0.2198 (0.2198), gain_ratio_16 0.05468 (0.05468), tia_compression 0.2072 % (0.2064), jitter 22.43 ps (22.44), pulses_ok 4 (4), and pulse_ok 1 in samples 1 and 2 of pulse2. Two runs of `make speed` on the same loaded machine took 36.4 and 40.3 s, against 54.8 and 69.7 s for commit 2ffc240 (41.8 s on an idle machine, above); in the 40.3 s run the operating point took 14.8 s and the transient 25.5 s (876 time points). The 30 s target has not been shown on an idle machine.
+
 ## Documents
 
 - `doc/design_review.rst`: the findings of the design reviews, their fixes and the benches that cover them.
