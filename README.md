@@ -186,9 +186,10 @@ The benches were changed after that run to take fewer time points and operating 
 | walk | 1 | 721 | 418 | walk_ps 16.14 | walk_ps 16.47 |
 | quad_offset | samples 1 and 2 | 209 | 162 | walk_ps 6.157 and 3.441, vce_max_v 1.2559 and 1.2400 | walk_ps 5.924 and 3.379, vce_max_v 1.2559 and 1.2400 |
 | settle | no mismatch | 221 | 109 | offset_mv 0.000605 | offset_mv 0.000587 |
+| settle at ff_cold | samples 1 and 2 | 562 | 324 | offset_mv 0.000374 and 0.001771 | offset_mv 0.000396 and 0.001772 |
 | quad_step (quad.toml) | 1 | 147 | 128 | delay_step_ps 0.87 | delay_step_ps 0.86 |
 
-The other changed benches gave at tt, against the results table above: delay_step 2.797 ps (2.783), gain_ratio_4 0.2198 (0.2198), gain_ratio_16 0.05468 (0.05468), tia_compression 0.2072 % (0.2064), jitter 22.43 ps (22.44), pulses_ok 4 (4), and pulse_ok 1 in samples 1 and 2 of pulse2. Two runs of `make speed` on the same loaded machine took 36.4 and 40.3 s, against 54.8 and 69.7 s for commit 2ffc240 (41.8 s on an idle machine, above); in the 40.3 s run the operating point took 14.8 s and the transient 25.5 s (876 time points). The 30 s target has not been shown on an idle machine.
+The other changed benches gave at tt, against the results table above: delay_step 2.797 ps (2.783), gain_ratio_4 0.2198 (0.2198), gain_ratio_16 0.05468 (0.05468), tia_compression 0.2072 % (0.2064), jitter 22.43 ps (22.44), pulses_ok 4 (4), and pulse_ok 1 in samples 1 and 2 of pulse2; walk at ss_hot gave 12.73 ps (13.2). Two runs of `make speed` on the same loaded machine took 36.4 and 40.3 s, against 54.8 and 69.7 s for commit 2ffc240 (41.8 s on an idle machine, above); in the 40.3 s run the operating point took 14.8 s and the transient 25.5 s (876 time points). The 30 s target has not been shown on an idle machine.
 
 ## Documents
 
