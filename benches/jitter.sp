@@ -1,6 +1,6 @@
 * KULTA single-shot jitter estimate
 .include cells/kulta.sp
-.param amp=20u echo_start=5n gain1_code=0 gain0_code=0
+.param amp=20u echo_start=1n gain1_code=0 gain0_code=0
 .include benches/trim.inc
 .include benches/channel.inc
 .include benches/supplies.inc
@@ -15,8 +15,10 @@ setplot noise1
 write jitter_noise.raw onoise_spectrum
 
 * crossing slope at 20 uA, gain 1
+* The post input crosses back before the output does, by 10.2 ns at the
+* slowest corner; the step is held to 25 ps as in the walk bench.
 reset
-tran 20p 30n 0 100p
+tran 20p 12n 0 25p
 write jitter.raw v(xk.pip) v(xk.pin)
 .endc
 .end
