@@ -258,4 +258,14 @@ xmlimn VSS limitgate XN VDD sg13_hv_pmos w=100u l=0.45u ng=10 as=22.8p ad=19p ps
 * below threshold at every corner.
 xmstart VSS sense gate gate sg13_hv_pmos w=4u l=1u ng=1 as=1.52p ad=1.52p ps=8.76u pd=8.76u
 
+* Start-up pull-down on the X-source gate
+* At ss_hot the clamp alone left X rising at 0.2 V/us after the ramp, with
+* stage 1 still unbiased at 11 us. While the X common mode is below one NMOS
+* threshold, the 1 uA lift holds startpull high and the 2/10 um device pulls
+* the gate down with about 25 uA. Settled, the sense device holds startpull
+* within millivolts of VSS.
+xmstart_sense startpull sense VSS VSS sg13_hv_nmos w=2u l=1u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u
+xmstart_lift startpull pbias VDD VDD sg13_hv_pmos w=0.8u l=1u ng=1 as=0.304p ad=0.304p ps=2.36u pd=2.36u
+xmstart_pull gate startpull VSS VSS sg13_hv_nmos w=2u l=10u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u
+
 .ends tia

@@ -432,10 +432,20 @@ sources off, while the quad's emitter current pulled X down to 0.05 to
 A 4/1 um PMOS from gate to VSS, with its gate on the X common-mode sense
 node and its well on its source, now holds the gate within one threshold of
 the X common mode. Settled it sits 0.5 to 0.8 V below threshold at every
-corner (operating points of the four corners). The start-up bench then runs
+corner (operating points of the four corners). The start-up bench then ran
 to its end at tt, ss_cold and ff_cold (8.1, 7.5 and 14.3 us). With its well
 on VDD the clamp released too late in the ramp and the run still stopped,
 at 10.3 us.
+
+At ss_hot the clamp was not enough. After the ramp X rose at only
+0.2 V/us, limited by the CMFB slew, and the run stopped at 11.2 us while
+stage 1 was turning on (tail1 at 38 mV). A scratch run with an ideal
+current pulling the gate down while X was below 0.75 V passed that point,
+so a pull-down was added in the circuit: while the X common mode is below
+one NMOS threshold, a 1 uA lift holds a 2/10 um NMOS on, which pulls the
+gate down with about 25 uA. Settled, a 2/1 um sense device on the X common
+mode holds it off. Start-up at ss_hot then settles 7.3 us after the ramp
+(``signoff sim signoff/kulta.toml startup --corner ss_hot``, 2026-12-21).
 
 Floating dump-cascode emitter while armed
 -----------------------------------------

@@ -704,6 +704,9 @@ def tia_modules(layout):
          units("tia_moin", "pmos", 40, 10, 1, 4, "otadiode", "offsensen", "otasourcen", "otasourcen")),
         (res("tia_rold", 2, 462, "mirrord", "VSS"), res("tia_rolo", 2, 462, "mirroro", "VSS")),
         (mos("tia_mo7", "nmos", 4, 2, 1, "trim", "otaout", "VSS", "VSS"), None),
+        (mos("tia_mstartsense", "nmos", 2, 1, 1, "startpull", "sense", "VSS", "VSS"),
+         mos("tia_mstartpull", "nmos", 2, 10, 1, "gate", "startpull", "VSS", "VSS")),
+        (mos("tia_mstartlift", "pmos", 0.8, 1, 1, "startpull", "pbias", "VDD", "VDD"), None),
         (cap_module(layout, "tia_ctf", 58, [("trimfilter", "VDD")]), cap_module(layout, "tia_ctl", 73, [("trimlow", "VDD")])),
     ]
 
