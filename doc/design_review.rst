@@ -7,7 +7,8 @@ table below keeps each finding, the fix that the channel carries and the
 bench or row that covers it. Findings R1 to R11 come from the first review of
 the plan; C1 to C4 come from a second review of the plan and the
 specification; D1 to D9 come from a review of the first cut of the whole
-channel, and E1 to E4 from a review of the revised plan.
+channel, E1 to E4 from a review of the revised plan, and F1 to F7 from a
+review of the drawn core.
 
 .. list-table::
    :header-rows: 1
@@ -236,6 +237,61 @@ channel, and E1 to E4 from a review of the revised plan.
        devices (``make extract``). Not met: the CI run and the 80 ns
        transient still take longer than planned.
      - CI time and CPU table in the README
+   * - F1
+     - Start-up, headroom and settle stopped in ngspice at some corners; the
+       stalls were Newton divergences, not self-heating.
+     - serious
+     - X-source gate clamp and start-up pull-down in the TIA, so stage 1
+       turns on with the supply; a held current in the discriminator's dump
+       cascode, so EMD never floats; degenerated hysteresis steering in the
+       arm, so its loop through the high-pass stays near a gain of 3. The
+       post's TAIL2 has no common-mode peak at any corner. Open: start-up at
+       tt still stops at the arm's release, 25.0 us, while the TIA output
+       drifts through the threshold.
+     - startup, headroom and settle at every corner; tail bench;
+       doc/failures.rst
+   * - F2
+     - delay_sigma at ss_hot rested on a hot-only term and on the draw.
+     - serious
+     - Split of the spread by block and by device class at ss_hot with the
+       same 20 seeds (``make delay-split``, doc/delay_split.rst); no single
+       block dominates, so no fix has reached 3.9 ps yet. The mc bench
+       prints the X-node bias and the null drive at the operating point.
+     - delay_sigma at every corner (pending at ss_hot)
+   * - F3
+     - CI did not fit a 2-core machine.
+     - serious
+     - A breakpoint-free echo, 25 ps steps in the delay benches, transients
+       stopped at the crossing, and fewer operating points in settle. The
+       operating point still needs about 1,400 gmin-stepping iterations;
+       its cause was not found. Not met: the 10,000 CPU seconds.
+     - CPU time and table in the README; ``make speed``
+   * - F4
+     - post_saturation was judged on a smaller echo than the largest of
+       its band.
+     - moderate
+     - The headroom bench adds 36 uA at gain 1, and the row takes the worse
+       of that echo and 600 uA at gain 1/16.
+     - post_saturation
+   * - F5
+     - The stand-in route check read the script's constants.
+     - minor
+     - ``layout/routes.py`` measures each unit's collector route in the
+       written GDS (Metal2 stub, Metal3 track, Metal4 trunk to the bar).
+     - ``make layout``; tests/test_routes.py with the planted route slip
+   * - F6
+     - The TIA's stage rows had no end dummies, and both end units were P
+       units.
+     - minor
+     - A dummy at each end and the order p n n p n p p n, one end unit per
+       side on one centroid.
+     - tia DRC and LVS; tia_zt and tia_bw
+   * - F7
+     - The crossed-corner record and walk under mismatch predated the
+       final cells.
+     - moderate
+     - Both rerun on the cells that landed.
+     - doc/crossed_corners.rst; ``make walk-mismatch`` in the README
 
 After the repairs, delay_sigma still stood at 13 ps at tt. Its cause was
 outside the review's findings: the kit draws each HBT instance's area with

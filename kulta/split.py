@@ -33,8 +33,12 @@ SUBCKT = re.compile(r"^\.subckt\s+(\S+)", re.IGNORECASE)
 
 
 def block_only(text, block):
-    """The cells with mismatch switched off in every device outside block."""
-    keep = BLOCKS[block]
+    """The cells with mismatch switched off in every device outside block.
+    A block written as NAME:MODEL,MODEL keeps mismatch in those models of
+    NAME only."""
+    name, _, models = block.partition(":")
+    keep = BLOCKS[name]
+    chosen = {model.lower() for model in models.split(",")} if models else DEVICES
     lines, current, switched = [], None, 0
     for line in text.splitlines():
         match = SUBCKT.match(line)
@@ -43,8 +47,9 @@ def block_only(text, block):
         elif line.lower().startswith(".ends"):
             current = None
         fields = line.split()
-        if (current is not None and current not in keep and fields and fields[0][0] in "xX"
-                and any(field.lower() in DEVICES for field in fields[1:])):
+        model_names = [field.lower() for field in fields[1:] if field.lower() in DEVICES]
+        if (current is not None and fields and fields[0][0] in "xX" and model_names
+                and (current not in keep or model_names[0] not in chosen)):
             model = next(index for index, field in enumerate(fields) if field.lower() in DEVICES)
             fields.insert(model + 1, "mm_ok=0")
             line = " ".join(fields)
