@@ -27,7 +27,7 @@ tia            2.28         8.1
 post           2.31         9.6
 disc           2.31         9.3
 quad           0.34         1.2
-arm            0.04         0.1
+arm            0.03         0.1
 =============  ===========  ===========
 
 The arm and the quad give almost nothing, which also shows that the time
