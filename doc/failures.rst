@@ -547,3 +547,40 @@ from the first point of a step transient, which solves the same circuit as
 the separate operating point it replaces, so it computes two operating
 points instead of four, and its step limit between the code edges is
 20 ns in place of 10 ns.
+
+Operating point needs gmin stepping
+-----------------------------------
+Every operating point of the whole channel still fails Newton from the
+start and needs 1300 to 1600 iterations of dynamic gmin stepping, 13 to
+17 s of CPU (scratch ``op`` decks of the channel at tt, ss_hot, ss_cold and
+ff_cold, ``rusage all``, 2026-12-21). It is about a quarter of the CI's CPU
+time. The runs below narrowed it down without finding a cause that a
+circuit change removes.
+
+- Self-heating is not the cause: with it off in every HBT Newton still
+  fails (1485 iterations). Neither is a floating node: 1 uS from every
+  node to ground (rshunt=1e6) still needs 427 iterations.
+- A nodeset of all 1445 nodes that ngspice lists, device-internal ones
+  included, at their converged values still fails Newton (1592
+  iterations, 93 s).
+- By blocks, with the others replaced by resistors for the diagnosis: the
+  bias block alone needs 711; with self-heating off in its replica and
+  VXR HBTs it converges by Newton in 64. The TIA alone, with ideal
+  surroundings and self-heating off, fails too (1232 iterations, schematic
+  or extracted), also with its CMFB and offset loops pinned (759) and with
+  its X clamps removed (528).
+- Bias-side edits (no core gate resistor, nodesets of the core and mirror
+  gates, an ideal bias) left the whole channel's count unchanged or worse.
+
+The benches were shortened instead ("Echo breakpoints set the time
+step"), which cut their CPU time without touching the operating point.
+
+Delay sigma at ss_hot has no dominant block
+-------------------------------------------
+The TIA's end dummies and start-up devices re-drew the TIA's mismatch, and
+delay_sigma at ss_hot went from 5.19 to 5.94 ps and then 5.66 ps, with
+3.87, 3.62 and 2.97 ps at tt, ss_cold and ff_cold (``signoff sim
+signoff/kulta.toml mc`` with 20 samples, 2026-12-21). The split by block and
+device class (doc/delay_split.rst) shows four shares of 2 to 4 ps: the TIA's
+MOS devices and passives, the PTAT core's HBTs, and the HBTs of the post
+and the discriminator. The row stays listed with its best figure.
