@@ -113,9 +113,9 @@ The matched core is drawn by one KLayout Python script, `layout/core.py`, which 
 | Cell | Size | Arrangement | Own row |
 |---|---|---|---|
 | quad | 170.4 x 180.7 um | 10 x 10 npn13G2 units, the outer ring dummies; each straight unit has a crossed twin on the same collector stub and track; emitter resistors interdigitated P N N P P N N P; base bypasses beside the array | quad_delay_step, the change of the TIA output's 50 % point between 5 uA at gain 1 and 80 uA at gain 1/16, at most 10 ps |
-| tia | 1688 x 377 um | signal path mirror-symmetric about a vertical axis; stage 1 and stage 2 each as one 8-unit common-centroid block; Rf and Cf interdigitated ABBA; the integrator and CMFB capacitors as MIM arrays at the two ends | tia_zt, transimpedance at gain 1, at least 20 kOhm; tia_bw, bandwidth 130 to 250 MHz |
+| tia | 1701 x 378 um | signal path mirror-symmetric about a vertical axis; stage 1 and stage 2 each as one common-centroid row of 8 units (p n n p n p p n, one end unit per side) between two dummies; Rf and Cf interdigitated ABBA; the integrator and CMFB capacitors as MIM arrays at the two ends | tia_zt, transimpedance at gain 1, at least 20 kOhm; tia_bw, bandwidth 130 to 250 MHz |
 
-Every row of `signoff/kulta.toml` simulates the extracted quad (resistance and capacitance) and the extracted TIA (capacitance), which replace the estimated wire loads on XP, XN, VCP and VCN. Magic gives every finger of a MOS device as a device of its own, 295 in the TIA; `make extract` merges each set of parallel fingers back into one device of ng fingers with the summed drain and source areas and keeps every capacitor (`kulta/merge.py`), and the configuration's `extracted` key hands that netlist to signoff, whose LVS matches it to the schematic. In an extracted cell the stability bench finds each loop's break point by the nets of the named schematic device, and opens every finger of it. The quad's planted layout fault turns the left dummy column into live units, which LVS catches. A longer crossed collector route cannot be caught by any extracted row, because signoff extracts no wire resistance in the routes to an npn13G2 terminal, and that item stands on the pending list with a `tool:` reason.
+Every row of `signoff/kulta.toml` simulates the extracted quad (resistance and capacitance) and the extracted TIA (capacitance), which replace the estimated wire loads on XP, XN, VCP and VCN. Magic gives every finger of a MOS device as a device of its own, 295 in the TIA; `make extract` merges each set of parallel fingers back into one device of ng fingers with the summed drain and source areas and keeps every capacitor (`kulta/merge.py`), and the configuration's `extracted` key hands that netlist to signoff, whose LVS matches it to the schematic. In an extracted cell the stability bench finds each loop's break point by the nets of the named schematic device, and opens every finger of it. The quad's planted layout fault turns the left dummy column into live units, which LVS catches. A longer crossed collector route cannot be caught by any extracted row, because signoff extracts no wire resistance in the routes to an npn13G2 terminal, and that item stands on the pending list with a `tool:` reason. In its place, `layout/routes.py` (run by `make layout`) reads the written GDS, traces each live unit's collector route through its Metal2 stub, its Metal3 row track and the Metal4 trunk to the X bar, names the nets from the drawn labels, and fails when the mean straight and crossed routes to one X node differ by more than 0.5 %. It prints 46.12 um for both to XP and 47.52 um for both to XN. `tests/test_routes.py` applies `tests/faults/quad_route_slip.patch` to a copy (the second cross-quad row typed as a copy of the first, which LVS still matches) and expects the check to fail, as it does with 36.07 against 56.17 um.
 
 ![quad layout](doc/quad_layout.png)
 ![TIA layout](doc/tia_layout.png)
@@ -142,12 +142,18 @@ You need ngspice 45, the IHP SG13G2 kit under `PDK_ROOT`, Python 3.11 with numpy
 | `make layout-plot` | writes the layout pictures in `doc/` |
 | `make crossed` | runs each block's shortest bench at the crossed corners (outside CI) |
 | `make walk-mismatch` | runs the walk bench over every band on 10 mismatch samples at tt (outside CI) |
+| `make delay-split` | splits the delay spread under mismatch at ss_hot by block (outside CI; `python3 -m kulta.split --blocks tia:rppd ...` splits by device class) |
+| `make bench BENCH=tail CORNER=ss_hot` | prints the post-amplifier's tail impedance against frequency at one corner |
 
 The cells are hand-written SPICE in `cells/`, one block a file, and `cells/kulta.sp` wires them. The benches are plain ngspice decks in `benches/`. What a deck cannot print directly (crossing times, walk spread, loop phase margins, noise means, headroom over all HBTs) is measured by the `kulta` Python package, which has its own tests in `tests/`. The stability bench opens each feedback loop at a named device terminal and measures it by Tian's method with a 0 V probe, so the operating point is unchanged.
 
 ## Operating point and arming
 
-Newton or gmin stepping finds the whole channel's operating point at every corner and gain code, and in every mismatch sample: no run of the clean-clone CI run of commit 7c7d89e fell back on the transient operating point. Newton alone fails from the start in every run and dynamic gmin stepping takes about 1400 iterations, 12 s of a run at tt. The arming comparator trips at 20 mV and releases at 15 mV of TIA output. Its hysteresis current is steered through a 100 ns high-pass, so at DC it splits evenly and no latch closes around the comparator and the TIA offset loop; the release point therefore holds for about 100 ns after a trip, which covers an echo. A ramped transient operating point stays in the configuration as a fallback, and a run that needs it says "Transient op started" in its log.
+Newton alone fails from the start in every operating point of the whole channel, and dynamic gmin stepping takes 1300 to 1600 iterations, 13 to 17 s of a run. The cause was narrowed down but not found (`doc/failures.rst`, "Operating point needs gmin stepping"). A ramped transient operating point stays in the configuration as a fallback, and a run that needs it says "Transient op started" in its log.
+
+The arming comparator trips at 20 mV and releases at 15 mV of TIA output. Its hysteresis current is steered through a 100 ns high-pass, so at DC it splits evenly and no latch closes around the comparator and the TIA offset loop. The steering pair has 100 kOhm in each source, which holds the loop gain through the high-pass near 3: with a weak-inversion pair alone it regenerated again after each flip while the TIA output drifted slowly through the threshold. Full steering now holds for about 25 ns after a trip, an estimate from the gate swing, which covers the echo's crossing.
+
+During start-up the TIA's X-source gate is held within one PMOS threshold of the X common mode, and pulled down while the X common mode is below one NMOS threshold, so stage 1 is biased as the supply ramps rather than about 13 us later.
 
 ## Run time
 
@@ -196,3 +202,4 @@ The other changed benches gave at tt, against the results table above: delay_ste
 - `doc/design_review.rst`: the findings of the design reviews, their fixes and the benches that cover them.
 - `doc/failures.rst`: design failures met so far, with cause and fix.
 - `doc/crossed_corners.rst`: what ran at the crossed corners and what failed there.
+- `doc/delay_split.rst`: the delay spread under mismatch at ss_hot, split by block and by device class.
