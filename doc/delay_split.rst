@@ -53,9 +53,16 @@ disc, HBTs                           1.79
 disc, MOS devices and passives       2.27
 ===================================  ===========
 
+Within the TIA's MOS devices and passives (``build/split3``, same full
+run): its NMOS devices give 2.06 ps, its PMOS devices 1.52 ps, its rppd
+resistors 1.17 ps and its MIM capacitors 0.98 ps.
+
 The bias block's share is its HBTs, which are the PTAT core's 16 and 64
 units: their draws move the core current by about 0.8 % (sigma) and every
 bias current with it. The TIA's share is in its MOS devices and passives,
-not in its HBTs. No single change brings the total to 3.9 ps: at least the
+not in its HBTs, and within them no class dominates either; the NMOS
+share includes the stage tail mirror from IBT, to whose copies the channel
+delay moves by about 1.3 ps per percent. No single change brings the total
+to 3.9 ps: at least the
 TIA's MOS devices and passives, the core and the post's and discriminator's
 HBTs would all have to shrink.
