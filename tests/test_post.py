@@ -79,15 +79,7 @@ def test_pulse_counts_each_correct_code(tmp_path, capsys):
 
 
 def write_vectors(path, time, vectors):
-    names = list(vectors)
-    header = (
-        f"Title: test\nPlotname: Transient Analysis\nFlags: real\nNo. Variables: {len(names) + 1}\n"
-        f"No. Points: {len(time)}\nVariables:\n\t0\ttime\ttime\n"
-        + "".join(f"\t{index + 1}\tv({name})\tvoltage\n" for index, name in enumerate(names))
-        + "Binary:\n"
-    )
-    data = np.column_stack([time] + [vectors[name] for name in names]).astype("<f8")
-    path.write_bytes(header.encode() + data.tobytes())
+    write_named(path, time, {f"v({name})": values for name, values in vectors.items()})
 
 
 def test_quad_offset_spreads_two_delays_and_takes_the_largest_vce(tmp_path, capsys):
