@@ -4,7 +4,7 @@ CONFIG := signoff/kulta.toml
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: all pulse tables trim speed test pytest signoff bench report clean crossed walk-mismatch delay-split layout layout-plot extract
+.PHONY: all pulse tables trim speed test pytest signoff bench report clean crossed walk-mismatch delay-split layout draw layout-plot extract
 
 all: pulse
 
@@ -44,11 +44,13 @@ benches/echo.inc: kulta/echo.py
 KLAYOUT ?= klayout
 KLAYOUT_ENV = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-# Stand in for the collector route skew that signoff cannot extract: measure
-# the straight and crossed routes in the written GDS
-layout:
-	$(KLAYOUT_ENV) $(KLAYOUT) -zz -r layout/core.py
+# Draw, then stand in for the collector route skew that signoff cannot
+# extract: measure the straight and crossed routes in the written GDS
+layout: draw
 	$(KLAYOUT_ENV) $(KLAYOUT) -zz -r layout/routes.py
+
+draw:
+	$(KLAYOUT_ENV) $(KLAYOUT) -zz -r layout/core.py
 
 # Extract the quad and the TIA with Magic through signoff, then merge each MOS device's
 # parallel fingers back into one device for the channel's benches (the
