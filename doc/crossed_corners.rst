@@ -35,12 +35,12 @@ locked ss_cold.
 
 What ran
 --------
-``make crossed`` of 2026-12-20 ran all five corners on the channel with the
-quad and the TIA extracted, after the PTAT core, stage 1 of the TIA and Cf
-had been rebuilt, and before the TIA's common-mode amplifier was enlarged
-(doc/failures.rst). Each run used one ngspice thread; the start-up bench
-then still held its time step with ``trtol=1``. The table is the run's
-``build/crossed/table.md`` in short.
+``make crossed`` of 2026-12-21 ran all five corners on the cells that
+landed: the quad and the TIA extracted (the TIA with its end dummies and
+start-up devices), the arm with its degenerated steering pair and the
+discriminator with its held dump cascode, and the benches with the
+breakpoint-free echo. Each run used one ngspice thread. The table is the
+run's ``build/crossed/table.md`` in short.
 
 .. list-table::
    :header-rows: 1
@@ -52,23 +52,23 @@ then still held its time step with ``trtol=1``. The table is the run's
      - ff_rwcs_hot_low
      - ff_rwcs_cold_high
    * - ac: noise, pA/rtHz
-     - 9.42
-     - 9.48
-     - 8.59
-     - 8.21
-     - 7.36
+     - 9.78
+     - 9.85
+     - 8.88
+     - 8.51
+     - 7.58
    * - ac: transimpedance, kOhm
-     - 21.14
-     - 20.94
+     - 21.17
+     - 20.97
      - 20.74
-     - 25.81
+     - 25.87
      - 25.38
    * - ac: bandwidth, MHz
-     - 223.7
-     - 222.8
-     - 239.4
-     - 144.9
-     - 150.0
+     - 233.4
+     - 229.1
+     - 239.8
+     - 152.6
+     - 150.1
    * - pulse: correct codes
      - 4 of 4
      - 4 of 4
@@ -76,46 +76,40 @@ then still held its time step with ``trtol=1``. The table is the run's
      - 4 of 4
      - 4 of 4
    * - stab: TIA, CMFB, offset, post, bias loops, deg
-     - 62.1, 89.2, 84.8, 79.9, 82.6
-     - 61.7, 89.5, 82.8, 82.2, 83.9
-     - 58.1, 86.3, 91.3, 81.3, 85.1
-     - 64.5, 88.8, 89.2, 78.7, 83.1
-     - 62.4, 87.2, 97.1, 77.7, 82.0
+     - 60.3, 84.4, 84.8, 79.9, 82.5
+     - 60.4, 85.7, 82.8, 82.2, 83.9
+     - 58.1, 77.9, 91.2, 81.3, 84.7
+     - 62.3, 83.7, 89.2, 78.7, 83.0
+     - 62.3, 80.0, 97.1, 77.7, 81.7
    * - headroom: vce_max V, quad_vce V, post_saturation V
-     - stopped at 12.1 ns in the 600 uA echo ("timestep too small" in a
-       TIA HBT)
-     - 1.319, 0.604, 0.261
-     - 1.456, 0.723, 0.281
-     - 1.233, 0.572, 0.253
-     - 1.372, 0.697, 0.271
+     - 1.305, 0.526, 0.274
+     - 1.324, 0.560, 0.271
+     - 1.458, 0.815, 0.293
+     - 1.238, 0.505, 0.259
+     - 1.374, 0.785, 0.274
    * - headroom: input_bias uA, emitter_current %
-     - stopped
-     - 1784, 0.026
-     - 1701, 0.084
-     - 1353, 0.005
-     - 1281, 0.012
+     - 1786, 0.006186
+     - 1784, 0.02538
+     - 1701, 0.08405
+     - 1353, 0.00475
+     - 1281, 0.01183
    * - startup: settling after the ramp, us
-     - 7.83
-     - stopped at 16.5 us (post's second stage)
-     - not finished in 30 minutes
-     - stopped at 35.0 us (post's second stage)
-     - not finished in 30 minutes
+     - stopped at 20.1 us
+     - stopped at 16.8 us
+     - 5.45
+     - stopped at 29.4 us
+     - stopped at 7.4 us
 
-What failed and what was mended
--------------------------------
-The earlier run (two corners, before the rebuild) missed the noise row at
-both hot corners with low-resistance passives, 10.01 and 10.09 pA/rtHz.
-Four units per side in stage 1 of the TIA lowered the base-resistance noise
-at X, and the same corners now give 9.42 and 9.48 pA/rtHz. With stage 1
-rebuilt and the TIA extracted, the bandwidth reached 261 MHz at the locked
-ff_cold corner; Cf was recentred (5.16 to 5.37 um square units), which is
-the D8 repair, and the crossed corners now span 144.9 to 239.4 MHz. The
-transimpedance keeps at least 20.74 kOhm.
 
-What fails is numerical, not the circuit: four of the five start-up runs
-and the headroom run at ff_hot_low stop in ngspice's time step, where the
-kit's HBT self-heating model takes a NaN (doc/failures.rst), or, with
-``trtol=1``, take over 30 minutes at the cold corners. Where they ran, the
-rows are met. These cases stand on the pending list under crossed_corners.
-The earlier bench faults (headroom counting the quad's dummies, start-up
-watching renamed quad devices) were mended before this run.
+What failed
+-----------
+Every row that ran is met. Headroom now runs through at ff_hot_low, where it
+stopped in the earlier record, because the discriminator's dump-cascode
+emitter no longer floats while armed (doc/failures.rst). Start-up settles 5.45 us after the ramp at ss_rbcs_cold_high and stops in ngspice at the other four crossed corners, at 20.1, 16.8, 29.4 and 7.4 us, with "timestep too small". Where
+it stops, ngspice names a post-amplifier HBT, which is stale, as at the
+locked corners tt and ff_cold: the channel's start-up stays on the pending
+list, and these corners stand under crossed_corners there.
+
+The earlier record (2026-12-20, before the TIA's fingers were merged and its
+X clamp redrawn) missed nothing either where its runs finished; its start-up
+runs stopped or ran over 30 minutes at four corners.

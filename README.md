@@ -52,59 +52,59 @@ The photocurrent leaves the anode, so the echo current flows into INP and out of
 
 ## Results
 
-Every figure below is from the clean-clone CI run of commit 7c7d89e (`bash .ci/run` with an empty HOME, 2026-12-20), in which the channel's `signoff run signoff/kulta.toml` simulated the quad (resistance and capacitance) and the TIA (capacitance, its MOS fingers merged) extracted from their layouts and the bias, post-amplifier, discriminator and arm as transistor-level schematics with estimated wire loads on the nets between blocks; no figure comes from a model yet. The commits after it change only the pending list and the documents. The rows are the specification's, held at four corners: tt (2.5 V, 27 C), ss_hot (2.25 V, 85 C), ss_cold (2.25 V, -40 C) and ff_cold (2.75 V, -40 C). Rows with mismatch give the statistic of their fixed-seed samples, or the worst sample. Rows that are not met are listed, with their reasons, in `signoff/pending`.
+Every figure below is from the clean-clone CI run of commit 2469690 (`bash .ci/run` with an empty HOME, 2026-12-21), in which the channel's `signoff run signoff/kulta.toml` simulated the quad (resistance and capacitance) and the TIA (capacitance, its MOS fingers merged) extracted from their layouts and the bias, post-amplifier, discriminator and arm as transistor-level schematics with estimated wire loads on the nets between blocks; no figure comes from a model yet. The commits after it change the documents, one test helper, and the build of the quad's planted fault (`make draw`); cells and benches are as run. The rows are the specification's, held at four corners: tt (2.5 V, 27 C), ss_hot (2.25 V, 85 C), ss_cold (2.25 V, -40 C) and ff_cold (2.75 V, -40 C). Rows with mismatch give the statistic of their fixed-seed samples, or the worst sample. Rows that are not met are listed, with their reasons, in `signoff/pending`.
 
 <!-- results: written by `make report` (kulta/report.py) -->
-Run: `signoff run signoff/kulta.toml` on 2026-12-20, with the quad and the TIA extracted from their layouts and the other blocks as schematics. Where a row has several samples at a corner, the cell holds the worst. A blank cell was not measured at that corner.
+Run: `signoff run signoff/kulta.toml` on 2026-12-21, with the quad and the TIA extracted from their layouts and the other blocks as schematics. Where a row has several samples at a corner, the cell holds the worst. A blank cell was not measured at that corner.
 
 | Row | Limit | Unit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|---|
 | function_tt | at least 4 |  | 4 |  |  |  |
 | function | at least 4 |  | 4 | 4 | 4 | 4 |
-| delay_step | at most 10 | ps | 2.783 | 1.967 | 3.701 | 4.798 |
-| gain_ratio_4 | reported |  | 0.2198 | 0.2213 | 0.2077 | 0.2185 |
-| gain_ratio_16 | reported |  | 0.05468 | 0.05501 | 0.05138 | 0.05453 |
-| walk | at most 35 | ps | 16.14 | 13.2 | 26.23 | 20.56 |
-| noise | at most 10 | pA/rtHz | 8.689 | 8.572 | 7.626 | 8.823 |
+| delay_step | at most 10 | ps | 2.807 | 1.949 | 3.699 | 4.796 |
+| gain_ratio_4 | reported |  | 0.2198 | 0.2213 | 0.2077 | 0.2186 |
+| gain_ratio_16 | reported |  | 0.05468 | 0.05501 | 0.05139 | 0.05454 |
+| walk | at most 35 | ps | 16.67 | 12.46 | 26.49 | 21.11 |
+| noise | at most 10 | pA/rtHz | 8.689 | 8.572 | 7.626 | 8.824 |
 | transimpedance | at least 20 | kOhm | 23.27 | 25.69 | 25.25 | 20.86 |
-| bandwidth | 130 to 250 | MHz | 192.4 | 151.7 | 151.8 | 233.3 |
-| delay_sigma | at most 5 | ps | 3.168 | 5.193 | 3.246 | 2.765 |
-| power | at most 60 | mW | 35.06 |  |  |  |
-| vce_max | at most 1.5 | V |  |  |  |  |
-| quad_vce | at least 0.5 | V |  |  |  |  |
-| emitter_current | at most 1 | % |  |  |  |  |
-| input_bias | at least 600 | uA |  |  |  |  |
-| tia_loop | at least 45 | deg | 60.12 | 62.42 | 62.22 | 59.36 |
-| cmfb_loop | at least 45 | deg | 80.97 | 85.2 | 83.93 | 78.7 |
-| offset_loop | at least 45 | deg | 90.15 | 87.26 | 94.75 | 92.94 |
-| post_loop | at least 45 | deg | 79.43 | 80.62 | 79.18 | 79.15 |
-| bias_loop | at least 45 | deg | 82.13 | 83.72 | 83.29 | 81.08 |
+| bandwidth | 130 to 250 | MHz | 192.2 | 151.5 | 151.6 | 233 |
+| delay_sigma | at most 5 | ps | 3.868 | 5.658 | 3.617 | 2.966 |
+| power | at most 60 | mW | 35.12 |  |  |  |
+| vce_max | at most 1.5 | V | 1.344 | 1.26 | 1.368 | 1.438 |
+| quad_vce | at least 0.5 | V | 0.6598 | 0.538 | 0.8012 | 0.7978 |
+| emitter_current | at most 1 | % | 0.003549 | 0.01071 | 0.01355 | 0.01761 |
+| input_bias | at least 600 | uA | 1508 | 1350 | 1279 | 1690 |
+| tia_loop | at least 45 | deg | 60.02 | 62.34 | 62.12 | 59.23 |
+| cmfb_loop | at least 45 | deg | 80.13 | 84.7 | 83.24 | 77.67 |
+| offset_loop | at least 45 | deg | 90.14 | 87.25 | 94.74 | 92.93 |
+| post_loop | at least 45 | deg | 79.45 | 80.63 | 79.21 | 79.19 |
+| bias_loop | at least 45 | deg | 82.11 | 83.71 | 83.28 | 81.04 |
 | startup | at most 20 | us |  |  |  |  |
 | model_walk | at most 10 | ps |  |  |  |  |
 | model_points | at least 200 |  |  |  |  |  |
-| jitter | at most 30 | ps | 22.44 | 19.68 | 18.67 | 26.25 |
+| jitter | at most 30 | ps | 22.43 | 19.67 | 18.68 | 26.25 |
 | logic_bench | at most 0 |  |  |  |  |  |
 | logic_reset | at most 0 |  |  |  |  |  |
 | flow_route | at most 0 |  |  |  |  |  |
 | flow_slack_slow | at least 0 | ns |  |  |  |  |
 | flow_slack_fast | at least 0 | ns |  |  |  |  |
-| weak_echo_yield | at least 0.9 |  | 1 |  |  |  |
-| tia_compression | at most 0.3 | % | 0.2064 | 0.22 | 0.2964 | 0.1052 |
-| offset_settle | at most 2 | mV |  |  |  |  |
-| tia_offset | at most 3 | mV | 1.638 |  |  |  |
-| post_saturation | at most 0.4 | V |  |  |  |  |
-| walk_mismatch | at most 35 | ps | 12.26 |  |  |  |
-| quad_offset_walk | at most 35 | ps | 8.443 |  |  |  |
-| quad_offset_vce | at most 1.5 | V | 1.26 |  |  |  |
-| gain_ratio_4_spread | reported |  | 0.04146 |  |  |  |
-| gain_ratio_16_spread | reported |  | 0.1705 |  |  |  |
+| weak_echo_yield | at least 0.9 |  | 0.95 |  |  |  |
+| tia_compression | at most 0.3 | % | 0.1919 | 0.2273 | 0.2917 | 0.09532 |
+| offset_settle | at most 2 | mV | 0.02102 | 0.1433 | 0.1728 | 0.001831 |
+| tia_offset | at most 3 | mV | 1.547 |  |  |  |
+| post_saturation | at most 0.4 | V | 0.2743 | 0.2573 | 0.2993 | 0.2926 |
+| walk_mismatch | at most 35 | ps | 21.59 |  |  |  |
+| quad_offset_walk | at most 35 | ps | 7.602 |  |  |  |
+| quad_offset_vce | at most 1.5 | V | 1.261 |  |  |  |
+| gain_ratio_4_spread | reported |  | 0.04145 |  |  |  |
+| gain_ratio_16_spread | reported |  | 0.1704 |  |  |  |
 <!-- end of results -->
 
-From the same run's folders: delay_sigma is 3.17, 5.19, 3.25 and 2.77 ps at tt, ss_hot, ss_cold and ff_cold (sample sigma over 20 samples each, every one of which found its operating point by Newton or gmin stepping), so the row is met except at ss_hot; the headroom bench gives vce_max 1.34 and 1.26 V, quad_vce 0.66 and 0.53 V, input_bias 1508 and 1350 uA and post_saturation 0.27 and 0.25 V at tt and ss_hot; start-up settles 15.5 us after the ramp at ss_cold; offset_settle is at most 0.17 mV at tt, ss_cold and ff_cold. weak_echo_yield is 20 of 20, tia_offset has a sigma of 1.64 mV over 20 samples, and the worst walk_mismatch sample is 12.3 ps.
+From the same run's folders: delay_sigma is 3.87, 5.66, 3.62 and 2.97 ps at tt, ss_hot, ss_cold and ff_cold (sample sigma over 20 samples each), so the row is met except at ss_hot. Start-up settles 7.3 us after the ramp at ss_hot and at ss_cold; at tt and ff_cold the start-up transient stops in ngspice (next paragraph), and signoff then reports the row as not measured at every corner. The headroom rows and offset_settle have figures at every corner and are met. weak_echo_yield is 19 of 20 (sample 19 gave no correct pulse for the 2 uA echo), tia_offset has a sigma of 1.55 mV over 20 samples, and the worst walk_mismatch sample is 21.6 ps.
 
-Walk over every band (2 to 600 uA, all three gains) under mismatch, `make walk-mismatch` (`signoff sim signoff/kulta.toml walk --corner tt --samples 10` with the extracted core, 2026-12-20, outside CI, on the cells of commit f77416f, before the TIA's fingers were merged in simulation and its X-clamp bias was redrawn): 14.0 to 27.8 ps over the 10 samples (sigma 4.8 ps), every sample within the 35 ps limit, against 15.5 ps without mismatch. It has not been rerun on the present cells.
+Walk over every band (2 to 600 uA, all three gains) under mismatch, `make walk-mismatch` (`signoff sim signoff/kulta.toml walk --corner tt --samples 10` with the extracted core, 2026-12-21, outside CI, on the cells of commit 18bfffc): 13.9 to 26.4 ps over the 10 samples (sigma 4.6 ps), every sample within the 35 ps limit, against 16.7 ps without mismatch. The run before, on the cells before the TIA's fingers were merged in simulation, gave 14.0 to 27.8 ps.
 
-A blank cell was not measured, either because the row is judged at fewer corners or because its bench stopped there. The open rows: delay_sigma at ss_hot (5.19 ps against 5, six attempts; the PTAT core, stage 1 of the TIA, its mirror, its common-mode amplifier and its X-clamp bias were rebuilt for it, which brought ss_hot from 19.3 to 5.19 ps and tt from 13.3 to 3.17 ps); and start-up (tt, ss_hot, ff_cold), the headroom rows (ss_cold, ff_cold) and offset_settle (ss_hot), whose benches stop there with "timestep too small" after the kit's HBT self-heating model takes a NaN. The corners at which they stop move with every change of the netlist. The model, the control register and its flow are not built yet. `doc/failures.rst` gives the causes found so far.
+A blank cell was not measured, either because the row is judged at fewer corners or because its bench stopped there. The open rows: delay_sigma at ss_hot (5.66 ps against 5; the spread splits into four shares of 2 to 4 ps, `doc/delay_split.rst`), and start-up, which stops with "timestep too small" at tt at 25.0 us, in the arm's hysteresis loop while the TIA output drifts through the release threshold, and at ff_cold at 7.8 us, while the TIA output swings back through zero during the ramp. Both are Newton divergences, not self-heating (`doc/failures.rst`). The model, the control register and its flow are not built yet.
 
 ## Layout
 
@@ -157,34 +157,42 @@ During start-up the TIA's X-source gate is held within one PMOS threshold of the
 
 ## Run time
 
-The clean-clone CI run of commit d21a702 (`bash .ci/run` with an empty HOME, 2026-12-20) passed in 3348 s, 56 minutes, on 8 cores, against the 30 minutes planned: 2998 s in the spec check of the channel's `signoff run` and 142 s in its planted fault (SIGNOFF OPEN, every open item on the pending list), then SIGNOFF PASS for the quad and for the TIA. Its figures equal those of the run of commit 7c7d89e that the results above come from (the same values.csv; the two commits differ only in the pending list and the documents).
+The CI run must fit a 2-core machine's two hours, so its budget is 10,000 CPU seconds (user time of `bash .ci/run`). That budget is not met.
 
-The table gives the time of each bench in that run, summed over its corners and samples, from each run folder's first and last file (`python3 -m kulta.cputime`). With 8 runs side by side on 8 cores it is close to CPU time; the stab bench runs its own four ngspice processes, so its CPU time is higher.
+CI_SECOND_RUN
+
+The clean-clone CI run of commit 2469690 (`time bash .ci/run` with an empty HOME, 2026-12-21, 8 cores) used 18,360 s of user time and 81 s of system time in 51 min 24 s before it stopped at the quad's planted fault: the fault's build ran `make layout`, whose route check refused the faulty array before LVS could judge it. The fault now builds with `make draw`. The channel's configuration had run whole by then (SIGNOFF OPEN, everything open on the pending list, the arm fault caught), and the quad's DRC, LVS and extraction had passed; the TIA's configuration had not run.
+
+The table gives the seconds of each bench's runs in that run, summed over corners and samples, from each run folder's first and last file (`python3 -m kulta.cputime`). These are wall seconds. For the first 25 minutes (pulse, gainstep, walk, ac and most of mc) four other simulations shared the 8 cores, so those benches read up to about 1.5 times their CPU time; the sum is 21,503 s against 18,360 s of CPU for the whole run.
 
 | Bench | Runs | Seconds |
 |---|---|---|
-| ac | 4 | 125 |
-| gainstep | 4 | 643 |
-| headroom | 4 | 2222 |
-| jitter | 4 | 275 |
-| linearity | 4 | 340 |
-| mc | 80 | 4786 |
-| offset | 20 | 342 |
-| power | 1 | 44 |
-| pulse | 4 | 852 |
-| pulse2 | 20 | 1032 |
-| quad_offset | 10 | 895 |
-| ratios | 10 | 495 |
-| settle | 8 | 2009 |
-| stab | 4 | 945 |
-| startup | 4 | 1207 |
-| walk | 4 | 2887 |
-| walk_gain1 | 10 | 3515 |
-| total | | 22614 |
+| ac | 4 | 254 |
+| gainstep | 4 | 954 |
+| headroom | 4 | 2266 |
+| jitter | 4 | 270 |
+| linearity | 4 | 337 |
+| mc | 80 | 4689 |
+| offset | 20 | 359 |
+| power | 1 | 40 |
+| pulse | 4 | 1259 |
+| pulse2 | 20 | 565 |
+| quad_offset | 10 | 988 |
+| ratios | 10 | 577 |
+| settle | 8 | 1391 |
+| stab | 4 | 729 |
+| startup | 4 | 586 |
+| walk | 4 | 3678 |
+| walk_gain1 | 10 | 2560 |
+| total | | 21503 |
 
-The run before the TIA was extracted into the channel took 17974 s in all, and the first run with the extracted TIA 34893 s, because Magic gives the TIA's multi-finger MOS devices as 295 single fingers. With the fingers merged back into 36 devices (`make extract`) the total is 22614 s, with settle now run at all four corners (2009 s for 8 runs, against 887 s for 2). One 80 ns transient of the whole channel with the drawn core at tt, with its operating point, takes 41.8 s on one thread on an idle machine (`make speed` on the final cells, 2026-12-20; 40.9 s before the X-clamp change), of which the operating point is about 12 s; the plan's 30 s is not met, and the CI's 30 minutes would need the total near 13000 s. The KLU solver cut a transient by 40 % but broke operating points in 4 of 20 mc samples at tt, so Sparse stays (`doc/failures.rst`).
+Three attempts at the budget, with what each saved:
 
-The benches were changed after that run to take fewer time points and operating points (`doc/failures.rst`, "Echo breakpoints set the time step"). The table compares single-bench runs at tt of commit 2ffc240 (before) and of the changed benches (after), on the 8-core machine while other simulations ran (`signoff sim signoff/kulta.toml BENCH --corner tt -j 1`, 2026-12-21; the mc run before was `-j 2`). Seconds are user CPU time from `/usr/bin/time`.
+1. The TIA's extraction with its MOS fingers merged back into multi-finger devices (`make extract`, `kulta/merge.py`): the bench time fell from 34,893 to 22,614 s (clean-clone CI runs of 2026-12-20).
+2. A breakpoint-free echo source, a 25 ps step in the benches that measure a delay, transients that stop at the output's crossing, and two operating points instead of four in settle (`doc/failures.rst`, "Echo breakpoints set the time step"): about 29 % of the bench time in single runs at tt (table below). The whole CI run went from about 27,000 s of CPU (451 minutes, 2026-12-20, partly busy machine) to the 18,441 s above.
+3. The operating point: Newton fails from the start in every run, and dynamic gmin stepping takes 1300 to 1600 iterations, 13 to 17 s of CPU each, in about 375 operating points, so about a quarter of the run. Nodesets, shunt conductances, self-heating off and bias-side circuit changes were tried and none removed it (`doc/failures.rst`, "Operating point needs gmin stepping"). Nothing was saved.
+
+The single-run comparison of attempt 2, at tt, commit 2ffc240 (before) against the changed benches (after), on the 8-core machine while other simulations ran (`signoff sim signoff/kulta.toml BENCH --corner tt -j 1`, 2026-12-21; the mc run before was `-j 2`), in user CPU seconds from `/usr/bin/time`:
 
 | Bench | Runs | Before (s) | After (s) | Figures before | Figures after |
 |---|---|---|---|---|---|
@@ -195,7 +203,7 @@ The benches were changed after that run to take fewer time points and operating 
 | settle at ff_cold | samples 1 and 2 | 562 | 324 | offset_mv 0.000374 and 0.001771 | offset_mv 0.000396 and 0.001772 |
 | quad_step (quad.toml) | 1 | 147 | 128 | delay_step_ps 0.87 | delay_step_ps 0.86 |
 
-The other changed benches gave at tt, against the results table above: delay_step 2.797 ps (2.783), gain_ratio_4 0.2198 (0.2198), gain_ratio_16 0.05468 (0.05468), tia_compression 0.2072 % (0.2064), jitter 22.43 ps (22.44), pulses_ok 4 (4), and pulse_ok 1 in samples 1 and 2 of pulse2; walk at ss_hot gave 12.73 ps (13.2). Two runs of `make speed` on the same loaded machine took 36.4 and 40.3 s, against 54.8 and 69.7 s for commit 2ffc240 (41.8 s on an idle machine, above); in the 40.3 s run the operating point took 14.8 s and the transient 25.5 s (876 time points). The 30 s target has not been shown on an idle machine.
+SPEED_LINE
 
 ## Documents
 
