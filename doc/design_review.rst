@@ -264,7 +264,8 @@ review of the drawn core.
      - A breakpoint-free echo, 25 ps steps in the delay benches, transients
        stopped at the crossing, and fewer operating points in settle. The
        operating point still needs about 1,400 gmin-stepping iterations;
-       its cause was not found. Not met: the 10,000 CPU seconds.
+       its cause was not found. Not met: the 10,000 CPU seconds (18,656 s in
+       the clean-clone CI run of commit 18bfffc).
      - CPU time and table in the README; ``make speed``
    * - F4
      - post_saturation was judged on a smaller echo than the largest of

@@ -159,7 +159,7 @@ During start-up the TIA's X-source gate is held within one PMOS threshold of the
 
 The CI run must fit a 2-core machine's two hours, so its budget is 10,000 CPU seconds (user time of `bash .ci/run`). That budget is not met.
 
-CI_SECOND_RUN
+The clean-clone CI run of commit 18bfffc (`/usr/bin/time -v bash .ci/run` with an empty HOME, CI=true, 2026-12-21, 8 cores) passed: 72 tests, SIGNOFF OPEN for the channel (every open item on the pending list, the arm fault caught), SIGNOFF PASS for the quad (its dummy-column fault caught by LVS) and for the TIA. It used 18,570 s of user time and 86 s of system time, 18,656 CPU seconds in all, against the 10,000 s budget, in 71 min 23 s of wall time while the crossed-corner and walk-mismatch records ran beside it. Its channel figures equal those of the run of commit 2469690 below, whose values the results table shows.
 
 The clean-clone CI run of commit 2469690 (`time bash .ci/run` with an empty HOME, 2026-12-21, 8 cores) used 18,360 s of user time and 81 s of system time in 51 min 24 s before it stopped at the quad's planted fault: the fault's build ran `make layout`, whose route check refused the faulty array before LVS could judge it. The fault now builds with `make draw`. The channel's configuration had run whole by then (SIGNOFF OPEN, everything open on the pending list, the arm fault caught), and the quad's DRC, LVS and extraction had passed; the TIA's configuration had not run.
 
@@ -189,7 +189,7 @@ The table gives the seconds of each bench's runs in that run, summed over corner
 Three attempts at the budget, with what each saved:
 
 1. The TIA's extraction with its MOS fingers merged back into multi-finger devices (`make extract`, `kulta/merge.py`): the bench time fell from 34,893 to 22,614 s (clean-clone CI runs of 2026-12-20).
-2. A breakpoint-free echo source, a 25 ps step in the benches that measure a delay, transients that stop at the output's crossing, and two operating points instead of four in settle (`doc/failures.rst`, "Echo breakpoints set the time step"): about 29 % of the bench time in single runs at tt (table below). The whole CI run went from about 27,000 s of CPU (451 minutes, 2026-12-20, partly busy machine) to the 18,441 s above.
+2. A breakpoint-free echo source, a 25 ps step in the benches that measure a delay, transients that stop at the output's crossing, and two operating points instead of four in settle (`doc/failures.rst`, "Echo breakpoints set the time step"): about 29 % of the bench time in single runs at tt (table below). The whole CI run went from about 27,000 s of CPU (451 minutes, a clean-clone run of commit 2ffc240 on a partly busy machine) to 18,656 s, with the TIA's new devices and the arm's resistors added in between.
 3. The operating point: Newton fails from the start in every run, and dynamic gmin stepping takes 1300 to 1600 iterations, 13 to 17 s of CPU each, in about 375 operating points, so about a quarter of the run. Nodesets, shunt conductances, self-heating off and bias-side circuit changes were tried and none removed it (`doc/failures.rst`, "Operating point needs gmin stepping"). Nothing was saved.
 
 The single-run comparison of attempt 2, at tt, commit 2ffc240 (before) against the changed benches (after), on the 8-core machine while other simulations ran (`signoff sim signoff/kulta.toml BENCH --corner tt -j 1`, 2026-12-21; the mc run before was `-j 2`), in user CPU seconds from `/usr/bin/time`:
@@ -203,7 +203,7 @@ The single-run comparison of attempt 2, at tt, commit 2ffc240 (before) against t
 | settle at ff_cold | samples 1 and 2 | 562 | 324 | offset_mv 0.000374 and 0.001771 | offset_mv 0.000396 and 0.001772 |
 | quad_step (quad.toml) | 1 | 147 | 128 | delay_step_ps 0.87 | delay_step_ps 0.86 |
 
-SPEED_LINE
+One 80 ns transient of the whole channel with the drawn core at tt (`make speed`) took 36.4 and 40.3 s on the 8-core machine while other simulations ran (2026-12-21), against 54.8 and 69.7 s for commit 2ffc240 side by side with them and 41.8 s on an idle machine on 2026-12-20. In the 40.3 s run the operating point took 14.8 s and the transient 25.5 s (876 time points). The 30 s target is not met, and it cannot be while the operating point needs gmin stepping.
 
 ## Documents
 
