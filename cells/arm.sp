@@ -31,10 +31,12 @@ xrmn ARMN hystmid VSS rhigh w=0.5u l=740u b=0
 
 * input pair
 * 12.5 uA per unit, sixteen units a side
-* Self-heating is off in every arm unit. Each dissipates tens of uW (well
-* under 1 K), and the kit's thermal model stalled the time step where a
-* switching stage left one side at zero current (start-up at ff, 85 C,
-* 2.25 V).
+* Self-heating is off in every arm unit. With the card's 11.4 kK/W for
+* Nx=1, rth times power at the operating point of the conducting side is
+* at most 0.17, 0.13, 0.16 and 0.23 K per unit here (15, 12, 14 and 20 uW)
+* at tt, ss_hot, ss_cold and ff_cold. It was switched off when a start-up
+* stall was put down to the thermal model; the stalls traced since were
+* Newton divergences (failure log).
 xq1p01 A1N ITH EM1 VSS npn13G2 Nx=1 selft=0
 xq1p02 A1N ITH EM1 VSS npn13G2 Nx=1 selft=0
 xq1p03 A1N ITH EM1 VSS npn13G2 Nx=1 selft=0
@@ -74,6 +76,8 @@ xrl1p S1 A1P VSS rppd w=2u l=7.6u b=0
 xrl1n S1 A1N VSS rppd w=2u l=7.6u b=0
 
 * second stage
+* Self-heating off: rth times power at most 0.71, 0.58, 0.65 and 0.86 K per
+* unit (62, 51, 58 and 76 uW) at tt, ss_hot, ss_cold and ff_cold
 xq2p01 A2N A1P EM2 VSS npn13G2 Nx=1 selft=0
 xq2p02 A2N A1P EM2 VSS npn13G2 Nx=1 selft=0
 xq2p03 A2N A1P EM2 VSS npn13G2 Nx=1 selft=0
@@ -88,6 +92,8 @@ xrl2p S2 A2P VSS rppd w=2u l=7.6u b=0
 xrl2n S2 A2N VSS rppd w=2u l=7.6u b=0
 
 * third stage
+* Self-heating off: rth times power at most 0.84, 0.69, 0.77 and 1.04 K per
+* unit (74, 61, 67 and 92 uW) at tt, ss_hot, ss_cold and ff_cold
 xq3p01 A3N A2P EM3 VSS npn13G2 Nx=1 selft=0
 xq3p02 A3N A2P EM3 VSS npn13G2 Nx=1 selft=0
 xq3p03 A3N A2P EM3 VSS npn13G2 Nx=1 selft=0
