@@ -56,6 +56,22 @@ def pulse_check(time, value, start, window=(1e-9, 15e-9), min_width=1.5e-9, min_
     return True, f"delay {delay * 1e9:.3f} ns, width {width * 1e9:.2f} ns, swing {swing:.2f} V", delay
 
 
+def pulse_shape(time, value, start):
+    """Delay, width and swing of the first timed pulse of OUTP - OUTN.
+
+    Delay is the first rising crossing after the echo's start, width the time
+    to the next falling crossing, swing the peak-to-peak of the record. A
+    figure that the record does not hold is None.
+    """
+    time, value = _arrays(time, value)
+    edges = crossings(time, value)
+    rising = [at for at, sense in edges if sense > 0 and at >= start]
+    delay = rising[0] - start if rising else None
+    falling = [at for at, sense in edges if sense < 0 and rising and at > rising[0]]
+    width = falling[0] - rising[0] if falling else None
+    return {"delay": delay, "width": width, "swing": float(value.max() - value.min())}
+
+
 def first_rising(time, value, after):
     """Time of the first rising zero crossing at or after a given time."""
     for at, sense in crossings(time, value):

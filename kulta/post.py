@@ -46,6 +46,14 @@ def pulse(folder):
         ok, reason, _ = measure.pulse_check(vectors["time"], output(vectors), ECHO_START)
         print(f"code {code}: {'correct' if ok else 'wrong'}, {reason}")
         passed += ok
+
+        # Print the pulse's shape, correct or not
+        shape = measure.pulse_shape(vectors["time"], output(vectors), ECHO_START)
+        for name, scale, unit in (("delay", 1e9, "ns"), ("width", 1e9, "ns"), ("swing", 1, "v")):
+            if shape[name] is None:
+                print(f"code {code}: no {name}")
+            else:
+                figure(f"code{code}_{name}_{unit}", shape[name] * scale)
     figure("pulses_ok", passed)
 
 

@@ -51,6 +51,23 @@ def test_pulse_check_rejects_small_swing_and_double_pulse():
     assert not ok and "2 rising" in reason
 
 
+def test_pulse_shape_gives_delay_width_and_swing():
+    time, value = ramp_pulse(16e-9, 22e-9, swing=0.6)
+    shape = measure.pulse_shape(time, value, start=10e-9)
+    assert shape["delay"] == pytest.approx(6e-9, abs=2e-12)
+    assert shape["width"] == pytest.approx(6e-9, abs=4e-12)
+    assert shape["swing"] == pytest.approx(0.6, rel=1e-3)
+
+
+def test_pulse_shape_leaves_out_what_the_record_lacks():
+    time, value = ramp_pulse(16e-9, 22e-9)
+    inverted = measure.pulse_shape(time, -value, start=10e-9)
+    assert inverted["delay"] == pytest.approx(12e-9, abs=2e-12)
+    assert inverted["width"] is None
+    flat = measure.pulse_shape(time, np.full(time.shape, -0.2), start=10e-9)
+    assert flat["delay"] is None and flat["width"] is None and flat["swing"] == 0
+
+
 def test_half_spread_in_both_orders():
     assert measure.half_spread([3.0, -5.0, 1.0]) == 4.0
     assert measure.half_spread([1.0, -5.0, 3.0]) == 4.0

@@ -75,7 +75,13 @@ def test_pulse_counts_each_correct_code(tmp_path, capsys):
         write_raw(tmp_path / f"pulse_{code}.raw", time, good, -good)
     write_raw(tmp_path / "pulse_11.raw", time, -good, good)
     post.pulse(tmp_path)
-    assert "pulses_ok = 3" in capsys.readouterr().out
+    printed = capsys.readouterr().out
+    assert "pulses_ok = 3" in printed
+    figures = dict(line.split(" = ") for line in printed.splitlines() if " = " in line)
+    assert float(figures["code00_delay_ns"]) == pytest.approx(12, abs=0.01)
+    assert float(figures["code00_width_ns"]) == pytest.approx(4, abs=0.01)
+    assert float(figures["code00_swing_v"]) == pytest.approx(1.0, rel=1e-3)
+    assert "code 11: no width" in printed
 
 
 def write_vectors(path, time, vectors):
