@@ -572,6 +572,37 @@ circuit change removes.
 - Bias-side edits (no core gate resistor, nodesets of the core and mirror
   gates, an ideal bias) left the whole channel's count unchanged or worse.
 
+A scan of the final shunt, with the channel's ``op`` at tt solved to a
+fixed ``gshunt`` of 1e-2 to 1e-11 S on every node (scratch decks of the
+power bench's run folder, 2026-12-21), shows where the iterations go. Down
+to 1e-6 S the operating point takes 214 to 408 iterations, of which about
+100 are the first Newton attempt. Between 4e-7 and 3e-7 S the bias block's
+servo mirror turns on (541 to 782 iterations), between 2e-7 and 1.5e-7 S
+the TIA's offset integrator leaves its rail and TP moves by 0.6 V (795 to
+1143), and by 1e-8 S the count is 1418. Each step is a high-gain loop
+coming into regulation once the shunt no longer loads its output node.
+Both loops are needed at their gain, so no circuit change was made. With
+the TIA's start-up pull-down removed, the arm's hysteresis current removed
+or the level shifters' hold devices made four times stronger (diagnosis
+only), the count stayed at 1419 to 1488.
+
+Three solver changes were tried on the same decks and on mc at tt with 20
+samples, and none stays:
+
+- KLU in place of Sparse cut the operating point from about 13 to 7.6 s
+  and the mc transient from 10.3 to 8.7 s, but 7 of the 20 mc samples met
+  a singular matrix in gmin stepping, fell back on the transient operating
+  point and failed there (``signoff sim`` of mc at tt with the option
+  added in a scratch copy of the configuration). The linearity bench at
+  ss_hot ran through with KLU. KLU also breaks .noise.
+- The operating point written once (``wrnodev``) and given back as
+  ``.ic`` made the next operating point slower (64 s), because gmin
+  stepping still starts over, and ``tran ... uic`` from it stopped with
+  timestep too small after 3 fs.
+- ``itl2`` of 15 to 100, ``gminfactor`` of 3 to 100, ``gmin=1e-9``,
+  looser tolerances and skipping gmin for source stepping moved the count
+  between 926 and 2238 with no trend, or failed outright.
+
 The benches were shortened instead ("Echo breakpoints set the time
 step"), which cut their CPU time without touching the operating point.
 

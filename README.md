@@ -149,7 +149,7 @@ The cells are hand-written SPICE in `cells/`, one block a file, and `cells/kulta
 
 ## Operating point and arming
 
-Newton alone fails from the start in every operating point of the whole channel, and dynamic gmin stepping takes 1300 to 1600 iterations, 13 to 17 s of a run. The cause was narrowed down but not found (`doc/failures.rst`, "Operating point needs gmin stepping"). A ramped transient operating point stays in the configuration as a fallback, and a run that needs it says "Transient op started" in its log.
+Newton alone fails from the start in every operating point of the whole channel, and dynamic gmin stepping takes 1300 to 1600 iterations, 13 to 17 s of a run. Most of them are spent where the bias block's servo and the TIA's offset integrator come into regulation as the stepping shunt falls below about 0.3 uS (`doc/failures.rst`, "Operating point needs gmin stepping"). No circuit or solver change tried removed it. A ramped transient operating point stays in the configuration as a fallback, and a run that needs it says "Transient op started" in its log.
 
 The arming comparator trips at 20 mV and releases at 15 mV of TIA output. Its hysteresis current is steered through a 100 ns high-pass, so at DC it splits evenly and no latch closes around the comparator and the TIA offset loop. The steering pair has 100 kOhm in each source, which holds the loop gain through the high-pass near 3: with a weak-inversion pair alone it regenerated again after each flip while the TIA output drifted slowly through the threshold. Full steering now holds for about 25 ns after a trip, an estimate from the gate swing, which covers the echo's crossing.
 
@@ -186,11 +186,12 @@ The table gives the seconds of each bench's runs in that run, summed over corner
 | walk_gain1 | 10 | 2560 |
 | total | | 21503 |
 
-Three attempts at the budget, with what each saved:
+Four attempts at the budget, with what each saved:
 
 1. The TIA's extraction with its MOS fingers merged back into multi-finger devices (`make extract`, `kulta/merge.py`): the bench time fell from 34,893 to 22,614 s (clean-clone CI runs of 2026-12-20).
 2. A breakpoint-free echo source, a 25 ps step in the benches that measure a delay, transients that stop at the output's crossing, and two operating points instead of four in settle (`doc/failures.rst`, "Echo breakpoints set the time step"): about 29 % of the bench time in single runs at tt (table below). The whole CI run went from about 27,000 s of CPU (451 minutes, a clean-clone run of commit 2ffc240 on a partly busy machine) to 18,656 s, with the TIA's new devices and the arm's resistors added in between.
 3. The operating point: Newton fails from the start in every run, and dynamic gmin stepping takes 1300 to 1600 iterations, 13 to 17 s of CPU each, in about 375 operating points, so about a quarter of the run. Nodesets, shunt conductances, self-heating off and bias-side circuit changes were tried and none removed it (`doc/failures.rst`, "Operating point needs gmin stepping"). Nothing was saved.
+4. Solver changes for the operating point (2026-12-21, scratch decks at tt and mc at tt with 20 samples): KLU in place of Sparse cut one mc run from 23.4 to 16.3 s of CPU, but 7 of 20 mc samples then found no operating point; an operating point written once and given back as `.ic` or with `uic`, and the stepping options `itl2`, `gminfactor` and `gmin`, saved nothing that held (`doc/failures.rst`, same section). Nothing was saved.
 
 The single-run comparison of attempt 2, at tt, commit 2ffc240 (before) against the changed benches (after), on the 8-core machine while other simulations ran (`signoff sim signoff/kulta.toml BENCH --corner tt -j 1`, 2026-12-21; the mc run before was `-j 2`), in user CPU seconds from `/usr/bin/time`:
 
