@@ -4,7 +4,7 @@ CONFIG := signoff/kulta.toml
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: all pulse tables trim speed test pytest signoff bench report clean crossed walk-mismatch delay-split layout draw layout-plot extract
+.PHONY: all pulse tables trim speed test pytest signoff bench report datasheet clean crossed walk-mismatch delay-split layout draw layout-plot extract
 
 all: pulse
 
@@ -82,6 +82,14 @@ clean:
 # Write the README's results table from the last full run
 report:
 	$(PYTHON) -m kulta.report
+
+# Write the datasheet's tables and plots from a full run, e.g.
+# make datasheet RUN=build/signoff/kulta RUN_NAME="the CI run of ..."
+RUN ?= build/signoff/kulta
+RUN_NAME ?=
+WALK_MODEL ?= build/model/walk_model.csv
+datasheet:
+	$(PYTHON) -m kulta.sheet --run $(RUN) --walk-model $(WALK_MODEL) $(if $(RUN_NAME),--name "$(RUN_NAME)")
 
 # Time one 80 ns whole-channel transient at tt
 speed: extract

@@ -1,4 +1,4 @@
-* KULTA transimpedance, bandwidth and noise at gain 1
+* KULTA transimpedance at each gain, bandwidth and noise at gain 1
 .include cells/kulta.sp
 .param amp=0 echo_start=5n gain1_code=0 gain0_code=0
 .include benches/trim.inc
@@ -21,5 +21,19 @@ reset
 noise v(xk.tp, xk.tn) iac lin 150 1meg 150meg
 setplot noise1
 write noise.raw inoise_spectrum
+
+* transimpedance at gain 1/4 and 1/16 for the datasheet's plot, after the
+* gain 1 figures so that those runs stay as they were
+alterparam gain0_code=1
+reset
+ac dec 20 100k 2g
+let zt = v(xk.tp) - v(xk.tn)
+write ac_01.raw zt
+alterparam gain1_code=1
+alterparam gain0_code=0
+reset
+ac dec 20 100k 2g
+let zt = v(xk.tp) - v(xk.tn)
+write ac_10.raw zt
 .endc
 .end

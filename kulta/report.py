@@ -13,12 +13,18 @@ END = "<!-- end of results -->"
 CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold"]
 
 
-def rows():
+def locked_rows():
     with open(kit.LIMITS, "rb") as handle:
-        locked = tomllib.load(handle)["spec"]
+        return tomllib.load(handle)["spec"]
+
+
+def project_rows():
     with open(kit.ROOT / "signoff" / "kulta.toml", "rb") as handle:
-        own = tomllib.load(handle).get("spec", [])
-    return locked + own
+        return tomllib.load(handle).get("spec", [])
+
+
+def rows():
+    return locked_rows() + project_rows()
 
 
 def limit(row):
@@ -38,12 +44,21 @@ def worst(row, records):
     return max(records, key=key) if row.get("max") is not None or row.get("min") is None else min(records, key=key)
 
 
-def table(values, command, date):
+def corner_of(record):
+    # "tt", "tt sample 3" or "tt, sigma of 20 samples"
+    return record["where"].split()[0].rstrip(",")
+
+
+def by_corner(values):
+    """Records grouped as {row: {corner: [record, ...]}}."""
     found = {}
     for record in values:
-        # "tt", "tt sample 3" or "tt, sigma of 20 samples"
-        corner = record["where"].split()[0].rstrip(",")
-        found.setdefault(record["row"], {}).setdefault(corner, []).append(record)
+        found.setdefault(record["row"], {}).setdefault(corner_of(record), []).append(record)
+    return found
+
+
+def table(values, command, date):
+    found = by_corner(values)
     lines = [
         START,
         f"Run: `{command}` on {date}, with the quad and the TIA extracted from their layouts and the other blocks as schematics. Where a row has several samples at a corner, the cell holds the worst. A blank cell was not measured at that corner.",

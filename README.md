@@ -207,6 +207,7 @@ One 80 ns transient of the whole channel with the drawn core at tt (`make speed`
 
 ## Documents
 
+- `doc/datasheet.rst`: the datasheet, with the pins, the control register, the key parameters, the main curves and every row's result per corner.
 - `doc/design_review.rst`: the findings of the design reviews, their fixes and the benches that cover them.
 - `doc/failures.rst`: design failures met so far, with cause and fix.
 - `doc/crossed_corners.rst`: what ran at the crossed corners and what failed there.
