@@ -26,20 +26,20 @@ INN.
 
 ::
 
-            VBIAS (reverse bias)
-              |
-             R1 (a few kOhm)
-              |     Cc2 (>> 1.6 pF)
-              +---||-------------------- INN       OUTP ----+
-              |                                             |  TDC input
-             ---  photodiode, cathode up     KULTA          |  (150 fF per side)
-             / \                                   OUTN ----+
-              |     Cc1 (>> 1.6 pF)
-              +---||-------------------- INP       GAIN[1:0], WALK[2:0]
-              |                                      ^
-             R2 (a few kOhm)                         |
-              |                                  kulta_ctrl (DVDD)
-             GND
+       VBIAS (reverse bias)
+         |
+        R1 (a few kOhm)
+         |    Cc2 (>> 1.6 pF)       +-------------------+
+         +---||---------------------| INN          OUTP |------- TDC input
+         |                          |                   |
+        ---  photodiode,            |       KULTA       |     150 fF per side
+        / \  cathode up             |                   |
+         |    Cc1 (>> 1.6 pF)       |              OUTN |------- TDC input
+         +---||---------------------| INP               |
+         |                          |    GAIN  WALK     |
+        R2 (a few kOhm)             +-----^-----^-------+
+         |                                |     |     VDD, DVDD, VSS
+        GND                          kulta_ctrl (DVDD)
 
 OUTP and OUTN are CML outputs referred to VDD and drive the TDC input
 directly. Their swing is specified into 150 fF per side. GAIN[1:0] and
@@ -261,7 +261,7 @@ at a corner, the worst is taken.
      - V
      - operating range
      - corners run: tt, ss_hot, ss_cold, ff_cold
-     - run
+     - covered
    * - Supply DVDD
      - 1.08
      - 1.2
@@ -269,7 +269,7 @@ at a corner, the worst is taken.
      - V
      - operating range
      - corners run: tt, ss_hot, ss_cold, ff_cold
-     - run
+     - covered
    * - Temperature
      - -40
      - 27
@@ -277,7 +277,7 @@ at a corner, the worst is taken.
      - C
      - operating range
      - corners run: tt, ss_hot, ss_cold, ff_cold
-     - run
+     - covered
 
 .. end of key parameters
 

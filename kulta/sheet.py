@@ -250,7 +250,7 @@ def key_section(name, rows_by_name, found, extracted, items, stretch):
         settings = [pick(definitions[corner]) for corner in present]
         typical = fmt(pick(definitions["tt"])) if "tt" in present else "missing"
         table.append([label, fmt(min(settings)), typical, fmt(max(settings)), unit, "operating range",
-                      "corners run: " + ", ".join(present), "run"])
+                      "corners run: " + ", ".join(present), "covered"])
     lines += list_table(["Parameter", "Min", "Typ", "Max", "Unit", "Limit", "Source", "Status"], table)
     return lines
 
@@ -399,11 +399,15 @@ def centred(values):
 
 # Plots
 
-def figure():
+def pyplot():
     import matplotlib
     matplotlib.use("Agg")
-    from matplotlib import pyplot
-    fig, axes = pyplot.subplots(figsize=(6, 4), dpi=100)
+    from matplotlib import pyplot as module
+    return module
+
+
+def figure():
+    fig, axes = pyplot().subplots(figsize=(6, 4), dpi=100)
     axes.grid(True, which="both", alpha=0.3)
     return fig, axes
 
@@ -411,8 +415,7 @@ def figure():
 def save(fig, path):
     fig.tight_layout()
     fig.savefig(path, dpi=100)
-    import matplotlib.pyplot
-    matplotlib.pyplot.close(fig)
+    pyplot().close(fig)
     print(f"wrote {path} ({path.stat().st_size // 1024} kB)")
 
 
