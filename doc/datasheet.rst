@@ -92,8 +92,8 @@ Pins
      - code pin level and supply of kulta_ctrl
    * - VSS
      - ground
-     -
-     -
+     - 0 V
+     - ground of the channel and of kulta_ctrl
 
 Control register
 ----------------
