@@ -177,9 +177,9 @@ review of the drawn core.
        closed a latch through the comparator and the TIA offset loop. Its
        steering gates now follow the outputs through a 100 ns high-pass, so
        at DC the hysteresis current splits evenly. The disc's null
-       integrator has a bounded DC gain. Self-heating is off in the arm's
-       HBTs, whose switching stages stalled the kit's thermal model at zero
-       current in transients. The start-up, headroom and settle benches,
+       integrator has a bounded DC gain. Self-heating was switched off in the
+       arm's HBTs for stalls at zero current, and is on again since those
+       stalls were traced to Newton divergences (F1). The start-up, headroom and settle benches,
        whose microsecond transients stalled the same way elsewhere, hold
        their time step with trtol=1 (see doc/failures.rst).
      - every bench at every corner; the CI run's logs are searched for the

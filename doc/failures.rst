@@ -294,9 +294,9 @@ and in ``signoff sim signoff/kulta.toml settle --corner tt,ss_hot,ss_cold
 --samples 2`` of the final cells the settle bench stopped at ss_hot, once
 in a PTAT core unit whose self-heating is off. Start-up went back to the default tolerance, because
 with ``trtol=1`` it stopped at two crossed corners as well and ran over
-30 minutes at the cold ones. Self-heating stays on in every HBT but those
-of the arm and the PTAT core, the shunt stays in the channel's options,
-and the remaining stalls stand on the pending list.
+30 minutes at the cold ones. The shunt stays in the channel's options,
+and the remaining stalls stand on the pending list. Self-heating is on in
+every HBT again (see "Self-heating back on in the PTAT core and the arm").
 
 With the KLU solver (see the run-time note below) headroom at ff_cold ran
 through, but start-up still stopped at ss_hot and ff_cold and the settle
@@ -547,6 +547,19 @@ from the first point of a step transient, which solves the same circuit as
 the separate operating point it replaces, so it computes two operating
 points instead of four, and its step limit between the code edges is
 20 ns in place of 10 ns.
+
+Self-heating back on in the PTAT core and the arm
+-------------------------------------------------
+Self-heating had been switched off in the 80 PTAT core units and the 48 arm
+units for start-up stalls that were later traced to Newton divergences
+(X sources, EMD, arm steering). It is on again in every HBT. With it on,
+start-up settles at ss_hot and ss_cold in 7.32 and 7.24 us and stops at tt
+(25.1 us) and ff_cold (7.76 us) as it did with it off, settle at ss_hot
+with two mismatch samples gives 0.028 and 0.142 mV, and headroom at ss_cold
+and ff_cold meets every row (VCE at most 1.364 and 1.434 V), ``signoff
+sim`` of each bench in a work tree on 2026-12-21. At the operating point
+rth times power is at most 0.13 K in a core unit and 1.04 K in an arm unit
+(third stage, ff_cold).
 
 Operating point needs gmin stepping
 -----------------------------------
