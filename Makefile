@@ -4,13 +4,17 @@ CONFIG := signoff/kulta.toml
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: all pulse tables trim speed test pytest signoff bench report clean crossed walk-mismatch delay-split layout draw layout-plot extract
+.PHONY: all logic flow pulse tables trim speed test pytest signoff bench report clean crossed walk-mismatch delay-split layout draw layout-plot extract
 
 all: pulse
 
 # Run the pulse test on the whole channel
 pulse: extract
 	signoff sim $(CONFIG) pulse --corner $(CORNER)
+
+# Run the control register's bench and reset test in Icarus
+logic:
+	$(PYTHON) -m kulta.logic --out build/logic --check
 
 # Write gm/IC tables at typical
 tables:
