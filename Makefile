@@ -16,6 +16,10 @@ pulse: extract
 logic:
 	$(PYTHON) -m kulta.logic --out build/logic --check
 
+# Take the control register through the stock OpenROAD flow
+flow:
+	$(PYTHON) -m kulta.flow --out build/flow
+
 # Write gm/IC tables at typical
 tables:
 	$(PYTHON) -m kulta.tables --corner tt --out build/tables
