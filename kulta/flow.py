@@ -73,6 +73,12 @@ def worst_slack(text):
     return found["max"], found["min"]
 
 
+def corner_slack(text):
+    """The worse of the setup and hold slack at one corner."""
+    setup, hold = worst_slack(text)
+    return setup, hold, min(setup, hold)
+
+
 def run_logged(command, log, environment=None):
     with open(log, "w") as output:
         ran = subprocess.run(command, stdout=output, stderr=subprocess.STDOUT, env=environment)
@@ -143,9 +149,8 @@ def main(argv=None):
         environment = dict(os.environ, SLACK_LIBERTY=str(platform / "lib" / liberty), RESULTS_DIR=str(results))
         log = work / f"slack_{corner}.log"
         run_logged(["openroad", "-no_splash", "-exit", str(root / SLACK_SCRIPT)], log, environment)
-        setup, hold = worst_slack(log.read_text())
+        setup, hold, slack[corner] = corner_slack(log.read_text())
         print(f"{corner} corner, 5 % derate: setup slack {setup:.4f} ns, hold slack {hold:.4f} ns")
-        slack[corner] = min(setup, hold)
 
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"flow CPU time {used.ru_utime + used.ru_stime:.0f} s")
