@@ -584,3 +584,23 @@ signoff/kulta.toml mc`` with 20 samples, 2026-12-21). The split by block and
 device class (doc/delay_split.rst) shows four shares of 2 to 4 ps: the TIA's
 MOS devices and passives, the PTAT core's HBTs, and the HBTs of the post
 and the discriminator. The row stays listed with its best figure.
+
+Register clock counted twice in co-simulation
+---------------------------------------------
+The first register bench fed kulta_ctrl's clock through an XSPICE
+adc_bridge with thresholds at 30 and 70 % of DVDD, and the register copied
+a requested code 11.6 us after reset instead of 20.5 us (a scratch deck of
+the register alone in ngspice). The bridge gives an unknown state while
+its input lies between the two thresholds, and Verilog counts both 0 to
+unknown and unknown to 1 as rising edges. Every bridge of the register now
+has one threshold at half DVDD.
+
+Register left out of the reset passes in RTL simulation
+-------------------------------------------------------
+With the window counter left out of the reset, the reset test on the RTL
+found no unknown output, because an ``if`` on an unknown condition takes its
+else branch and busy fell to a known 0 (a copy of the RTL with that edit,
+run through ``python3 -m kulta.logic``). The reset test now runs on the
+generic gates from Yosys as well, with enable flip-flops unmapped into
+multiplexers, and there it counted 120,630 unknown output bits for the
+same edit.
