@@ -1,4 +1,4 @@
-"""Stock OpenROAD flow of kulta_ctrl on ihp-sg13g2, with its violations and slack."""
+"""Stock OpenROAD flow of the control register"""
 
 import argparse
 import json

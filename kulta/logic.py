@@ -1,4 +1,4 @@
-"""Logic bench of the control register: reference model, vectors, Icarus runs."""
+"""Logic bench of the control register"""
 
 import argparse
 import os

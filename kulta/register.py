@@ -1,4 +1,4 @@
-"""Post script of the register bench: the channel run by kulta_ctrl."""
+"""Post script of the register bench"""
 
 import argparse
 import os

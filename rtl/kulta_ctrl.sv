@@ -37,6 +37,7 @@ module kulta_ctrl (
     end else if (busy && !last) begin
       count <= count - 11'd1;
     end else if (!busy && shot) begin
+      // Take a shot only while idle, and drop one that comes in a window
       count <= 11'(SHOT_CYCLES - 1);
       busy  <= 1'b1;
     end else if (pending) begin
