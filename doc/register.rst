@@ -99,27 +99,27 @@ output at the operating point is the settled value at code 00. The WALK
 pins act behind the CR high-pass and do not move it. The bench prints the
 figures below.
 
-================ ===================================================== =========
-Figure           Meaning                                               Limit
-================ ===================================================== =========
-pulses_ok        one correct timing pulse for the echo inside the      at least 1
+================ ================================================== ==========
+Figure           Meaning                                            Limit
+================ ================================================== ==========
+pulses_ok        one correct timing pulse for the echo inside the   at least 1
                  shot window, by the rules of the pulse test
-offset_mv        TIA output when busy falls after the settle window,    at most 2
-                 less its settled value at code 00, in mV
-code_moves       edges on the GAIN and WALK pins inside the shot       at most 0
+offset_mv        TIA output when busy falls after the settle        at most 2
+                 window, less its settled value at code 00, in mV
+code_moves       edges on the GAIN and WALK pins inside the shot    at most 0
                  window
-settle_window_us time from busy rising to busy falling for code 00     reported
-busy_falls       falling edges of busy in the whole run, 2 when busy   reported
-                 stays high from the shot window into the next settle
-                 window
-================ ===================================================== =========
+settle_window_us time from busy rising to busy falling for code 00  reported
+busy_falls       falling edges of busy in the whole run, 2 when     reported
+                 busy stays high from the shot window into the
+                 next settle window
+================ ================================================== ==========
 
-The run of ``signoff sim signoff/kulta.toml register --corner tt`` on the
-commit that added the bench gave one correct pulse (delay 8.576 ns, width
+The run of ``signoff sim signoff/kulta.toml register --corner tt`` on commit
+3b84aa2 gave one correct pulse (delay 8.576 ns, width
 2.93 ns, swing 0.73 V), offset_mv of 0.00044 mV against a settled value of
 -0.039 mV, a settle window of 20.481 us, no code edge in the shot window,
-and code 01 on the pins 1.280 us after busy rose for the shot. It took 231
-CPU seconds on one thread, 50 s of them in the operating point, with time
+and code 01 on the pins 1.280 us after busy rose for the shot. It took 236
+CPU seconds on one thread, 63 s of them in the operating point, with time
 steps of 22 ps on average from 5 ns before the echo to 20 ns after it.
 
 Note that the co-simulation delays every register output by 20 ns, one
@@ -160,6 +160,6 @@ worst slack, fast corner         0.2029 ns  at least 0 (hold limited)
 ================================ ========== ==========================
 
 These figures are from ``signoff sim signoff/kulta.toml logic`` and
-``signoff sim signoff/kulta.toml flow`` on the commit that added the flow.
-The flow took 158 CPU seconds on 2 cores. The worst setup slack is 6.60 ns
-at the slow corner.
+``signoff sim signoff/kulta.toml flow`` on commit 3b84aa2. The logic bench
+took 6 CPU seconds, and the flow 155 CPU seconds on 2 cores. The worst
+setup slack is 6.60 ns at the slow corner.
