@@ -126,7 +126,7 @@ The quad's gain at codes 01 and 10 is 0.21 to 0.22 and 0.052 to 0.055 of the gai
 
 ## Using the design
 
-You need ngspice 45, the IHP SG13G2 kit under `PDK_ROOT`, Python 3.11 with numpy and pytest (`requirements.txt`), and `signoff`, the project's sign-off tool, which runs the benches at every corner and holds each figure to the specification's limit. Only a run whose last line is SIGNOFF PASS is signed off. While rows stand on the pending list the verdict is SIGNOFF OPEN.
+You need ngspice 45, the IHP SG13G2 kit under `PDK_ROOT`, Python 3.11 with the packages of `requirements.txt`, Icarus Verilog 13 and Yosys for the control register, OpenROAD-flow-scripts under `FLOW_HOME` for its flow, OpenVAF for the model, KLayout and Magic for the layout, and `signoff`, the project's sign-off tool, which runs the benches at every corner and holds each figure to the specification's limit. Only a run whose last line is SIGNOFF PASS is signed off. While rows stand on the pending list the verdict is SIGNOFF OPEN.
 
 | Command | What it does |
 |---|---|
@@ -144,8 +144,15 @@ You need ngspice 45, the IHP SG13G2 kit under `PDK_ROOT`, Python 3.11 with numpy
 | `make walk-mismatch` | runs the walk bench over every band on 10 mismatch samples at tt (outside CI) |
 | `make delay-split` | splits the delay spread under mismatch at ss_hot by block (outside CI; `python3 -m kulta.split --blocks tia:rppd ...` splits by device class) |
 | `make bench BENCH=tail CORNER=ss_hot` | prints the post-amplifier's tail impedance against frequency at one corner |
+| `make logic` | runs the control register's self-checking testbench and reset test in Icarus |
+| `make flow` | takes the control register through the kit's stock OpenROAD flow and prints violations and slack at the slow and fast corners |
+| `make datasheet RUN=build/signoff/kulta` | writes the datasheet's tables and plots from a full signoff run |
 
 The cells are hand-written SPICE in `cells/`, one block a file, and `cells/kulta.sp` wires them. The benches are plain ngspice decks in `benches/`. What a deck cannot print directly (crossing times, walk spread, loop phase margins, noise means, headroom over all HBTs) is measured by the `kulta` Python package, which has its own tests in `tests/`. The stability bench opens each feedback loop at a named device terminal and measures it by Tian's method with a 0 V probe, so the operating point is unchanged.
+
+## Control register
+
+`kulta_ctrl` (`rtl/kulta_ctrl.sv`) holds the GAIN and WALK codes on DVDD at 100 MHz. A code you request is copied only while it is idle, and each copy, like reset, starts a 2048-cycle settle window for the offset loop. A shot starts a 128-cycle window in which the codes never move. Busy is high in both windows and stays high from one window into the next while a code is pending. `doc/register.rst` gives its ports, its windows, its bench, and the whole-channel run in which it drives the pins through ngspice's d_cosim.
 
 ## Operating point and arming
 
