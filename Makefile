@@ -4,7 +4,7 @@ CONFIG := signoff/kulta.toml
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: all pulse tables trim speed test pytest signoff bench report clean crossed walk-mismatch delay-split layout draw layout-plot extract
+.PHONY: all pulse tables trim speed test pytest signoff bench report clean crossed walk-mismatch delay-split layout draw layout-plot extract walk-model long-record
 
 all: pulse
 
@@ -35,6 +35,17 @@ walk-mismatch: extract
 # Split the delay spread under mismatch by block at ss_hot, outside CI
 delay-split: extract
 	$(PYTHON) -m kulta.split --corner ss_hot --samples 20 --out build/split
+
+# Draw the model's 200-point walk curve at one corner, e.g. make walk-model CORNER=ss_hot
+walk-model: extract
+	signoff sim $(CONFIG) model --corner $(CORNER) --out build/walk_model_$(CORNER)
+	$(PYTHON) -m kulta.walkplot build/walk_model_$(CORNER)/spec/model/$(CORNER) build/walk_model_$(CORNER).png --corner "at $(CORNER)"
+
+# Single-shot jitter and false alarms from the model over a long record at tt, outside CI
+long-record: extract
+	signoff sim $(CONFIG) model --corner tt --out build/long_record
+	signoff sim $(CONFIG) ac --corner tt --out build/long_record
+	$(PYTHON) -m kulta.record --model build/long_record/spec/model/tt --ac build/long_record/spec/ac/tt --out build/long_record/record
 
 # Write the echo shape
 benches/echo.inc: kulta/echo.py
