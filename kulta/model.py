@@ -8,7 +8,6 @@ import re
 import resource
 import subprocess
 import sys
-import time as clock
 
 import numpy as np
 
@@ -109,14 +108,15 @@ def walk_deck(header, netlist):
 def simulate(folder, name, deck):
     """Run one ngspice deck in the run folder; return its CPU seconds."""
     (folder / f"{name}.sp").write_text(deck)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    log = result.stdout + result.stderr
-    (folder / f"{name}.log").write_text(log)
-    if result.returncode != 0 or re.search(r"^Error|fatal|timestep too small", log, re.MULTILINE | re.IGNORECASE):
+    # Wait on the process itself for its own CPU time, because two runs can go side by side
+    with open(folder / f"{name}.log", "w") as log:
+        process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    text = (folder / f"{name}.log").read_text(errors="replace")
+    if process.returncode != 0 or re.search(r"^Error|fatal|timestep too small", text, re.MULTILINE | re.IGNORECASE):
         raise RuntimeError(f"ngspice failed on {name}.sp, see {name}.log")
-    seconds = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+    seconds = usage.ru_utime + usage.ru_stime
     print(f"{name}: done in {seconds:.1f} CPU s")
     return seconds
 
@@ -351,7 +351,6 @@ def main():
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
     corner = os.environ.get("SIGNOFF_CORNER", "tt")
-    start = resource.getrusage(resource.RUSAGE_CHILDREN)
 
     # transistor runs: characterisation, and at tt the walk bench's echoes
     jobs = {"characterisation": characterisation_deck(header, netlist)}
@@ -398,9 +397,10 @@ def main():
                   f"transistors {theirs * 1e12:.1f} ps, walk {theirs_walk * 1e12:+.1f} ps")
         print(f"model run {model_seconds:.1f} CPU s against {seconds['walk']:.1f} CPU s for the transistor walk")
 
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    total = (used.ru_utime + used.ru_stime) - (start.ru_utime + start.ru_stime)
-    print(f"model bench at {corner}: {total:.0f} CPU s in ngspice and openvaf")
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    print(f"model bench at {corner}: {children.ru_utime + children.ru_stime:.0f} CPU s in ngspice and openvaf, "
+          f"{own.ru_utime + own.ru_stime:.0f} CPU s in the fit")
     print(f"amplitudes = {crossed}")
     if corner == "tt":
         print(f"walk_error_ps = {walk_error(model_walk, reference) * 1e12:.3f}")
