@@ -144,8 +144,51 @@ You need ngspice 45, the IHP SG13G2 kit under `PDK_ROOT`, Python 3.11 with numpy
 | `make walk-mismatch` | runs the walk bench over every band on 10 mismatch samples at tt (outside CI) |
 | `make delay-split` | splits the delay spread under mismatch at ss_hot by block (outside CI; `python3 -m kulta.split --blocks tia:rppd ...` splits by device class) |
 | `make bench BENCH=tail CORNER=ss_hot` | prints the post-amplifier's tail impedance against frequency at one corner |
+| `make walk-model CORNER=ss_hot` | fits the behavioural model at one corner and draws its 200-point walk curve into `build/` |
+| `make long-record` | estimates single-shot jitter and false alarms at tt from the model over a long record (outside CI) |
 
 The cells are hand-written SPICE in `cells/`, one block a file, and `cells/kulta.sp` wires them. The benches are plain ngspice decks in `benches/`. What a deck cannot print directly (crossing times, walk spread, loop phase margins, noise means, headroom over all HBTs) is measured by the `kulta` Python package, which has its own tests in `tests/`. The stability bench opens each feedback loop at a named device terminal and measures it by Tian's method with a 0 V probe, so the operating point is unchanged.
+
+## Behavioural model
+
+The Verilog-A model `model/kulta.va` stands for the whole channel in records too long for the transistors. It holds the quad's per-code gain, large-signal term and delay, the TIA's two poles, the CR high-pass, the post-amplifier as a limiter with one pole and an offset, a comparator made of a tanh limiter with one pole, and the arming comparator with hysteresis that holds the output low between echoes. The file holds only the equations. Every number comes from the model bench (`signoff sim signoff/kulta.toml model --corner tt`), which characterises the blocks at its corner from five short transistor runs of the whole channel, fits the parameters, compiles the model with OpenVAF and runs 200 echoes from 2 to 600 uA with the gain code chosen as in the walk bench. At tt it also runs the walk bench's 14 echoes on the transistors and prints the largest difference between the two walk curves, each taken as delay less the midpoint of its spread.
+
+In the model bench run of 2026-12-21 at tt the walk curves differed by at most 5.2 ps, and all 200 amplitudes gave a crossing. The model's 200 echoes took 6.4 CPU seconds against about 690 for the transistors' 14.
+
+To run the model on its own, first take the parameter file and the compiled model from a model bench run at your corner, or compile it yourself:
+
+```
+signoff sim signoff/kulta.toml model --corner tt --out build/run_model
+cp build/run_model/spec/model/tt/kulta_params.inc .
+openvaf model/kulta.va -o kulta.osdi
+```
+
+`kulta_params.inc` contains three model cards, one for each gain code. Load the compiled model before the circuit is read and include the cards:
+
+```
+* echo into the model
+.include kulta_params.inc
+n1 inp inn outp outn kulta_g1
+cdiode inp inn 1.6p
+iecho inn inp pulse(0 20u 1n 3n 3n 2n)
+cload_p outp 0 150f
+cload_n outn 0 150f
+.control
+pre_osdi kulta.osdi
+tran 5p 15n 0 5p
+.endc
+.end
+```
+
+| Terminal or card | Meaning |
+|---|---|
+| inp, inn | echo current flows into inp and out of inn; each pin sees half the quad's input resistance to its DC level |
+| outp, outn | OUTP - OUTN is low between echoes and rises at the timing point |
+| kulta_g1, kulta_g4, kulta_g16 | GAIN codes 00, 01 and 10 (11 is 10) |
+
+The model makes no noise. For noise, add a seeded source at the input, as `make long-record` does (below). A parameter set is good only at the corner it was fitted at, and only for echoes of the bench's shape and for WALK code of `benches/trim.inc`.
+
+`make walk-model CORNER=ss_hot` draws the model's 200-point walk curve at one corner into `build/walk_model_ss_hot.png`. `make long-record` estimates single-shot jitter and false alarms at tt from 1,000 echoes each at 2 and 20 uA. It adds a Gaussian noise current to every echo from a seeded `trrandom` source, white to 5 GHz, at the density of the ac bench's `.noise` run (the noise_pa figure, its rms mean over 1 to 150 MHz), and prints every figure as a model estimate.
 
 ## Operating point and arming
 
