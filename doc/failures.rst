@@ -584,3 +584,28 @@ signoff/kulta.toml mc`` with 20 samples, 2026-12-21). The split by block and
 device class (doc/delay_split.rst) shows four shares of 2 to 4 ps: the TIA's
 MOS devices and passives, the PTAT core's HBTs, and the HBTs of the post
 and the discriminator. The row stays listed with its best figure.
+
+Model released its arm before the crossing of a 2 uA echo
+---------------------------------------------------------
+The first model's arming comparator had one threshold, fitted to the
+transistor arm's firing times at 27 mV. A 2 uA echo brings the TIA output
+back down to about 26 mV at the timing point, so the model disarmed just
+before it and its 2 uA delay came 42 ps later than the transistors' against
+the rest of the curve (scratch runs of the model bench's decks at tt). The
+transistor arm releases at 15 mV. The model's arm threshold now falls by a
+quarter of itself once armed, the arm's own trip-to-release ratio.
+
+Model walk curve too flat at the band ends
+------------------------------------------
+With a comparator of gain and pole alone, fitted from the transistor post
+output to the channel output, the model's walk curve was 10.5 ps from the
+transistors' at tt, late at 2 uA and early at the top of each band. The
+transistor post-amplifier's delay falls with overdrive, which its fitted
+limiter and pole do not follow, and the characterisation runs stopped at
+the output's crossing, so a model that crossed later had no record to cross
+in. The comparator is now fitted to the delay from the transistor post
+input through the model's own post-amplifier, with a threshold as a third
+parameter, on post inputs continued in a straight line for 400 ps, and the
+characterisation echoes span 2.1 to 33 uA at gain 1. The walk curves then
+differed by at most 5.2 ps (`signoff sim signoff/kulta.toml model --corner tt`,
+2026-12-21).
