@@ -26,17 +26,38 @@ def baseline(time, value, before):
     return float(np.mean(value[chosen]))
 
 
-def lowpass(value, tau, step=STEP):
-    """One pole, tau dy/dt + y = x, by the trapezoidal rule from rest at x[0]."""
-    value = np.asarray(value, dtype=float)
-    if tau <= 0:
-        raise ValueError("time constant must be positive")
+def lowpass(value, tau, step=STEP, block=64):
+    """One pole, tau dy/dt + y = x, by the trapezoidal rule from rest at x[0].
+
+    The recursion is solved in blocks of 64 samples at once, with only the
+    state at each block's end carried in a loop. tau may be complex, for one
+    of a pair of poles.
+    """
+    value = np.asarray(value)
+    if value.ndim != 1 or value.size == 0:
+        raise ValueError("lowpass needs a 1-D waveform")
+    if not (tau.real if isinstance(tau, complex) else tau) > 0:
+        raise ValueError("time constant must have a positive real part")
     a = step / (2 * tau)
-    out = np.empty_like(value)
-    out[0] = value[0]
-    for index in range(1, value.size):
-        out[index] = (out[index - 1] * (1 - a) + a * (value[index] + value[index - 1])) / (1 + a)
-    return out
+    ratio = (1 - a) / (1 + a)
+    drive = np.zeros(value.size, dtype=complex if isinstance(tau, complex) else float)
+    drive[1:] = a / (1 + a) * (value[1:] + value[:-1])
+    # start at rest: the first sample holds its input
+    drive[0] = (1 - ratio) * value[0]
+    count = -(-value.size // block)
+    padded = np.zeros(count * block, dtype=drive.dtype)
+    padded[:value.size] = drive
+    blocks = padded.reshape(count, block)
+    powers = ratio ** np.arange(block)
+    # zero-state response inside each block
+    zero_state = np.cumsum(blocks / powers, axis=1) * powers
+    decay = ratio * powers
+    states = np.empty(count, dtype=drive.dtype)
+    state = value[0]
+    for index in range(count):
+        states[index] = state
+        state = decay[-1] * state + zero_state[index, -1]
+    return (decay[None, :] * states[:, None] + zero_state).reshape(-1)[:value.size]
 
 
 def highpass(value, tau, step=STEP):
@@ -48,23 +69,16 @@ def highpass(value, tau, step=STEP):
 def two_pole(value, frequency, quality, step=STEP):
     """Two poles of natural frequency f and quality q, unity gain at DC, from rest.
 
-    Solved as the state pair (y, r = y'/w0) by the trapezoidal rule.
+    Solved as two one-pole sections, complex when q is above 1/2. The
+    trapezoidal rule of a cascade equals that of the whole.
     """
     value = np.asarray(value, dtype=float)
-    h = math.pi * frequency * step
-    # y' = w0 r and r' = w0 (x - y - r / q), each step solved in closed form
-    damping = 1 + h / quality
-    determinant = damping + h * h
-    y, r = float(value[0]), 0.0
-    out = np.empty_like(value)
-    out[0] = y
-    for index in range(1, value.size):
-        right_y = y + h * r
-        right_r = -h * y + (1 - h / quality) * r + h * (value[index] + value[index - 1])
-        y = (damping * right_y + h * right_r) / determinant
-        r = (right_r - h * right_y) / determinant
-        out[index] = y
-    return out
+    w0 = 2 * math.pi * frequency
+    root = complex(1 / (4 * quality ** 2) - 1) ** 0.5
+    first = -1 / (w0 * (-1 / (2 * quality) + root))
+    second = -1 / (w0 * (-1 / (2 * quality) - root))
+    out = lowpass(lowpass(value, complex(first), step), complex(second), step)
+    return out.real
 
 
 def shift(value, delay, step=STEP):
