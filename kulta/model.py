@@ -21,6 +21,9 @@ ECHO_START = post.ECHO_START
 PINS = {"00": (0, 0), "01": (0, 1), "10": (1, 0)}
 MODEL_CODE = {"00": 0, "01": 1, "10": 2}
 
+# Top of each band in uA
+TOP = {"00": 37.5, "01": 150.0, "10": 600.0}
+
 # Characterisation echoes: code and peak in uA, none of them a walk amplitude
 CHARACTERISATION = [("00", 2.1), ("00", 10), ("00", 33), ("01", 100), ("10", 550)]
 
@@ -192,10 +195,13 @@ def fit_blocks(runs):
     gain = {code: float(np.mean(values)) for code, values in gains.items()}
     delay = {code: float(np.mean(values)) for code, values in delays.items()}
     # Take each code's cubic term from its largest echo alone, because a
-    # small echo leaves it undetermined
+    # small echo leaves it undetermined. Hold a compressing term to one that
+    # still rises at a fifth above the band's top current, so that an
+    # overdriven run cannot fold the model's front end over.
     for code in gains:
         largest = max((run["peak"], index) for index, run in enumerate(runs) if run["code"] == code)[1]
-        params[f"cubic_{code}"] = per_run[largest][1]
+        floor = -1 / (3 * (1.2 * TOP[code] * 1e-6) ** 2)
+        params[f"cubic_{code}"] = max(per_run[largest][1], floor)
     earliest = min(delay.values())
     params["zt"] = gain["00"]
     params["gain_01"] = gain["01"] / gain["00"]
