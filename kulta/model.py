@@ -17,9 +17,8 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 SOURCE = ROOT / "model" / "kulta.va"
 ECHO_START = post.ECHO_START
 
-# Gain code pins (GAIN1, GAIN0) and the model's code of each band
+# Gain code pins (GAIN1, GAIN0) of each band
 PINS = {"00": (0, 0), "01": (0, 1), "10": (1, 0)}
-MODEL_CODE = {"00": 0, "01": 1, "10": 2}
 
 # Top of each band in uA
 TOP = {"00": 37.5, "01": 150.0, "10": 600.0}
