@@ -43,9 +43,9 @@ walk-model: extract
 
 # Single-shot jitter and false alarms from the model over a long record at tt, outside CI
 long-record: extract
-	signoff sim $(CONFIG) model --corner tt --out build/long_record
-	signoff sim $(CONFIG) ac --corner tt --out build/long_record
-	$(PYTHON) -m kulta.record --model build/long_record/spec/model/tt --ac build/long_record/spec/ac/tt --out build/long_record/record
+	signoff sim $(CONFIG) model --corner tt --out build/long_record/model
+	signoff sim $(CONFIG) ac --corner tt --out build/long_record/ac
+	$(PYTHON) -m kulta.record --model build/long_record/model/spec/model/tt --ac build/long_record/ac/spec/ac/tt --out build/long_record/record
 
 # Write the echo shape
 benches/echo.inc: kulta/echo.py
