@@ -188,7 +188,7 @@ tran 5p 15n 0 5p
 
 The model makes no noise. For noise, add a seeded source at the input, as `make long-record` does (below). A parameter set is good only at the corner it was fitted at, and only for echoes of the bench's shape and for WALK code of `benches/trim.inc`.
 
-`make walk-model CORNER=ss_hot` draws the model's 200-point walk curve at one corner into `build/walk_model_ss_hot.png`. `make long-record` estimates single-shot jitter and false alarms at tt from 1,000 echoes each at 2 and 20 uA. It adds a Gaussian noise current to every echo from a seeded `trrandom` source, white to 5 GHz, at the density of the ac bench's `.noise` run (the noise_pa figure, its rms mean over 1 to 150 MHz), and prints every figure as a model estimate.
+`make walk-model CORNER=ss_hot` draws the model's 200-point walk curve at one corner into `build/walk_model_ss_hot.png`. `make long-record` estimates single-shot jitter and false alarms at tt from 1,000 echoes each at 2 and 20 uA. It adds a Gaussian noise current to every echo from a seeded `trrandom` source, white to 5 GHz, at the density of the ac bench's `.noise` run (the noise_pa figure, its rms mean over 1 to 150 MHz), and prints every figure as a model estimate. With the parameters of the tt run above and the ac bench's 8.69 pA/rtHz (`python3 -m kulta.record`, seed 1, 2026-12-21), the model estimates single-shot jitter of 202 ps rms at 2 uA and 20.7 ps rms at 20 uA, with no echo missed and no false alarm in the 25 us between the echoes of either record.
 
 ## Operating point and arming
 
