@@ -155,6 +155,8 @@ The Verilog-A model `model/kulta.va` stands for the whole channel in records too
 
 In `signoff sim signoff/kulta.toml model --corner tt` on 2026-12-21 the walk curves differed by at most 5.2 ps, and all 200 amplitudes gave a crossing. The model's 200 echoes took 6.4 CPU seconds against about 690 for the transistors' 14, while other simulations shared the machine. The planted fault `tests/faults/ladder_tap_slip.patch` lengthens the middle section of the Vc ladder, which raises the gain of code 01 to about 0.6 and overdrives the TIA at 120 uA. On a patched copy the same bench gave a walk error of 620.6 ps, because the model's quad and TIA have only one cubic term a code.
 
+The row compares the curves at tt only. At ss_hot, where the bench fits but runs no transistor walk, the model's 14 walk amplitudes were compared by hand with `signoff sim signoff/kulta.toml walk --corner ss_hot` (2026-12-21): the curves differ by up to 21.3 ps. There the front-end fit gives the TIA 16 ps more delay at 33 uA than at 2.1 uA, and the model holds one delay for each code, so its gain 1 curve falls by about 20 ps towards 36 uA where the transistors' stays flat. At ss_hot the model's 200 echoes took 5.8 CPU seconds against 601 for the transistors' walk bench.
+
 To run the model on its own, first take the parameter file and the compiled model from a model bench run at your corner, or compile it yourself:
 
 ```
