@@ -153,7 +153,7 @@ The cells are hand-written SPICE in `cells/`, one block a file, and `cells/kulta
 
 The Verilog-A model `model/kulta.va` stands for the whole channel in records too long for the transistors. It holds the quad's per-code gain, large-signal term and delay, the TIA's two poles, the CR high-pass, the post-amplifier as a limiter with one pole and an offset, a comparator made of a tanh limiter with one pole, and the arming comparator with hysteresis that holds the output low between echoes. The file holds only the equations. Every number comes from the model bench (`signoff sim signoff/kulta.toml model --corner tt`), which characterises the blocks at its corner from five short transistor runs of the whole channel, fits the parameters, compiles the model with OpenVAF and runs 200 echoes from 2 to 600 uA with the gain code chosen as in the walk bench. At tt it also runs the walk bench's 14 echoes on the transistors and prints the largest difference between the two walk curves, each taken as delay less the midpoint of its spread.
 
-In `signoff sim signoff/kulta.toml model --corner tt` on 2026-12-21 the walk curves differed by at most 5.2 ps, and all 200 amplitudes gave a crossing. The model's 200 echoes took 6.4 CPU seconds against about 690 for the transistors' 14, while other simulations shared the machine. The planted fault `tests/faults/ladder_tap_slip.patch` lengthens the middle section of the Vc ladder, which raises the gain of code 01 to about 0.6 and overdrives the TIA at 120 uA. On a patched copy the same bench gave a walk error of 620.6 ps, because the model's quad and TIA have only one cubic term a code.
+In `signoff sim signoff/kulta.toml model --corner tt` on 2026-12-21 the walk curves differed by at most 5.2 ps, and all 200 amplitudes gave a crossing. The model's 200 echoes took 6.9 CPU seconds against 662 for the transistors' 14, while other simulations shared the machine, and the whole bench took 931 CPU seconds. The planted fault `tests/faults/ladder_tap_slip.patch` lengthens the middle section of the Vc ladder, which raises the gain of code 01 to about 0.6 and overdrives the TIA at 120 uA. On a patched copy the same bench gave a walk error of 620.6 ps, because the model's quad and TIA have only one cubic term a code.
 
 The row compares the curves at tt only. At ss_hot, where the bench fits but runs no transistor walk, the model's 14 walk amplitudes were compared by hand with `signoff sim signoff/kulta.toml walk --corner ss_hot` (2026-12-21): the curves differ by up to 21.3 ps. There the front-end fit gives the TIA 16 ps more delay at 33 uA than at 2.1 uA, and the model holds one delay for each code, so its gain 1 curve falls by about 20 ps towards 36 uA where the transistors' stays flat. At ss_hot the model's 200 echoes took 5.8 CPU seconds against 601 for the transistors' walk bench.
 
