@@ -106,9 +106,8 @@ report:
 # make datasheet RUN=build/signoff/kulta RUN_NAME="the CI run of ..."
 RUN ?= build/signoff/kulta
 RUN_NAME ?=
-WALK_MODEL ?= build/model/walk_model.csv
 datasheet:
-	$(PYTHON) -m kulta.sheet --run $(RUN) --walk-model $(WALK_MODEL) $(if $(RUN_NAME),--name "$(RUN_NAME)")
+	$(PYTHON) -m kulta.sheet --run $(RUN) $(if $(RUN_NAME),--name "$(RUN_NAME)")
 
 # Time one 80 ns whole-channel transient at tt
 speed: extract

@@ -135,6 +135,19 @@ def read_model_walk(path):
     return np.array([point[0] for point in points]), np.array([point[1] for point in points])
 
 
+def model_walk_from_run(run):
+    """The model's walk curve from the run's model bench at tt, or None when the run has none."""
+    from kulta import model, walkplot
+
+    path = pathlib.Path(run) / "spec" / "model" / "tt" / "model_walk.csv"
+    if not path.is_file():
+        return None
+    peaks, _, delays = walkplot.read_curve(path)
+    walk = model.walk_curve([delay * 1e-12 for delay in delays])
+    order = np.argsort(peaks)
+    return np.array(peaks)[order], np.array(walk)[order] * 1e12
+
+
 # Figures per row
 
 def source(row, extracted):
@@ -490,8 +503,8 @@ def main():
     parser.add_argument("--name", help="the run as the datasheet names it")
     parser.add_argument("--sheet", default="doc/datasheet.rst")
     parser.add_argument("--plots", default="doc")
-    parser.add_argument("--walk-model", default="build/model/walk_model.csv",
-                        help="the model's walk curve, columns amplitude_ua and walk_ps (optional)")
+    parser.add_argument("--walk-model",
+                        help="the model's walk curve, columns amplitude_ua and walk_ps; by default the run's model bench at tt")
     args = parser.parse_args()
 
     # Read the run
@@ -514,11 +527,12 @@ def main():
     walk = walk_curve(run, missing)
     delays = delays_by_code(run, missing)
     noise = noise_curves(run, missing)
-    model = read_model_walk(args.walk_model)
+    model_source = args.walk_model or "spec/model/tt/model_walk.csv of the run"
+    model = read_model_walk(args.walk_model) if args.walk_model else model_walk_from_run(run)
     if model is None:
-        note_missing(missing, f"the model's walk curve ({args.walk_model}, written by `make walk-model`)")
+        note_missing(missing, f"the model's walk curve ({model_source})")
     else:
-        print(f"read the model's walk curve, {len(model[0])} points, from {args.walk_model}")
+        print(f"read the model's walk curve, {len(model[0])} points, from {model_source}")
 
     # Draw the plots
     plots = pathlib.Path(args.plots)

@@ -189,3 +189,13 @@ def test_main_fails_without_report_or_curve_data(tmp_path, monkeypatch):
     with pytest.raises(SystemExit, match="no data at all"):
         sheet.main()
     assert not list(tmp_path.glob("*.png"))
+
+
+def test_model_walk_is_read_from_the_runs_model_bench(tmp_path):
+    assert sheet.model_walk_from_run(tmp_path) is None
+    folder = tmp_path / "spec" / "model" / "tt"
+    folder.mkdir(parents=True)
+    (folder / "model_walk.csv").write_text("peak_ua,code,delay_ps\n20,00,8010\n2,00,8030\n600,10,8000\n300,10,\n")
+    amplitudes, walk = sheet.model_walk_from_run(tmp_path)
+    assert list(amplitudes) == [2, 20, 600]
+    assert list(walk) == pytest.approx([15, -5, -15])
