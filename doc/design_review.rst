@@ -106,7 +106,10 @@ review of the drawn core.
      - moderate
      - Busy stays high from the end of a window until pending codes are
        copied and settled, and a shot takes priority over copying when idle.
-     - not built yet: the rule stands with kulta_ctrl on the pending list
+     - row logic_bench (directed sequences for a shot and a code change on
+       one edge and a code change inside each window); project rows
+       register_settle and register_hold (register bench, kulta_ctrl in the
+       whole channel at tt)
    * - C3
      - Nothing checks that the offset loop settles within the 20.48 us
        settle window after a code change.
