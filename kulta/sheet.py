@@ -458,12 +458,16 @@ def plot_walk(points, model, limit, path):
         axes.semilogx(model[0], model[1], "-", color="black", linewidth=1, label="model")
     else:
         axes.set_title("model curve not available", fontsize=9)
-    for level, label in ((limit, "limit"), (-limit, None)):
-        axes.axhline(level, color="red", linestyle="--", linewidth=1, label=label)
+    limit_lines(axes, limit)
     axes.set_xlabel("Echo peak (uA)")
     axes.set_ylabel("Walk (ps)")
     axes.legend(fontsize=8)
     save(fig, path)
+
+
+def limit_lines(axes, limit):
+    for level, label in ((limit, "limit"), (-limit, None)):
+        axes.axhline(level, color="red", linestyle="--", linewidth=1, label=label)
 
 
 def plot_delay(delays, limit, path):
@@ -476,8 +480,7 @@ def plot_delay(delays, limit, path):
             continue
         values = centred([codes[GAIN_CODES[index][0]] for index in chosen]) * 1e12
         axes.plot(positions[chosen], values, "o-", label=corner)
-    for level, label in ((limit, "limit"), (-limit, None)):
-        axes.axhline(level, color="red", linestyle="--", linewidth=1, label=label)
+    limit_lines(axes, limit)
     axes.set_xticks(positions, [f"{code}, {peak} uA" for code, _, peak in GAIN_CODES])
     axes.set_xlabel("GAIN code and echo peak")
     axes.set_ylabel("Delay change (ps)")
