@@ -357,6 +357,38 @@ Missing from this run:
 
 .. end of curves
 
+Long-record estimates
+---------------------
+
+Single-shot jitter and false alarms need thousands of echoes, which only the
+behavioural model can run. ``make long-record`` fits the model at tt, adds a
+seeded Gaussian noise current at the input density of the ac bench's
+``.noise`` run (8.69 pA/rtHz, white to 5 GHz) and runs 1,000 echoes at each
+amplitude with 25 us of quiet input between them. The figures below are model
+estimates from ``python3 -m kulta.record`` with seed 1 on 2026-12-21, with the
+parameters of the model bench's run at tt. The jitter row of the
+specification is a separate estimate from ``.noise`` and the slope at the
+timing point, and it gives 22.4 ps at 20 uA at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Echo peak
+     - Jitter (rms)
+     - Missed echoes
+     - False alarms
+     - Source
+   * - 2 uA
+     - 202 ps
+     - 0 of 1,000
+     - 0
+     - model, estimate
+   * - 20 uA
+     - 20.7 ps
+     - 0 of 1,000
+     - 0
+     - model, estimate
+
 Results
 -------
 
