@@ -364,7 +364,9 @@ Single-shot jitter and false alarms need thousands of echoes, which only the
 behavioural model can run. ``make long-record`` fits the model at tt, adds a
 seeded Gaussian noise current at the input density of the ac bench's
 ``.noise`` run (8.69 pA/rtHz, white to 5 GHz) and runs 1,000 echoes at each
-amplitude with 25 us of quiet input between them. The figures below are model
+amplitude, 40 ns apart. A rising crossing outside the 15 ns after an echo's
+start counts as a false alarm, which gives 25 us of record between the
+echoes of each amplitude. The figures below are model
 estimates from ``python3 -m kulta.record`` with seed 1 on 2026-12-21, with the
 parameters of the model bench's run at tt. The jitter row of the
 specification is a separate estimate from ``.noise`` and the slope at the
