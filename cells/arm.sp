@@ -31,38 +31,44 @@ xrmn ARMN hystmid VSS rhigh w=0.5u l=740u b=0
 
 * input pair
 * 12.5 uA per unit, sixteen units a side
-xq1p01 A1N ITH EM1 VSS npn13G2 Nx=1
-xq1p02 A1N ITH EM1 VSS npn13G2 Nx=1
-xq1p03 A1N ITH EM1 VSS npn13G2 Nx=1
-xq1p04 A1N ITH EM1 VSS npn13G2 Nx=1
-xq1p05 A1N ITH EM1 VSS npn13G2 Nx=1
-xq1p06 A1N ITH EM1 VSS npn13G2 Nx=1
-xq1p07 A1N ITH EM1 VSS npn13G2 Nx=1
-xq1p08 A1N ITH EM1 VSS npn13G2 Nx=1
-xq1p09 A1N ITH EM1 VSS npn13G2 Nx=1
-xq1p10 A1N ITH EM1 VSS npn13G2 Nx=1
-xq1p11 A1N ITH EM1 VSS npn13G2 Nx=1
-xq1p12 A1N ITH EM1 VSS npn13G2 Nx=1
-xq1p13 A1N ITH EM1 VSS npn13G2 Nx=1
-xq1p14 A1N ITH EM1 VSS npn13G2 Nx=1
-xq1p15 A1N ITH EM1 VSS npn13G2 Nx=1
-xq1p16 A1N ITH EM1 VSS npn13G2 Nx=1
-xq1n01 A1P BN EM1 VSS npn13G2 Nx=1
-xq1n02 A1P BN EM1 VSS npn13G2 Nx=1
-xq1n03 A1P BN EM1 VSS npn13G2 Nx=1
-xq1n04 A1P BN EM1 VSS npn13G2 Nx=1
-xq1n05 A1P BN EM1 VSS npn13G2 Nx=1
-xq1n06 A1P BN EM1 VSS npn13G2 Nx=1
-xq1n07 A1P BN EM1 VSS npn13G2 Nx=1
-xq1n08 A1P BN EM1 VSS npn13G2 Nx=1
-xq1n09 A1P BN EM1 VSS npn13G2 Nx=1
-xq1n10 A1P BN EM1 VSS npn13G2 Nx=1
-xq1n11 A1P BN EM1 VSS npn13G2 Nx=1
-xq1n12 A1P BN EM1 VSS npn13G2 Nx=1
-xq1n13 A1P BN EM1 VSS npn13G2 Nx=1
-xq1n14 A1P BN EM1 VSS npn13G2 Nx=1
-xq1n15 A1P BN EM1 VSS npn13G2 Nx=1
-xq1n16 A1P BN EM1 VSS npn13G2 Nx=1
+* Self-heating is off in every arm unit. With the card's 11.4 kK/W for
+* Nx=1, rth times power at the operating point of the conducting side is
+* at most 0.17, 0.13, 0.16 and 0.23 K per unit here (15, 12, 14 and 20 uW)
+* at tt, ss_hot, ss_cold and ff_cold. It was switched off when a start-up
+* stall was put down to the thermal model; the stalls traced since were
+* Newton divergences (failure log).
+xq1p01 A1N ITH EM1 VSS npn13G2 Nx=1 selft=0
+xq1p02 A1N ITH EM1 VSS npn13G2 Nx=1 selft=0
+xq1p03 A1N ITH EM1 VSS npn13G2 Nx=1 selft=0
+xq1p04 A1N ITH EM1 VSS npn13G2 Nx=1 selft=0
+xq1p05 A1N ITH EM1 VSS npn13G2 Nx=1 selft=0
+xq1p06 A1N ITH EM1 VSS npn13G2 Nx=1 selft=0
+xq1p07 A1N ITH EM1 VSS npn13G2 Nx=1 selft=0
+xq1p08 A1N ITH EM1 VSS npn13G2 Nx=1 selft=0
+xq1p09 A1N ITH EM1 VSS npn13G2 Nx=1 selft=0
+xq1p10 A1N ITH EM1 VSS npn13G2 Nx=1 selft=0
+xq1p11 A1N ITH EM1 VSS npn13G2 Nx=1 selft=0
+xq1p12 A1N ITH EM1 VSS npn13G2 Nx=1 selft=0
+xq1p13 A1N ITH EM1 VSS npn13G2 Nx=1 selft=0
+xq1p14 A1N ITH EM1 VSS npn13G2 Nx=1 selft=0
+xq1p15 A1N ITH EM1 VSS npn13G2 Nx=1 selft=0
+xq1p16 A1N ITH EM1 VSS npn13G2 Nx=1 selft=0
+xq1n01 A1P BN EM1 VSS npn13G2 Nx=1 selft=0
+xq1n02 A1P BN EM1 VSS npn13G2 Nx=1 selft=0
+xq1n03 A1P BN EM1 VSS npn13G2 Nx=1 selft=0
+xq1n04 A1P BN EM1 VSS npn13G2 Nx=1 selft=0
+xq1n05 A1P BN EM1 VSS npn13G2 Nx=1 selft=0
+xq1n06 A1P BN EM1 VSS npn13G2 Nx=1 selft=0
+xq1n07 A1P BN EM1 VSS npn13G2 Nx=1 selft=0
+xq1n08 A1P BN EM1 VSS npn13G2 Nx=1 selft=0
+xq1n09 A1P BN EM1 VSS npn13G2 Nx=1 selft=0
+xq1n10 A1P BN EM1 VSS npn13G2 Nx=1 selft=0
+xq1n11 A1P BN EM1 VSS npn13G2 Nx=1 selft=0
+xq1n12 A1P BN EM1 VSS npn13G2 Nx=1 selft=0
+xq1n13 A1P BN EM1 VSS npn13G2 Nx=1 selft=0
+xq1n14 A1P BN EM1 VSS npn13G2 Nx=1 selft=0
+xq1n15 A1P BN EM1 VSS npn13G2 Nx=1 selft=0
+xq1n16 A1P BN EM1 VSS npn13G2 Nx=1 selft=0
 xmt1 EM1 IBA VSS VSS sg13_hv_nmos w=160u l=1u ng=16 as=32.3p ad=32.3p ps=176.5u pd=176.5u
 * Common resistor keeps the input pair VCE below 1.4 V with TP at VDD - 0.8 V and -40 C.
 xrc1 VDD S1 VSS rppd w=2u l=7.6u b=0
@@ -70,28 +76,32 @@ xrl1p S1 A1P VSS rppd w=2u l=7.6u b=0
 xrl1n S1 A1N VSS rppd w=2u l=7.6u b=0
 
 * second stage
-xq2p01 A2N A1P EM2 VSS npn13G2 Nx=1
-xq2p02 A2N A1P EM2 VSS npn13G2 Nx=1
-xq2p03 A2N A1P EM2 VSS npn13G2 Nx=1
-xq2p04 A2N A1P EM2 VSS npn13G2 Nx=1
-xq2n01 A2P A1N EM2 VSS npn13G2 Nx=1
-xq2n02 A2P A1N EM2 VSS npn13G2 Nx=1
-xq2n03 A2P A1N EM2 VSS npn13G2 Nx=1
-xq2n04 A2P A1N EM2 VSS npn13G2 Nx=1
+* Self-heating off: rth times power at most 0.71, 0.58, 0.65 and 0.86 K per
+* unit (62, 51, 58 and 76 uW) at tt, ss_hot, ss_cold and ff_cold
+xq2p01 A2N A1P EM2 VSS npn13G2 Nx=1 selft=0
+xq2p02 A2N A1P EM2 VSS npn13G2 Nx=1 selft=0
+xq2p03 A2N A1P EM2 VSS npn13G2 Nx=1 selft=0
+xq2p04 A2N A1P EM2 VSS npn13G2 Nx=1 selft=0
+xq2n01 A2P A1N EM2 VSS npn13G2 Nx=1 selft=0
+xq2n02 A2P A1N EM2 VSS npn13G2 Nx=1 selft=0
+xq2n03 A2P A1N EM2 VSS npn13G2 Nx=1 selft=0
+xq2n04 A2P A1N EM2 VSS npn13G2 Nx=1 selft=0
 xmt2 EM2 IBA VSS VSS sg13_hv_nmos w=160u l=1u ng=16 as=32.3p ad=32.3p ps=176.5u pd=176.5u
 xrc2 VDD S2 VSS rppd w=4u l=11.4u b=0
 xrl2p S2 A2P VSS rppd w=2u l=7.6u b=0
 xrl2n S2 A2N VSS rppd w=2u l=7.6u b=0
 
 * third stage
-xq3p01 A3N A2P EM3 VSS npn13G2 Nx=1
-xq3p02 A3N A2P EM3 VSS npn13G2 Nx=1
-xq3p03 A3N A2P EM3 VSS npn13G2 Nx=1
-xq3p04 A3N A2P EM3 VSS npn13G2 Nx=1
-xq3n01 A3P A2N EM3 VSS npn13G2 Nx=1
-xq3n02 A3P A2N EM3 VSS npn13G2 Nx=1
-xq3n03 A3P A2N EM3 VSS npn13G2 Nx=1
-xq3n04 A3P A2N EM3 VSS npn13G2 Nx=1
+* Self-heating off: rth times power at most 0.84, 0.69, 0.77 and 1.04 K per
+* unit (74, 61, 67 and 92 uW) at tt, ss_hot, ss_cold and ff_cold
+xq3p01 A3N A2P EM3 VSS npn13G2 Nx=1 selft=0
+xq3p02 A3N A2P EM3 VSS npn13G2 Nx=1 selft=0
+xq3p03 A3N A2P EM3 VSS npn13G2 Nx=1 selft=0
+xq3p04 A3N A2P EM3 VSS npn13G2 Nx=1 selft=0
+xq3n01 A3P A2N EM3 VSS npn13G2 Nx=1 selft=0
+xq3n02 A3P A2N EM3 VSS npn13G2 Nx=1 selft=0
+xq3n03 A3P A2N EM3 VSS npn13G2 Nx=1 selft=0
+xq3n04 A3P A2N EM3 VSS npn13G2 Nx=1 selft=0
 xmt3 EM3 IBA VSS VSS sg13_hv_nmos w=160u l=1u ng=16 as=32.3p ad=32.3p ps=176.5u pd=176.5u
 xrl3p VDD A3P VSS rppd w=2u l=5.7u b=0
 xrl3n VDD A3N VSS rppd w=2u l=5.7u b=0

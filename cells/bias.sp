@@ -39,86 +39,93 @@ xmcascode_right core_gate core_cascode core_collector VSS sg13_hv_nmos w=40u l=1
 * resistor and the core current varies by about 0.8 % (sigma) between
 * chips, against 5 % for a single-unit Q1 over an 8-unit Q2. Every bias
 * current follows it, and the channel delay moves about 2 ps per percent.
-xq1_01 core_base core_base VSS VSS npn13G2 Nx=1
-xq1_02 core_base core_base VSS VSS npn13G2 Nx=1
-xq1_03 core_base core_base VSS VSS npn13G2 Nx=1
-xq1_04 core_base core_base VSS VSS npn13G2 Nx=1
-xq1_05 core_base core_base VSS VSS npn13G2 Nx=1
-xq1_06 core_base core_base VSS VSS npn13G2 Nx=1
-xq1_07 core_base core_base VSS VSS npn13G2 Nx=1
-xq1_08 core_base core_base VSS VSS npn13G2 Nx=1
-xq1_09 core_base core_base VSS VSS npn13G2 Nx=1
-xq1_10 core_base core_base VSS VSS npn13G2 Nx=1
-xq1_11 core_base core_base VSS VSS npn13G2 Nx=1
-xq1_12 core_base core_base VSS VSS npn13G2 Nx=1
-xq1_13 core_base core_base VSS VSS npn13G2 Nx=1
-xq1_14 core_base core_base VSS VSS npn13G2 Nx=1
-xq1_15 core_base core_base VSS VSS npn13G2 Nx=1
-xq1_16 core_base core_base VSS VSS npn13G2 Nx=1
-xq2_01 core_collector core_base core_emitter VSS npn13G2 Nx=1
-xq2_02 core_collector core_base core_emitter VSS npn13G2 Nx=1
-xq2_03 core_collector core_base core_emitter VSS npn13G2 Nx=1
-xq2_04 core_collector core_base core_emitter VSS npn13G2 Nx=1
-xq2_05 core_collector core_base core_emitter VSS npn13G2 Nx=1
-xq2_06 core_collector core_base core_emitter VSS npn13G2 Nx=1
-xq2_07 core_collector core_base core_emitter VSS npn13G2 Nx=1
-xq2_08 core_collector core_base core_emitter VSS npn13G2 Nx=1
-xq2_09 core_collector core_base core_emitter VSS npn13G2 Nx=1
-xq2_10 core_collector core_base core_emitter VSS npn13G2 Nx=1
-xq2_11 core_collector core_base core_emitter VSS npn13G2 Nx=1
-xq2_12 core_collector core_base core_emitter VSS npn13G2 Nx=1
-xq2_13 core_collector core_base core_emitter VSS npn13G2 Nx=1
-xq2_14 core_collector core_base core_emitter VSS npn13G2 Nx=1
-xq2_15 core_collector core_base core_emitter VSS npn13G2 Nx=1
-xq2_16 core_collector core_base core_emitter VSS npn13G2 Nx=1
-xq2_17 core_collector core_base core_emitter VSS npn13G2 Nx=1
-xq2_18 core_collector core_base core_emitter VSS npn13G2 Nx=1
-xq2_19 core_collector core_base core_emitter VSS npn13G2 Nx=1
-xq2_20 core_collector core_base core_emitter VSS npn13G2 Nx=1
-xq2_21 core_collector core_base core_emitter VSS npn13G2 Nx=1
-xq2_22 core_collector core_base core_emitter VSS npn13G2 Nx=1
-xq2_23 core_collector core_base core_emitter VSS npn13G2 Nx=1
-xq2_24 core_collector core_base core_emitter VSS npn13G2 Nx=1
-xq2_25 core_collector core_base core_emitter VSS npn13G2 Nx=1
-xq2_26 core_collector core_base core_emitter VSS npn13G2 Nx=1
-xq2_27 core_collector core_base core_emitter VSS npn13G2 Nx=1
-xq2_28 core_collector core_base core_emitter VSS npn13G2 Nx=1
-xq2_29 core_collector core_base core_emitter VSS npn13G2 Nx=1
-xq2_30 core_collector core_base core_emitter VSS npn13G2 Nx=1
-xq2_31 core_collector core_base core_emitter VSS npn13G2 Nx=1
-xq2_32 core_collector core_base core_emitter VSS npn13G2 Nx=1
-xq2_33 core_collector core_base core_emitter VSS npn13G2 Nx=1
-xq2_34 core_collector core_base core_emitter VSS npn13G2 Nx=1
-xq2_35 core_collector core_base core_emitter VSS npn13G2 Nx=1
-xq2_36 core_collector core_base core_emitter VSS npn13G2 Nx=1
-xq2_37 core_collector core_base core_emitter VSS npn13G2 Nx=1
-xq2_38 core_collector core_base core_emitter VSS npn13G2 Nx=1
-xq2_39 core_collector core_base core_emitter VSS npn13G2 Nx=1
-xq2_40 core_collector core_base core_emitter VSS npn13G2 Nx=1
-xq2_41 core_collector core_base core_emitter VSS npn13G2 Nx=1
-xq2_42 core_collector core_base core_emitter VSS npn13G2 Nx=1
-xq2_43 core_collector core_base core_emitter VSS npn13G2 Nx=1
-xq2_44 core_collector core_base core_emitter VSS npn13G2 Nx=1
-xq2_45 core_collector core_base core_emitter VSS npn13G2 Nx=1
-xq2_46 core_collector core_base core_emitter VSS npn13G2 Nx=1
-xq2_47 core_collector core_base core_emitter VSS npn13G2 Nx=1
-xq2_48 core_collector core_base core_emitter VSS npn13G2 Nx=1
-xq2_49 core_collector core_base core_emitter VSS npn13G2 Nx=1
-xq2_50 core_collector core_base core_emitter VSS npn13G2 Nx=1
-xq2_51 core_collector core_base core_emitter VSS npn13G2 Nx=1
-xq2_52 core_collector core_base core_emitter VSS npn13G2 Nx=1
-xq2_53 core_collector core_base core_emitter VSS npn13G2 Nx=1
-xq2_54 core_collector core_base core_emitter VSS npn13G2 Nx=1
-xq2_55 core_collector core_base core_emitter VSS npn13G2 Nx=1
-xq2_56 core_collector core_base core_emitter VSS npn13G2 Nx=1
-xq2_57 core_collector core_base core_emitter VSS npn13G2 Nx=1
-xq2_58 core_collector core_base core_emitter VSS npn13G2 Nx=1
-xq2_59 core_collector core_base core_emitter VSS npn13G2 Nx=1
-xq2_60 core_collector core_base core_emitter VSS npn13G2 Nx=1
-xq2_61 core_collector core_base core_emitter VSS npn13G2 Nx=1
-xq2_62 core_collector core_base core_emitter VSS npn13G2 Nx=1
-xq2_63 core_collector core_base core_emitter VSS npn13G2 Nx=1
-xq2_64 core_collector core_base core_emitter VSS npn13G2 Nx=1
+* Self-heating is off in the core units. The card's rth for Nx=1 is
+* 11.4 kK/W, and rth times power at the operating point is 0.10, 0.085,
+* 0.098 and 0.13 K per Q1 unit (9.2, 7.5, 8.6 and 11.4 uW) and 0.003 K per
+* Q2 unit (0.19 to 0.33 uW) at tt, ss_hot, ss_cold and ff_cold. It was
+* switched off when start-up stalls were put down to the thermal model;
+* those stalls were Newton divergences elsewhere (failure log), so it is
+* kept off only because the rise is negligible.
+xq1_01 core_base core_base VSS VSS npn13G2 Nx=1 selft=0
+xq1_02 core_base core_base VSS VSS npn13G2 Nx=1 selft=0
+xq1_03 core_base core_base VSS VSS npn13G2 Nx=1 selft=0
+xq1_04 core_base core_base VSS VSS npn13G2 Nx=1 selft=0
+xq1_05 core_base core_base VSS VSS npn13G2 Nx=1 selft=0
+xq1_06 core_base core_base VSS VSS npn13G2 Nx=1 selft=0
+xq1_07 core_base core_base VSS VSS npn13G2 Nx=1 selft=0
+xq1_08 core_base core_base VSS VSS npn13G2 Nx=1 selft=0
+xq1_09 core_base core_base VSS VSS npn13G2 Nx=1 selft=0
+xq1_10 core_base core_base VSS VSS npn13G2 Nx=1 selft=0
+xq1_11 core_base core_base VSS VSS npn13G2 Nx=1 selft=0
+xq1_12 core_base core_base VSS VSS npn13G2 Nx=1 selft=0
+xq1_13 core_base core_base VSS VSS npn13G2 Nx=1 selft=0
+xq1_14 core_base core_base VSS VSS npn13G2 Nx=1 selft=0
+xq1_15 core_base core_base VSS VSS npn13G2 Nx=1 selft=0
+xq1_16 core_base core_base VSS VSS npn13G2 Nx=1 selft=0
+xq2_01 core_collector core_base core_emitter VSS npn13G2 Nx=1 selft=0
+xq2_02 core_collector core_base core_emitter VSS npn13G2 Nx=1 selft=0
+xq2_03 core_collector core_base core_emitter VSS npn13G2 Nx=1 selft=0
+xq2_04 core_collector core_base core_emitter VSS npn13G2 Nx=1 selft=0
+xq2_05 core_collector core_base core_emitter VSS npn13G2 Nx=1 selft=0
+xq2_06 core_collector core_base core_emitter VSS npn13G2 Nx=1 selft=0
+xq2_07 core_collector core_base core_emitter VSS npn13G2 Nx=1 selft=0
+xq2_08 core_collector core_base core_emitter VSS npn13G2 Nx=1 selft=0
+xq2_09 core_collector core_base core_emitter VSS npn13G2 Nx=1 selft=0
+xq2_10 core_collector core_base core_emitter VSS npn13G2 Nx=1 selft=0
+xq2_11 core_collector core_base core_emitter VSS npn13G2 Nx=1 selft=0
+xq2_12 core_collector core_base core_emitter VSS npn13G2 Nx=1 selft=0
+xq2_13 core_collector core_base core_emitter VSS npn13G2 Nx=1 selft=0
+xq2_14 core_collector core_base core_emitter VSS npn13G2 Nx=1 selft=0
+xq2_15 core_collector core_base core_emitter VSS npn13G2 Nx=1 selft=0
+xq2_16 core_collector core_base core_emitter VSS npn13G2 Nx=1 selft=0
+xq2_17 core_collector core_base core_emitter VSS npn13G2 Nx=1 selft=0
+xq2_18 core_collector core_base core_emitter VSS npn13G2 Nx=1 selft=0
+xq2_19 core_collector core_base core_emitter VSS npn13G2 Nx=1 selft=0
+xq2_20 core_collector core_base core_emitter VSS npn13G2 Nx=1 selft=0
+xq2_21 core_collector core_base core_emitter VSS npn13G2 Nx=1 selft=0
+xq2_22 core_collector core_base core_emitter VSS npn13G2 Nx=1 selft=0
+xq2_23 core_collector core_base core_emitter VSS npn13G2 Nx=1 selft=0
+xq2_24 core_collector core_base core_emitter VSS npn13G2 Nx=1 selft=0
+xq2_25 core_collector core_base core_emitter VSS npn13G2 Nx=1 selft=0
+xq2_26 core_collector core_base core_emitter VSS npn13G2 Nx=1 selft=0
+xq2_27 core_collector core_base core_emitter VSS npn13G2 Nx=1 selft=0
+xq2_28 core_collector core_base core_emitter VSS npn13G2 Nx=1 selft=0
+xq2_29 core_collector core_base core_emitter VSS npn13G2 Nx=1 selft=0
+xq2_30 core_collector core_base core_emitter VSS npn13G2 Nx=1 selft=0
+xq2_31 core_collector core_base core_emitter VSS npn13G2 Nx=1 selft=0
+xq2_32 core_collector core_base core_emitter VSS npn13G2 Nx=1 selft=0
+xq2_33 core_collector core_base core_emitter VSS npn13G2 Nx=1 selft=0
+xq2_34 core_collector core_base core_emitter VSS npn13G2 Nx=1 selft=0
+xq2_35 core_collector core_base core_emitter VSS npn13G2 Nx=1 selft=0
+xq2_36 core_collector core_base core_emitter VSS npn13G2 Nx=1 selft=0
+xq2_37 core_collector core_base core_emitter VSS npn13G2 Nx=1 selft=0
+xq2_38 core_collector core_base core_emitter VSS npn13G2 Nx=1 selft=0
+xq2_39 core_collector core_base core_emitter VSS npn13G2 Nx=1 selft=0
+xq2_40 core_collector core_base core_emitter VSS npn13G2 Nx=1 selft=0
+xq2_41 core_collector core_base core_emitter VSS npn13G2 Nx=1 selft=0
+xq2_42 core_collector core_base core_emitter VSS npn13G2 Nx=1 selft=0
+xq2_43 core_collector core_base core_emitter VSS npn13G2 Nx=1 selft=0
+xq2_44 core_collector core_base core_emitter VSS npn13G2 Nx=1 selft=0
+xq2_45 core_collector core_base core_emitter VSS npn13G2 Nx=1 selft=0
+xq2_46 core_collector core_base core_emitter VSS npn13G2 Nx=1 selft=0
+xq2_47 core_collector core_base core_emitter VSS npn13G2 Nx=1 selft=0
+xq2_48 core_collector core_base core_emitter VSS npn13G2 Nx=1 selft=0
+xq2_49 core_collector core_base core_emitter VSS npn13G2 Nx=1 selft=0
+xq2_50 core_collector core_base core_emitter VSS npn13G2 Nx=1 selft=0
+xq2_51 core_collector core_base core_emitter VSS npn13G2 Nx=1 selft=0
+xq2_52 core_collector core_base core_emitter VSS npn13G2 Nx=1 selft=0
+xq2_53 core_collector core_base core_emitter VSS npn13G2 Nx=1 selft=0
+xq2_54 core_collector core_base core_emitter VSS npn13G2 Nx=1 selft=0
+xq2_55 core_collector core_base core_emitter VSS npn13G2 Nx=1 selft=0
+xq2_56 core_collector core_base core_emitter VSS npn13G2 Nx=1 selft=0
+xq2_57 core_collector core_base core_emitter VSS npn13G2 Nx=1 selft=0
+xq2_58 core_collector core_base core_emitter VSS npn13G2 Nx=1 selft=0
+xq2_59 core_collector core_base core_emitter VSS npn13G2 Nx=1 selft=0
+xq2_60 core_collector core_base core_emitter VSS npn13G2 Nx=1 selft=0
+xq2_61 core_collector core_base core_emitter VSS npn13G2 Nx=1 selft=0
+xq2_62 core_collector core_base core_emitter VSS npn13G2 Nx=1 selft=0
+xq2_63 core_collector core_base core_emitter VSS npn13G2 Nx=1 selft=0
+xq2_64 core_collector core_base core_emitter VSS npn13G2 Nx=1 selft=0
 xrcore_a core_emitter core_mid VSS rsil w=2u l=130.2u b=3 $ two halves of 3.58 kOhm, VT ln 32 over 25 uA
 xrcore_b core_mid VSS VSS rsil w=2u l=130.2u b=3
 

@@ -180,9 +180,10 @@ review of the drawn core.
        closed a latch through the comparator and the TIA offset loop. Its
        steering gates now follow the outputs through a 100 ns high-pass, so
        at DC the hysteresis current splits evenly. The disc's null
-       integrator has a bounded DC gain. Self-heating was switched off in the
-       arm's HBTs for stalls at zero current, and is on again since those
-       stalls were traced to Newton divergences (F1). The start-up, headroom and settle benches,
+       integrator has a bounded DC gain. Self-heating is off in the arm's
+       HBTs. It was switched off for stalls at zero current, which were
+       later traced to Newton divergences (F1), and turning it on again
+       stopped settle at ss_cold in CI. The start-up, headroom and settle benches,
        whose microsecond transients stalled the same way elsewhere, hold
        their time step with trtol=1 (see doc/failures.rst).
      - every bench at every corner; the CI run's logs are searched for the

@@ -295,8 +295,9 @@ and in ``signoff sim signoff/kulta.toml settle --corner tt,ss_hot,ss_cold
 in a PTAT core unit whose self-heating is off. Start-up went back to the default tolerance, because
 with ``trtol=1`` it stopped at two crossed corners as well and ran over
 30 minutes at the cold ones. The shunt stays in the channel's options,
-and the remaining stalls stand on the pending list. Self-heating is on in
-every HBT again (see "Self-heating back on in the PTAT core and the arm").
+and the remaining stalls stand on the pending list. Self-heating stays
+off in the arm and the PTAT core (see "Self-heating back on in the PTAT core
+and the arm").
 
 With the KLU solver (see the run-time note below) headroom at ff_cold ran
 through, but start-up still stopped at ss_hot and ff_cold and the settle
@@ -552,14 +553,20 @@ Self-heating back on in the PTAT core and the arm
 -------------------------------------------------
 Self-heating had been switched off in the 80 PTAT core units and the 48 arm
 units for start-up stalls that were later traced to Newton divergences
-(X sources, EMD, arm steering). It is on again in every HBT. With it on,
-start-up settles at ss_hot and ss_cold in 7.32 and 7.24 us and stops at tt
-(25.1 us) and ff_cold (7.76 us) as it did with it off, settle at ss_hot
-with two mismatch samples gives 0.028 and 0.142 mV, and headroom at ss_cold
-and ff_cold meets every row (VCE at most 1.364 and 1.434 V), ``signoff
-sim`` of each bench in a work tree on 2026-12-21. At the operating point
-rth times power is at most 0.13 K in a core unit and 1.04 K in an arm unit
-(third stage, ff_cold).
+(X sources, EMD, arm steering), so it was turned on again in every HBT.
+Single runs in a work tree looked clean: start-up settled at ss_hot and
+ss_cold in 7.32 and 7.24 us and stopped at tt (25.1 us) and ff_cold
+(7.76 us) as before, settle at ss_hot met its row on two samples, and
+headroom at ss_cold and ff_cold met every row (``signoff sim`` of each,
+2026-12-21). The clean-clone CI run of commit 477fb07 then found two
+faults: settle at ss_cold stopped on its second mismatch sample at 8.1 us
+with timestep too small (ngspice names a discriminator HBT), and the walk
+bench at ss_hot ran out of its 30 minutes after 10 of its 14 echoes, at
+about 2.5 minutes an echo against about 1 minute before. Self-heating is
+off again in those units. At the operating point rth times power is at
+most 0.13 K in a core unit and 1.04 K in an arm unit (third stage,
+ff_cold), so the figures lose little by it, but the cause of the settle
+stall is not found.
 
 Operating point needs gmin stepping
 -----------------------------------
