@@ -52,7 +52,7 @@ The photocurrent leaves the anode, so the echo current flows into INP and out of
 
 ## Results
 
-Every figure below is from the clean-clone CI run of commit 2469690 (`bash .ci/run` with an empty HOME, 2026-12-21), in which the channel's `signoff run signoff/kulta.toml` simulated the quad (resistance and capacitance) and the TIA (capacitance, its MOS fingers merged) extracted from their layouts and the bias, post-amplifier, discriminator and arm as transistor-level schematics with estimated wire loads on the nets between blocks; no figure comes from a model yet. The commits after it change the documents, one test helper, and the build of the quad's planted fault (`make draw`); cells and benches are as run. The rows are the specification's, held at four corners: tt (2.5 V, 27 C), ss_hot (2.25 V, 85 C), ss_cold (2.25 V, -40 C) and ff_cold (2.75 V, -40 C). Rows with mismatch give the statistic of their fixed-seed samples, or the worst sample. Rows that are not met are listed, with their reasons, in `signoff/pending`.
+Every figure below is from the clean-clone CI run of commit 7d17b1c (`/usr/bin/time -v bash .ci/run` with an empty HOME, CI=true, 2026-12-21). Its `signoff run signoff/kulta.toml` simulated the quad (resistance and capacitance) and the TIA (capacitance, its MOS fingers merged) extracted from their layouts, and the bias, post-amplifier, discriminator and arm as transistor-level schematics with estimated wire loads on the nets between blocks. The model rows come from the Verilog-A model, fitted by the model bench at each corner from transistor runs of the same netlist. The logic rows come from Icarus Verilog and the flow rows from the stock OpenROAD flow. The rows are the specification's, held at four corners: tt (2.5 V, 27 C), ss_hot (2.25 V, 85 C), ss_cold (2.25 V, -40 C) and ff_cold (2.75 V, -40 C), followed by the project's own rows. Rows with mismatch give the statistic of their fixed-seed samples, or the worst sample. Rows that are not met are listed, with their reasons, in `signoff/pending`. The datasheet (`doc/datasheet.rst`) gives the same figures per corner with their sources, and its curves.
 
 <!-- results: written by `make report` (kulta/report.py) -->
 Run: `signoff run signoff/kulta.toml` on 2026-12-21, with the quad and the TIA extracted from their layouts and the other blocks as schematics. Where a row has several samples at a corner, the cell holds the worst. A blank cell was not measured at that corner.
@@ -80,14 +80,14 @@ Run: `signoff run signoff/kulta.toml` on 2026-12-21, with the quad and the TIA e
 | post_loop | at least 45 | deg | 79.45 | 80.63 | 79.21 | 79.19 |
 | bias_loop | at least 45 | deg | 82.11 | 83.71 | 83.28 | 81.04 |
 | startup | at most 20 | us |  |  |  |  |
-| model_walk | at most 10 | ps |  |  |  |  |
-| model_points | at least 200 |  |  |  |  |  |
+| model_walk | at most 10 | ps | 5.209 |  |  |  |
+| model_points | at least 200 |  | 200 | 200 | 200 | 200 |
 | jitter | at most 30 | ps | 22.43 | 19.67 | 18.68 | 26.25 |
-| logic_bench | at most 0 |  |  |  |  |  |
-| logic_reset | at most 0 |  |  |  |  |  |
-| flow_route | at most 0 |  |  |  |  |  |
-| flow_slack_slow | at least 0 | ns |  |  |  |  |
-| flow_slack_fast | at least 0 | ns |  |  |  |  |
+| logic_bench | at most 0 |  | 0 |  |  |  |
+| logic_reset | at most 0 |  | 0 |  |  |  |
+| flow_route | at most 0 |  | 0 |  |  |  |
+| flow_slack_slow | at least 0 | ns | 0.4805 |  |  |  |
+| flow_slack_fast | at least 0 | ns | 0.2029 |  |  |  |
 | weak_echo_yield | at least 0.9 |  | 0.95 |  |  |  |
 | tia_compression | at most 0.3 | % | 0.1919 | 0.2273 | 0.2917 | 0.09532 |
 | offset_settle | at most 2 | mV | 0.02102 | 0.1433 | 0.1728 | 0.001831 |
@@ -98,13 +98,16 @@ Run: `signoff run signoff/kulta.toml` on 2026-12-21, with the quad and the TIA e
 | quad_offset_vce | at most 1.5 | V | 1.261 |  |  |  |
 | gain_ratio_4_spread | reported |  | 0.04145 |  |  |  |
 | gain_ratio_16_spread | reported |  | 0.1704 |  |  |  |
+| register_pulse | at least 1 |  | 1 |  |  |  |
+| register_settle | at most 2 | mV | 0.0004376 |  |  |  |
+| register_hold | at most 0 |  | 0 |  |  |  |
 <!-- end of results -->
 
-From the same run's folders: delay_sigma is 3.87, 5.66, 3.62 and 2.97 ps at tt, ss_hot, ss_cold and ff_cold (sample sigma over 20 samples each), so the row is met except at ss_hot. Start-up settles 7.3 us after the ramp at ss_hot and at ss_cold; at tt and ff_cold the start-up transient stops in ngspice (next paragraph), and signoff then reports the row as not measured at every corner. The headroom rows and offset_settle have figures at every corner and are met. weak_echo_yield is 19 of 20 (sample 19 gave no correct pulse for the 2 uA echo), tia_offset has a sigma of 1.55 mV over 20 samples, and the worst walk_mismatch sample is 21.6 ps.
+From the same run's folders: delay_sigma is 3.87, 5.66, 3.62 and 2.97 ps at tt, ss_hot, ss_cold and ff_cold (sample sigma over 20 samples each), so the row is met except at ss_hot. Start-up settles 7.29 and 7.35 us after the ramp at ss_hot and ss_cold; at tt and ff_cold the start-up transient stops in ngspice (next paragraph), and signoff then reports the row as not measured at every corner. The headroom rows and offset_settle have figures at every corner and are met. weak_echo_yield is 19 of 20, tia_offset has a sigma of 1.55 mV over 20 samples, and the worst walk_mismatch sample is 21.6 ps. The model's walk curve lies within 5.2 ps of the transistors' at tt, and it gave a crossing at all 200 amplitudes at every corner. The control register passed its bench and reset test, and the flow routed it with no violation and 0.48 and 0.20 ns of hold slack at the slow and fast corners. In the whole channel with the register in the loop the 5 uA echo gave one correct pulse, the TIA output was within 0.0004 mV of its settled value when busy fell, and no code moved in the shot window.
 
 Walk over every band (2 to 600 uA, all three gains) under mismatch, `make walk-mismatch` (`signoff sim signoff/kulta.toml walk --corner tt --samples 10` with the extracted core, 2026-12-21, outside CI, on the cells of commit 18bfffc): 13.9 to 26.4 ps over the 10 samples (sigma 4.6 ps), every sample within the 35 ps limit, against 16.7 ps without mismatch. The run before, on the cells before the TIA's fingers were merged in simulation, gave 14.0 to 27.8 ps.
 
-A blank cell was not measured, either because the row is judged at fewer corners or because its bench stopped there. The open rows: delay_sigma at ss_hot (5.66 ps against 5; the spread splits into four shares of 2 to 4 ps, `doc/delay_split.rst`), and start-up, which stops with "timestep too small" at tt at 25.0 us, in the arm's hysteresis loop while the TIA output drifts through the release threshold, and at ff_cold at 7.8 us, while the TIA output swings back through zero during the ramp. Both are Newton divergences, not self-heating (`doc/failures.rst`). The model, the control register and its flow are not built yet.
+A blank cell was not measured, either because the row is judged at fewer corners or because its bench stopped there. The open rows: delay_sigma at ss_hot (5.66 ps against 5; the spread splits into four shares of 2 to 4 ps, `doc/delay_split.rst`), and start-up, which stops with "timestep too small" at tt at 25.0 us, while the arm releases as the TIA output decays through its threshold after the ramp, and at ff_cold at 7.8 us, while the TIA output swings back through zero during the ramp. Both are Newton divergences (`doc/failures.rst`).
 
 ## Layout
 
@@ -209,34 +212,40 @@ During start-up the TIA's X-source gate is held within one PMOS threshold of the
 
 ## Run time
 
-The CI run must fit a 2-core machine's two hours, so its budget is 10,000 CPU seconds (user time of `bash .ci/run`). That budget is not met.
+The CI run must fit a 2-core machine's two hours: at most 12,000 CPU seconds for the whole run with the model, the flow and the planted faults, and 10,000 for the channel's benches (user time of `bash .ci/run`). Neither budget is met, nor the 30 minutes on 8 cores.
+
+The clean-clone CI run of commit 7d17b1c (`/usr/bin/time -v bash .ci/run` with an empty HOME, CI=true, 2026-12-21, 8 cores) passed: 145 tests, SIGNOFF OPEN for the channel (only delay_sigma and start-up fail, both on the pending list; the arm, register and ladder faults caught), SIGNOFF PASS for the quad (its dummy-column fault caught by LVS) and for the TIA. It used 17,646 s of user time and 101 s of system time, 17,747 CPU seconds in all, in 48 min 13 s of wall time. Of the bench time in the table below, the model bench takes 1,131 s over four corners (most of it at tt, where it runs the 14 walk echoes on the transistors as well), the register bench 185 s and the flow 120 s, and the ladder fault reruns the model bench at tt.
 
 The clean-clone CI run of commit 18bfffc (`/usr/bin/time -v bash .ci/run` with an empty HOME, CI=true, 2026-12-21, 8 cores) passed: 72 tests, SIGNOFF OPEN for the channel (every open item on the pending list, the arm fault caught), SIGNOFF PASS for the quad (its dummy-column fault caught by LVS) and for the TIA. It used 18,570 s of user time and 86 s of system time, 18,656 CPU seconds in all, against the 10,000 s budget, in 71 min 23 s of wall time while the crossed-corner and walk-mismatch records ran beside it. Its channel figures equal those of the run of commit 2469690 below, whose values the results table shows.
 
 The clean-clone CI run of commit 2469690 (`time bash .ci/run` with an empty HOME, 2026-12-21, 8 cores) used 18,360 s of user time and 81 s of system time in 51 min 24 s before it stopped at the quad's planted fault: the fault's build ran `make layout`, whose route check refused the faulty array before LVS could judge it. The fault now builds with `make draw`. The channel's configuration had run whole by then (SIGNOFF OPEN, everything open on the pending list, the arm fault caught), and the quad's DRC, LVS and extraction had passed; the TIA's configuration had not run.
 
-The table gives the seconds of each bench's runs in that run, summed over corners and samples, from each run folder's first and last file (`python3 -m kulta.cputime`). These are wall seconds. For the first 25 minutes (pulse, gainstep, walk, ac and most of mc) four other simulations shared the 8 cores, so those benches read up to about 1.5 times their CPU time; the sum is 21,503 s against 18,360 s of CPU for the whole run.
+The table gives the seconds of each bench's runs in the run of commit 7d17b1c, summed over corners and samples, from each run folder's first and last file (`python3 -m kulta.cputime`). These are wall seconds of runs that shared the 8 cores, so they read above their CPU time.
 
 | Bench | Runs | Seconds |
 |---|---|---|
-| ac | 4 | 254 |
-| gainstep | 4 | 954 |
-| headroom | 4 | 2266 |
-| jitter | 4 | 270 |
-| linearity | 4 | 337 |
-| mc | 80 | 4689 |
-| offset | 20 | 359 |
-| power | 1 | 40 |
-| pulse | 4 | 1259 |
-| pulse2 | 20 | 565 |
-| quad_offset | 10 | 988 |
-| ratios | 10 | 577 |
-| settle | 8 | 1391 |
-| stab | 4 | 729 |
-| startup | 4 | 586 |
-| walk | 4 | 3678 |
-| walk_gain1 | 10 | 2560 |
-| total | | 21503 |
+| ac | 4 | 356 |
+| flow | 1 | 120 |
+| gainstep | 4 | 548 |
+| headroom | 4 | 1846 |
+| jitter | 4 | 236 |
+| linearity | 4 | 227 |
+| logic | 1 | 4 |
+| mc | 80 | 2890 |
+| model | 4 | 1131 |
+| offset | 20 | 224 |
+| power | 1 | 32 |
+| pulse | 4 | 750 |
+| pulse2 | 20 | 499 |
+| quad_offset | 10 | 707 |
+| ratios | 10 | 420 |
+| register | 1 | 185 |
+| settle | 8 | 941 |
+| stab | 4 | 563 |
+| startup | 4 | 440 |
+| walk | 4 | 2169 |
+| walk_gain1 | 10 | 1935 |
+| total | | 16225 |
 
 Four attempts at the budget, with what each saved:
 
