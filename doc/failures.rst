@@ -562,7 +562,9 @@ headroom at ss_cold and ff_cold met every row (``signoff sim`` of each,
 faults: settle at ss_cold stopped on its second mismatch sample at 8.1 us
 with timestep too small (ngspice names a discriminator HBT), and the walk
 bench at ss_hot ran out of its 30 minutes after 10 of its 14 echoes, at
-about 2.5 minutes an echo against about 1 minute before. Self-heating is
+about 2.5 minutes an echo against about 1 minute before. In the same run
+tia_compression at ss_cold read 0.3015 % against its 0.3 % limit (0.2917 %
+with self-heating off, clean-clone CI run of commit 7d17b1c). Self-heating is
 off again in those units. At the operating point rth times power is at
 most 0.13 K in a core unit and 1.04 K in an arm unit (third stage,
 ff_cold), so the figures lose little by it, but the cause of the settle
