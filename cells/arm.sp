@@ -34,9 +34,10 @@ xrmn ARMN hystmid VSS rhigh w=0.5u l=740u b=0
 * Self-heating is off in every arm unit. With the card's 11.4 kK/W for
 * Nx=1, rth times power at the operating point of the conducting side is
 * at most 0.17, 0.13, 0.16 and 0.23 K per unit here (15, 12, 14 and 20 uW)
-* at tt, ss_hot, ss_cold and ff_cold. It was switched off when a start-up
-* stall was put down to the thermal model; the stalls traced since were
-* Newton divergences (failure log).
+* at tt, ss_hot, ss_cold and ff_cold. The stalls it was once blamed for
+* were Newton divergences, not self-heating. Turned back on, it let settle
+* at ss_cold stop on a discriminator HBT in CI (failure log), so it stays
+* off while the rise is this small.
 xq1p01 A1N ITH EM1 VSS npn13G2 Nx=1 selft=0
 xq1p02 A1N ITH EM1 VSS npn13G2 Nx=1 selft=0
 xq1p03 A1N ITH EM1 VSS npn13G2 Nx=1 selft=0

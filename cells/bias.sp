@@ -42,10 +42,11 @@ xmcascode_right core_gate core_cascode core_collector VSS sg13_hv_nmos w=40u l=1
 * Self-heating is off in the core units. The card's rth for Nx=1 is
 * 11.4 kK/W, and rth times power at the operating point is 0.10, 0.085,
 * 0.098 and 0.13 K per Q1 unit (9.2, 7.5, 8.6 and 11.4 uW) and 0.003 K per
-* Q2 unit (0.19 to 0.33 uW) at tt, ss_hot, ss_cold and ff_cold. It was
-* switched off when start-up stalls were put down to the thermal model;
-* those stalls were Newton divergences elsewhere (failure log), so it is
-* kept off only because the rise is negligible.
+* Q2 unit (0.19 to 0.33 uW) at tt, ss_hot, ss_cold and ff_cold. The
+* stalls it was once blamed for were Newton divergences elsewhere. Turned
+* back on with the arm's, it changed the trajectory enough that settle at
+* ss_cold stopped on a discriminator HBT in CI (failure log), so it stays
+* off while the rise is this small.
 xq1_01 core_base core_base VSS VSS npn13G2 Nx=1 selft=0
 xq1_02 core_base core_base VSS VSS npn13G2 Nx=1 selft=0
 xq1_03 core_base core_base VSS VSS npn13G2 Nx=1 selft=0
