@@ -576,8 +576,8 @@ Every operating point of the whole channel still fails Newton from the
 start and needs 1300 to 1600 iterations of dynamic gmin stepping, 13 to
 17 s of CPU (scratch ``op`` decks of the channel at tt, ss_hot, ss_cold and
 ff_cold, ``rusage all``, 2026-12-21). It is about a quarter of the CI's CPU
-time. The runs below narrowed it down without finding a cause that a
-circuit change removes.
+time. The runs below narrowed it down; the last paragraph gives the cause
+found, which no circuit change in the present cells removes yet.
 
 - Self-heating is not the cause: with it off in every HBT Newton still
   fails (1485 iterations). Neither is a floating node: 1 uS from every
@@ -627,6 +627,52 @@ samples, and none stays:
 
 The benches were shortened instead ("Echo breakpoints set the time
 step"), which cut their CPU time without touching the operating point.
+
+Cause found: HBTs at zero bias, and the thermal nodes at ss_hot. A single
+npn13G2 from the kit with its base and emitter at 0 V never converges by
+Newton: with 1 V on the collector it takes 139 iterations of gmin
+stepping (232 with self-heating off), and 1000 Newton iterations
+(``itl1=1000``) do not settle it; with 0.2 V or more on the base it
+converges in 8 or 9 (at 0.1 V, up to 1 V on the collector). Newton's
+first step puts every junction at its critical voltage, and from there
+the device does not come back to zero current: with the card's
+quasi-saturation terms (``rci``, ``vo`` or ``hrcf``) taken out of a copy
+of the card, or with the device marked ``off`` so that it starts at 0 V,
+it converges in 3 to 10 iterations, and with self-heating on the first
+step gives the NaN message that every run log shows (scratch decks of
+one device, ``rusage``, 2026-12-21)::
+
+    v1 c 0 1
+    xq1 c 0 0 0 npn13G2 Nx=1
+
+The channel has 40 such devices: the 36 dummies of the quad's ring and the
+four end dummies of the TIA's rows, each with all terminals on VSS. Every
+other HBT carries at least 10 pA with VBE above 0.35 V at tt (``show q``
+at the operating point). This is why the nodeset of every node failed
+above. With the dummies given a small forward bias (their base and
+collector on one net fed by 1 uA, diagnosis only) and a nodeset of the
+593 named circuit nodes written from a nominal operating point at the same
+corner, a mismatch sample's operating point converges by Newton in 17 to
+21 iterations at tt, ss_cold and ff_cold, and in 46 at code 10 from the
+code 00 set, in 4.2 to 5.7 s of CPU against about 15 s. At ss_hot the
+same set still fails; it converges in 22 to 24 iterations only when the
+nodeset also holds every HBT's thermal node, the zero ones of the units
+without self-heating included, and then takes 12 to 14 s, because ngspice
+spends time in proportion to nodesets times nodes in each iteration that
+holds them. A set from another corner makes it slower than none (1494 and
+1562 iterations, 24 and 27 s). KLU with the biased dummies still met a
+singular matrix in 7 of 20 mc samples at tt.
+
+Without the nodeset the biased dummies change nothing (1445 iterations):
+from zero the high-gain loops still need gmin stepping, as the shunt scan
+above shows. So the fix needs both a bias for the dummies in the quad's
+and the TIA's layout, from a bias output or from chains of diode-connected
+dummies, and a nodeset for each corner written by a generator from the
+cells that land. That would save about 10 s in each operating point at tt,
+ss_cold and ff_cold and 1 to 3 s at ss_hot, about 2,500 of the 17,747 CPU
+seconds of the last CI run. It is not built yet: the quad's and the TIA's
+dummy wiring and their LVS, the bias source and the nodeset generator are
+the next work on the CI budget.
 
 Delay sigma at ss_hot has no dominant block
 -------------------------------------------

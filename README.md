@@ -247,12 +247,13 @@ The table gives the seconds of each bench's runs in the run of commit 7d17b1c, s
 | walk_gain1 | 10 | 1935 |
 | total | | 16225 |
 
-Four attempts at the budget, with what each saved:
+Five attempts at the budget, with what each saved:
 
 1. The TIA's extraction with its MOS fingers merged back into multi-finger devices (`make extract`, `kulta/merge.py`): the bench time fell from 34,893 to 22,614 s (clean-clone CI runs of 2026-12-20).
 2. A breakpoint-free echo source, a 25 ps step in the benches that measure a delay, transients that stop at the output's crossing, and two operating points instead of four in settle (`doc/failures.rst`, "Echo breakpoints set the time step"): about 29 % of the bench time in single runs at tt (table below). The whole CI run went from about 27,000 s of CPU (451 minutes, a clean-clone run of commit 2ffc240 on a partly busy machine) to 18,656 s, with the TIA's new devices and the arm's resistors added in between.
 3. The operating point: Newton fails from the start in every run, and dynamic gmin stepping takes 1300 to 1600 iterations, 13 to 17 s of CPU each, in about 375 operating points, so about a quarter of the run. Nodesets, shunt conductances, self-heating off and bias-side circuit changes were tried and none removed it (`doc/failures.rst`, "Operating point needs gmin stepping"). Nothing was saved.
 4. Solver changes for the operating point (2026-12-21, scratch decks at tt and mc at tt with 20 samples): KLU in place of Sparse cut one mc run from 23.4 to 16.3 s of CPU, but 7 of 20 mc samples then found no operating point; an operating point written once and given back as `.ic` or with `uic`, and the stepping options `itl2`, `gminfactor` and `gmin`, saved nothing that held (`doc/failures.rst`, same section). Nothing was saved.
+5. The cause of the gmin stepping (2026-12-21, scratch `op` decks of the channel and of one kit HBT): a kit HBT at zero bias never converges by Newton, and the channel has 40 of them, the dummies of the quad's ring and of the TIA's rows, all terminals on VSS. With the dummies given a small forward bias (diagnosis only) and a nodeset from a nominal operating point of the same corner, a mismatch sample's operating point converges in 17 to 21 Newton iterations at tt, ss_cold and ff_cold, 4.2 to 5.7 s of CPU against about 15 s; at ss_hot only a nodeset that also holds every thermal node converges, and it takes 12 to 14 s. Built into the drawn quad and TIA and a nodeset per corner, that would save about 2,500 CPU seconds of a CI run; it is not built yet (`doc/failures.rst`, same section). Nothing was saved.
 
 The single-run comparison of attempt 2, at tt, commit 2ffc240 (before) against the changed benches (after), on the 8-core machine while other simulations ran (`signoff sim signoff/kulta.toml BENCH --corner tt -j 1`, 2026-12-21; the mc run before was `-j 2`), in user CPU seconds from `/usr/bin/time`:
 
