@@ -14,7 +14,7 @@ listing e > headroom_listing.txt
 * Every collector, base and emitter net of an HBT in the channel. A net
 * missing here stops the run at its first write, and the script stops on a
 * device whose node is not in a file.
-set terminals = ( v(inn) v(inp) v(outn) v(outp) v(xk.armn) v(xk.armp) v(xk.ith) v(xk.pin) v(xk.pip) v(xk.pon) v(xk.pop) v(xk.vcn) v(xk.vcp) v(xk.xarm.a1n) v(xk.xarm.a1p) v(xk.xarm.a2n) v(xk.xarm.a2p) v(xk.xarm.a3n) v(xk.xarm.a3p) v(xk.xarm.bn) v(xk.xarm.em1) v(xk.xarm.em2) v(xk.xarm.em3) v(xk.xbias.core_base) v(xk.xbias.core_collector) v(xk.xbias.core_emitter) v(xk.xbias.replica_emitter) v(xk.xbias.top) v(xk.xbias.vxr_base) v(xk.xbias.vxr_multiplier) v(xk.xdisc.d1n) v(xk.xdisc.d1p) v(xk.xdisc.d2n) v(xk.xdisc.d2p) v(xk.xdisc.em3) v(xk.xdisc.em4) v(xk.xdisc.em5) v(xk.xdisc.em6) v(xk.xdisc.emd) v(xk.xdisc.s1) v(xk.xn) v(xk.xp) v(xk.xpost.an) v(xk.xpost.ap) v(xk.xpost.emn) v(xk.xpost.emp) v(xk.xpost.tail2) v(xk.xtia.clampbase) v(xk.xtia.clampref) v(xk.xtia.coll1n) v(xk.xtia.coll1p) v(xk.xtia.coll2n) v(xk.xtia.coll2p) v(xk.xtia.load1n) v(xk.xtia.load1p) v(xk.xtia.tail1) v(xk.xtia.tail2) )
+set terminals = ( v(inn) v(inp) v(outn) v(outp) v(xk.armn) v(xk.armp) v(xk.ith) v(xk.pin) v(xk.pip) v(xk.pon) v(xk.pop) v(xk.vcn) v(xk.vcp) v(xk.xarm.a1n) v(xk.xarm.a1p) v(xk.xarm.a2n) v(xk.xarm.a2p) v(xk.xarm.a3n) v(xk.xarm.a3p) v(xk.xarm.bn) v(xk.xarm.em1) v(xk.xarm.em2) v(xk.xarm.em3) v(xk.xbias.core_base) v(xk.xbias.core_collector) v(xk.xbias.core_emitter) v(xk.xbias.replica_emitter) v(xk.xbias.top) v(xk.xbias.vxr_base) v(xk.xbias.vxr_multiplier) v(xk.xdisc.d1n) v(xk.xdisc.d1p) v(xk.xdisc.d2n) v(xk.xdisc.d2p) v(xk.xdisc.em3) v(xk.xdisc.em4) v(xk.xdisc.em5) v(xk.xdisc.em6) v(xk.xdisc.emd) v(xk.xdisc.s1) v(xk.xn) v(xk.xp) v(xk.xpost.an) v(xk.xpost.ap) v(xk.xpost.emn) v(xk.xpost.emp) v(xk.xpost.tail2) v(xk.xtia.clampbase) v(xk.xtia.clampref) v(xk.xtia.coll1n) v(xk.xtia.coll1p) v(xk.xtia.coll2n) v(xk.xtia.coll2p) v(xk.xtia.load1n) v(xk.xtia.load1p) v(xk.xtia.tail1) v(xk.xtia.tail2) v(xk.vdum) )
 
 * idle at every code, with the device currents
 op

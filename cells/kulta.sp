@@ -3,8 +3,8 @@
 
 * blocks
 xbias GAIN1 GAIN0 WALK2 WALK1 WALK0 VCP VCN VXR IBT IBP IBD IBA ITH IWALK VDD DVDD VSS bias
-xquad INP INN VCP VCN XP XN VSS quad
-xtia XP XN TP TN VXR IBT VDD VSS tia
+xquad INP INN VCP VCN XP XN VDUM VSS quad
+xtia XP XN TP TN VXR IBT VDUM VDD VSS tia
 xdisc TP TN PIP PIN POP PON ARMP ARMN IWALK IBD OUTP OUTN VDD VSS disc
 xpost PIP PIN POP PON IBP VDD VSS post
 xarm TP TN ITH ARMP ARMN IBA VDD VSS arm
@@ -27,4 +27,9 @@ cw_ibd IBD VSS 50f
 cw_iba IBA VSS 50f
 cw_ith ITH VSS 50f
 cw_iwalk IWALK VSS 50f
+
+* dummy bias
+* Instanced last, because the kit draws mismatch in netlist order and a
+* device added ahead would re-draw every instance after it.
+xdummy VDD VDUM VSS dmybias
 .ends kulta

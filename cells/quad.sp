@@ -1,6 +1,6 @@
 * KULTA Gilbert quad
 
-.subckt quad INP INN VCP VCN XP XN VSS
+.subckt quad INP INN VCP VCN XP XN VDUM VSS
 
 * Q1 to Q4 as 16 Nx=1 units each, 94 uA per unit at gain 1/16, gm/IC 34 /V.
 * Rows follow the cross-quad layout. Q1 and Q4, and Q2 and Q3, swap columns
@@ -105,5 +105,46 @@ xre_p4 INP VSS VSS rsil w=2u l=98u b=3
 * two base nodes.
 xcb_p VCP VSS cap_cmim w=45u l=45u
 xcb_n VCN VCP cap_cmim w=45u l=45u
+
+* Dummy ring
+* 36 units around the array, collector and emitter on VSS and base on VDUM,
+* so that each conducts a few tens of nA. Units at zero bias never converge
+* by Newton in the kit's model.
+xqd_01 VSS VDUM VSS VSS npn13G2 Nx=1
+xqd_02 VSS VDUM VSS VSS npn13G2 Nx=1
+xqd_03 VSS VDUM VSS VSS npn13G2 Nx=1
+xqd_04 VSS VDUM VSS VSS npn13G2 Nx=1
+xqd_05 VSS VDUM VSS VSS npn13G2 Nx=1
+xqd_06 VSS VDUM VSS VSS npn13G2 Nx=1
+xqd_07 VSS VDUM VSS VSS npn13G2 Nx=1
+xqd_08 VSS VDUM VSS VSS npn13G2 Nx=1
+xqd_09 VSS VDUM VSS VSS npn13G2 Nx=1
+xqd_10 VSS VDUM VSS VSS npn13G2 Nx=1
+xqd_11 VSS VDUM VSS VSS npn13G2 Nx=1
+xqd_12 VSS VDUM VSS VSS npn13G2 Nx=1
+xqd_13 VSS VDUM VSS VSS npn13G2 Nx=1
+xqd_14 VSS VDUM VSS VSS npn13G2 Nx=1
+xqd_15 VSS VDUM VSS VSS npn13G2 Nx=1
+xqd_16 VSS VDUM VSS VSS npn13G2 Nx=1
+xqd_17 VSS VDUM VSS VSS npn13G2 Nx=1
+xqd_18 VSS VDUM VSS VSS npn13G2 Nx=1
+xqd_19 VSS VDUM VSS VSS npn13G2 Nx=1
+xqd_20 VSS VDUM VSS VSS npn13G2 Nx=1
+xqd_21 VSS VDUM VSS VSS npn13G2 Nx=1
+xqd_22 VSS VDUM VSS VSS npn13G2 Nx=1
+xqd_23 VSS VDUM VSS VSS npn13G2 Nx=1
+xqd_24 VSS VDUM VSS VSS npn13G2 Nx=1
+xqd_25 VSS VDUM VSS VSS npn13G2 Nx=1
+xqd_26 VSS VDUM VSS VSS npn13G2 Nx=1
+xqd_27 VSS VDUM VSS VSS npn13G2 Nx=1
+xqd_28 VSS VDUM VSS VSS npn13G2 Nx=1
+xqd_29 VSS VDUM VSS VSS npn13G2 Nx=1
+xqd_30 VSS VDUM VSS VSS npn13G2 Nx=1
+xqd_31 VSS VDUM VSS VSS npn13G2 Nx=1
+xqd_32 VSS VDUM VSS VSS npn13G2 Nx=1
+xqd_33 VSS VDUM VSS VSS npn13G2 Nx=1
+xqd_34 VSS VDUM VSS VSS npn13G2 Nx=1
+xqd_35 VSS VDUM VSS VSS npn13G2 Nx=1
+xqd_36 VSS VDUM VSS VSS npn13G2 Nx=1
 
 .ends quad

@@ -1,6 +1,6 @@
 * KULTA transimpedance amplifier
 
-.subckt tia XP XN TP TN VXR IBT VDD VSS
+.subckt tia XP XN TP TN VXR IBT VDUM VDD VSS
 
 * Bias reference
 * The channel delay moves about 1.3 ps per percent of IBT's copies, so the
@@ -267,5 +267,13 @@ xmstart VSS sense gate gate sg13_hv_pmos w=4u l=1u ng=1 as=1.52p ad=1.52p ps=8.7
 xmstart_sense startpull sense VSS VSS sg13_hv_nmos w=2u l=1u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u
 xmstart_lift startpull pbias VDD VDD sg13_hv_pmos w=0.8u l=1u ng=1 as=0.304p ad=0.304p ps=2.36u pd=2.36u
 xmstart_pull gate startpull VSS VSS sg13_hv_nmos w=2u l=10u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u
+
+* Row dummies
+* One unit at each end of the stage-1 and stage-2 rows, collector and
+* emitter on VSS and base on VDUM, so that none sits at zero bias.
+xq5d_1 VSS VDUM VSS VSS npn13G2 Nx=1
+xq5d_2 VSS VDUM VSS VSS npn13G2 Nx=1
+xq6d_1 VSS VDUM VSS VSS npn13G2 Nx=1
+xq6d_2 VSS VDUM VSS VSS npn13G2 Nx=1
 
 .ends tia
