@@ -4,7 +4,7 @@ CONFIG := signoff/kulta.toml
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: all logic flow pulse tables trim speed test pytest signoff bench report datasheet clean crossed walk-mismatch delay-split layout draw layout-plot extract walk-model long-record
+.PHONY: all logic flow pulse tables trim speed test pytest signoff bench report datasheet clean crossed walk-mismatch delay-split layout draw layout-plot extract walk-model long-record nodesets
 
 all: pulse
 
@@ -54,6 +54,14 @@ long-record: extract
 	signoff sim $(CONFIG) model --corner tt --out build/long_record/model
 	signoff sim $(CONFIG) ac --corner tt --out build/long_record/ac
 	$(PYTHON) -m kulta.record --model build/long_record/model/spec/model/tt --ac build/long_record/ac/spec/ac/tt --out build/long_record/record
+
+# Write the nodesets of tt, ss_cold and ff_cold from their nominal operating
+# points; rerun after any change to the cells or the extraction
+nodesets: extract
+	for corner in tt ss_cold ff_cold; do \
+	  signoff sim $(CONFIG) nodeset --corner $$corner --out build/nodeset/$$corner && \
+	  $(PYTHON) -m kulta.nodeset build/nodeset/$$corner/spec/nodeset/$$corner/operating_point.ic benches/nodeset/$$corner.inc --corner $$corner || exit 1; \
+	done
 
 # Write the echo shape
 benches/echo.inc: kulta/echo.py

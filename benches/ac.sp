@@ -7,6 +7,11 @@
 iac inn inp dc 0 ac 1
 
 .control
+* Take the ss_cold nodesets below 0 C
+if $temp < 0
+  alterparam nodeset_cold = 1
+  reset
+end
 set filetype=binary
 
 * transimpedance from INP/INN to the TIA output

@@ -7,6 +7,11 @@
 .save v(outp) v(outn) v(xk.tp) v(xk.tn)
 
 .control
+* Take the ss_cold nodesets below 0 C
+if $temp < 0
+  alterparam nodeset_cold = 1
+  reset
+end
 set filetype=binary
 
 * 12 ns holds the crossing and the TIA peak; the step is as in the walk bench.

@@ -7,6 +7,11 @@
 .options savecurrents
 
 .control
+* Take the ss_cold nodesets below 0 C
+if $temp < 0
+  alterparam nodeset_cold = 1
+  reset
+end
 set filetype=binary
 listing e > headroom_listing.txt
 

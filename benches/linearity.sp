@@ -7,6 +7,11 @@
 .save v(xk.tp) v(xk.tn)
 
 .control
+* Take the ss_cold nodesets below 0 C
+if $temp < 0
+  alterparam nodeset_cold = 1
+  reset
+end
 set filetype=binary
 
 * 12 ns holds the TIA peak; the step is held to 25 ps as in the walk bench

@@ -8,6 +8,11 @@
 .save v(xk.xp) v(xk.xn) v(xk.xtia.clampbase) v(xk.xtia.limitgate)
 
 .control
+* Take the ss_cold nodesets below 0 C
+if $temp < 0
+  alterparam nodeset_cold = 1
+  reset
+end
 set filetype=binary
 
 * 12 ns: the output crosses by 10.2 ns at the slowest corner (echo at 1 ns)

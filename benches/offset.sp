@@ -6,6 +6,11 @@
 .include benches/supplies.inc
 
 .control
+* Take the ss_cold nodesets below 0 C
+if $temp < 0
+  alterparam nodeset_cold = 1
+  reset
+end
 op
 let offset_mv = 1e3 * (v(xk.tp) - v(xk.tn))
 let trim_v = v(xk.xtia.trim)

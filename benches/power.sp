@@ -6,6 +6,11 @@
 .include benches/supplies.inc
 
 .control
+* Take the ss_cold nodesets below 0 C
+if $temp < 0
+  alterparam nodeset_cold = 1
+  reset
+end
 * idle transient from the operating point
 tran 20p 20n 0 100p
 meas tran ivdd avg i(vvdd) from=5n to=20n

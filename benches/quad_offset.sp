@@ -6,6 +6,11 @@
 .include benches/supplies.inc
 
 .control
+* Take the ss_cold nodesets below 0 C
+if $temp < 0
+  alterparam nodeset_cold = 1
+  reset
+end
 set filetype=binary
 
 * The step is held to 25 ps as in the walk bench

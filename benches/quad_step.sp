@@ -7,6 +7,11 @@
 .save v(xk.tp) v(xk.tn)
 
 .control
+* Take the ss_cold nodesets below 0 C
+if $temp < 0
+  alterparam nodeset_cold = 1
+  reset
+end
 set num_threads=1
 
 * gain 1 at 5 uA

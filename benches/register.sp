@@ -4,6 +4,7 @@
 .include benches/trim.inc
 .include benches/supplies.inc
 .include benches/echo.inc
+.include benches/nodeset.inc
 .save v(outp) v(outn) v(xk.tp) v(xk.tn) v(busy)
 .save v(gain1) v(gain0) v(walk2) v(walk1) v(walk0)
 
@@ -72,6 +73,11 @@ vgrid grid 0 pulse(0 1 {echo_start-5n} 100p 100p 100p 400p 63)
 rgrid grid 0 1k
 
 .control
+* Take the ss_cold nodesets below 0 C
+if $temp < 0
+  alterparam nodeset_cold = 1
+  reset
+end
 set filetype=binary
 
 * Build the register from its source

@@ -14,6 +14,11 @@
 .option trtol=1
 
 .control
+* Take the ss_cold nodesets below 0 C
+if $temp < 0
+  alterparam nodeset_cold = 1
+  reset
+end
 set filetype=binary
 
 * Take each settled output from the first point of a step transient, which is

@@ -10,6 +10,11 @@ itail 0 xk.xpost.tail2 dc 0 ac 1
 .save v(xk.xpost.tail2)
 
 .control
+* Take the ss_cold nodesets below 0 C
+if $temp < 0
+  alterparam nodeset_cold = 1
+  reset
+end
 set filetype=binary
 op
 ac dec 40 1meg 100g

@@ -11,6 +11,11 @@ iac inn inp dc 0 ac 1
 .save v(xk.tp) v(xk.tn)
 
 .control
+* Take the ss_cold nodesets below 0 C
+if $temp < 0
+  alterparam nodeset_cold = 1
+  reset
+end
 set num_threads=1
 
 * transimpedance at 10 MHz and its -3 dB point above

@@ -7,6 +7,11 @@
 .save v(outp) v(outn)
 
 .control
+* Take the ss_cold nodesets below 0 C
+if $temp < 0
+  alterparam nodeset_cold = 1
+  reset
+end
 set filetype=binary
 
 * Stop at the first point past the output's rising crossing, because the delay

@@ -79,6 +79,8 @@ def characterisation_deck(header, netlist):
     lines = [channel_deck("KULTA model characterisation", header, netlist)]
     lines.append(".save " + vectors)
     lines += [".control", "set filetype=binary"]
+    # Take the ss_cold nodesets below 0 C; every echo below resets
+    lines += ["if $temp < 0", "alterparam nodeset_cold = 1", "end"]
     for code, peak in CHARACTERISATION:
         gain1, gain0 = PINS[code]
         # Stop at the first point past the output's rising crossing, as the walk bench does

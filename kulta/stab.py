@@ -154,6 +154,8 @@ def deck(header, netlist, probes, loop):
             lines.append(f"it_{figure}_{number} 0 {load} dc 0 ac 0")
     lines.append(".control")
     lines.append("set filetype=binary")
+    # Take the ss_cold nodesets below 0 C; each run below resets
+    lines += ["if $temp < 0", "alterparam nodeset_cold = 1", "end"]
     items = probes[loop]
     for mode, source in (("v", "vt"), ("i", "it")):
         # A reset before each run: after a ramped operating point the next
