@@ -381,7 +381,7 @@ TRACK_ORDER = ["VDD", "coll1p", "coll2p", "load1p", "TP", "XN", "XP", "TN", "loa
 # Extra space ahead of a track, to cut the coupling between the X and T nets
 TRACK_GAPS = {"XN": 2.0, "XP": 1.5, "TN": 2.0}
 POWER_TRACKS = ("VDD", "VSS")
-PORTS = ("XP", "XN", "TP", "TN", "VXR", "IBT", "VDD", "VSS")
+PORTS = ("XP", "XN", "TP", "TN", "VXR", "IBT", "VDUM", "VDD", "VSS")
 
 
 class Module:
@@ -498,7 +498,7 @@ def resistor_module(layout, name, width, length, ends, stripes=None):
 
 def hbt_module(layout, name, units):
     """npn13G2 units side by side, each with collector, base and emitter pins,
-    over a substrate tap."""
+    over a substrate tap. A unit of None is a dummy with its base on VDUM."""
     module = Module(layout, name)
     draw = module.draw
     module.bottom = -6.0
@@ -506,18 +506,27 @@ def hbt_module(layout, name, units):
         x = index * PITCH_X
         draw.place("npn13G2", {"Nx": 1}, x, 0)
 
-        # Short a dummy's terminals down to the substrate tap
+        collector, base, emitter = nets or ("VSS", "VDUM", "VSS")
+
+        # Take the base out on the outer side of a dummy in the first
+        # column, so that the two ends of the row mirror each other
+        side = -1 if nets is None and index == 0 else 1
+        x_collector, x_base = x - side * 1.6, x + side * 1.6
+        draw.box("Metal1", x - side * 1.85, 1.01, x - side * 0.9, 1.25)
+        module.via1(x_collector, 1.13)
+        draw.box("Metal1", x + side * 0.9, -1.26, x + side * 1.85, -1.02)
+        module.via1(x_base, -1.14)
+        module.pin(base, x_base, -1.14)
+
+        # Drop a dummy's collector and emitter onto the substrate tap
         if nets is None:
-            draw.box("Metal1", x - 0.3, -4.5, x + 0.3, 1.25)
+            draw.box("Metal2", x_collector - STUB / 2, -4.7, x_collector + STUB / 2, 1.33)
+            module.via1(x_collector, -4.5)
+            draw.box("Metal2", x - STUB / 2, -4.7, x + STUB / 2, -0.4)
+            module.via1(x, -4.5)
             continue
 
-        collector, base, emitter = nets
-        draw.box("Metal1", x - 1.85, 1.01, x - 0.9, 1.25)
-        module.via1(x - 1.6, 1.13)
-        module.pin(collector, x - 1.6, 1.13)
-        draw.box("Metal1", x + 0.9, -1.26, x + 1.85, -1.02)
-        module.via1(x + 1.6, -1.14)
-        module.pin(base, x + 1.6, -1.14)
+        module.pin(collector, x_collector, 1.13)
         module.pin(emitter, x, -0.6)
     right = (len(units) - 1) * PITCH_X + 3.35
     draw.place("ptap1", {"w": f"{right + 2.0 + 3.35:.2f}u", "l": "1u"}, -3.35, -5.0)
