@@ -58,6 +58,16 @@ STRIPES, STRIPE_PITCH, STRIPE_WIDTH, STRIPE_LENGTH = 4, 2.7, 2.0, 98.0
 CAP_SIDE = 45.0
 RING_GAP, RING_WIDTH = 1.5, 1.0
 
+# VDUM rail on Metal2 in the dummy ring, in unit coordinates: through the
+# base pads in the top and bottom rows, outside the base in the side columns.
+# The dummies carry none of the live Metal2, so the rail meets no matched
+# route. The top row's rail lies 1.5 um from the last collector track.
+RAIL_ROW = (-1.5, -1.04)
+RAIL_COLUMN = (1.6, 2.2)
+# VDUM leaves on the left under a base track of row 5, an AC ground, so it
+# crosses no collector track, X bar or emitter resistor feed.
+PIN_ROW, PIN_OUTSET = 5, 2.0
+
 
 class Drawing:
     def __init__(self, layout, cell):
@@ -135,7 +145,7 @@ def quad_array(draw):
     trunk_left = trunk_x("left", LEFT_TRUNKS[0]) - TRUNK_WIDTH / 2
     trunk_right = trunk_x("right", RIGHT_TRUNKS[0]) + TRUNK_WIDTH / 2
 
-    # Place the units, wire the live ones and short the dummies
+    # Place the units, wire the live ones and tie off the dummies
     for row in range(LIVE_ROWS + 2):
         for column in range(LIVE_COLUMNS + 2):
             x, y = unit_origin(row, column)
@@ -144,7 +154,7 @@ def quad_array(draw):
             if live:
                 unit_routes(draw, row, column, x, y)
             else:
-                dummy_short(draw, row, column, x, y)
+                dummy_unit(draw, row, column, x, y)
 
     # Draw the row tracks from trunk to trunk. The top dummy row gets base
     # tracks too, without stubs, so that the last collector tracks are
@@ -202,18 +212,61 @@ def unit_routes(draw, row, column, x, y):
     draw.vias(2, x, y + (low + high) / 2)
 
 
-def dummy_short(draw, row, column, x, y):
-    """Join collector, base and emitter and run Metal1 out to the substrate ring."""
-    draw.box("Metal1", x - 0.3, y - 1.26, x + 0.3, y + 1.25)
+def dummy_unit(draw, row, column, x, y):
+    """Collector and emitter out to the substrate ring on Metal1, base onto the VDUM rail."""
     reach = RING_GAP + 0.5
+
+    # Join collector and emitter
+    draw.box("Metal1", x - 0.3, y - 0.2, x + 0.3, y + 1.25)
+
+    # Run Metal1 out to the ring. The bottom row joins its neighbours at the
+    # emitter's height, because the base and its rail lie below.
     if row == 0:
-        draw.box("Metal1", x - 0.3, y - 1.26, x + 0.3, y + UNIT_BOTTOM - reach)
+        left = x + UNIT_LEFT - (reach if column == 0 else 0.0)
+        right = x - UNIT_LEFT + (reach if column == LIVE_COLUMNS + 1 else 0.0)
+        draw.box("Metal1", left, y - 0.2, right, y + 0.2)
     elif row == LIVE_ROWS + 1:
         draw.box("Metal1", x - 0.3, y + 1.25, x + 0.3, y + UNIT_BOTTOM + PITCH_Y + reach)
     elif column == 0:
         draw.box("Metal1", x + UNIT_LEFT - reach, y - 0.2, x, y + 0.2)
     else:
         draw.box("Metal1", x, y - 0.2, x - UNIT_LEFT + reach, y + 0.2)
+
+    # Take the base to the rail. Keep every base pad 1 um wide or more, so the
+    # route check does not read it as a live unit's stub.
+    draw.vias(1, x, y - 1.14)
+    low, high = RAIL_ROW
+    if row == 0 or row == LIVE_ROWS + 1:
+        draw.box("Metal2", x - 0.6, y + low, x + 0.6, y + high)
+    elif column == 0:
+        draw.box("Metal2", x - RAIL_COLUMN[1], y + low, x + 0.6, y + high)
+    else:
+        draw.box("Metal2", x - 0.6, y + low, x + RAIL_COLUMN[1], y + high)
+
+
+def dummy_rail(draw):
+    """VDUM around the array on Metal2, out to a Metal3 pin beside the ring."""
+    first_x, first_y = unit_origin(0, 0)
+    last_x, last_y = unit_origin(LIVE_ROWS + 1, LIVE_COLUMNS + 1)
+    left, right = first_x - RAIL_COLUMN[1], last_x + RAIL_COLUMN[1]
+    bottom, top = first_y + RAIL_ROW[0], last_y + RAIL_ROW[1]
+
+    # Draw the rows and the columns of the rail
+    for y in (first_y, last_y):
+        draw.box("Metal2", left, y + RAIL_ROW[0], right, y + RAIL_ROW[1])
+    draw.box("Metal2", left, bottom, first_x - RAIL_COLUMN[0], top)
+    draw.box("Metal2", last_x + RAIL_COLUMN[0], bottom, right, top)
+
+    # Run out over the ring to the pin
+    ring_left, _, _, _ = ring_box()
+    _, row_y = unit_origin(PIN_ROW, 0)
+    low, high = row_tracks(PIN_ROW)["base"]["VCN"]
+    middle = row_y + (low + high) / 2
+    pin_x = ring_left - PIN_OUTSET
+    draw.box("Metal2", pin_x - 0.5, middle - 0.2, left, middle + 0.2)
+    draw.vias(2, pin_x, middle)
+    draw.box("Metal3", pin_x - 0.5, middle - 0.5, pin_x + 0.5, middle + 0.5)
+    draw.label("Metal3", "VDUM", pin_x, middle)
 
 
 def bar_y(net):
@@ -355,6 +408,7 @@ def quad(layout):
     print("quad: unit array")
     quad_array(draw)
     bars(draw)
+    dummy_rail(draw)
     print("quad: substrate ring")
     substrate_ring(draw)
     print("quad: emitter resistors")
