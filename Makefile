@@ -55,13 +55,12 @@ long-record: extract
 	signoff sim $(CONFIG) ac --corner tt --out build/long_record/ac
 	$(PYTHON) -m kulta.record --model build/long_record/model/spec/model/tt --ac build/long_record/ac/spec/ac/tt --out build/long_record/record
 
-# Write each corner's nodesets from its nominal operating point; rerun after
-# any change to the cells or the extraction
+# Write the nodesets of tt, ss_cold and ff_cold from their nominal operating
+# points; rerun after any change to the cells or the extraction
 nodesets: extract
-	for corner in tt ss_hot ss_cold ff_cold; do \
-	  thermal=; if [ $$corner = ss_hot ]; then thermal=--thermal; fi; \
+	for corner in tt ss_cold ff_cold; do \
 	  signoff sim $(CONFIG) nodeset --corner $$corner --out build/nodeset/$$corner && \
-	  $(PYTHON) -m kulta.nodeset build/nodeset/$$corner/spec/nodeset/$$corner/operating_point.ic benches/nodeset/$$corner.inc --corner $$corner $$thermal || exit 1; \
+	  $(PYTHON) -m kulta.nodeset build/nodeset/$$corner/spec/nodeset/$$corner/operating_point.ic benches/nodeset/$$corner.inc --corner $$corner || exit 1; \
 	done
 
 # Write the echo shape

@@ -1,9 +1,10 @@
 * Operating-point start
 * Newton from the nominal operating point of the same corner converges in
 * some 20 iterations, where gmin stepping from zero takes about 1400. The
-* supply tells tt and ff_cold apart; ss_cold and ss_hot differ in
-* nodeset_cold, which each deck sets from the temperature. The ss_hot set
-* also holds the thermal node of every unit that heats.
+* supply tells tt and ff_cold apart; ss_cold needs nodeset_cold, which each
+* deck sets from the temperature. ss_hot has no set: there Newton converges
+* only with every HBT's thermal node held too, which costs as much as gmin
+* stepping.
 .param nodeset_cold=0
 .if (vdd == 2.5)
 .include benches/nodeset/tt.inc
@@ -11,6 +12,4 @@
 .include benches/nodeset/ff_cold.inc
 .elseif (vdd == 2.25 && nodeset_cold == 1)
 .include benches/nodeset/ss_cold.inc
-.elseif (vdd == 2.25)
-.include benches/nodeset/ss_hot.inc
 .endif

@@ -3,12 +3,9 @@
 ngspice's wrnodev writes every node of the channel as an .ic line. This keeps
 the circuit nodes whose names survive a new extraction (no piece of an
 extracted net, no anonymous extracted net) and leaves out each HBT's
-substrate node and its thermal node, then writes them as .nodeset lines.
-With --thermal it keeps the thermal node of every unit that heats: at 85 C
-Newton from the kit's initial junction voltages drives a self-heating HBT's
-temperature to NaN unless that node is held.
+substrate and thermal nodes, then writes them as .nodeset lines.
 
-    python3 -m kulta.nodeset OPERATING_POINT.ic OUT.inc --corner tt [--thermal]
+    python3 -m kulta.nodeset OPERATING_POINT.ic OUT.inc --corner tt
 """
 import argparse
 import pathlib
@@ -17,16 +14,14 @@ import re
 LINE = re.compile(r"^\.ic\s+v\(([^)\s]+)\)\s*=\s*(\S+)\s*$")
 
 
-def stable(node, value, thermal=False):
+def stable(node):
     leaf = node.rsplit(".", 1)[-1]
-    if "__" in node or leaf.startswith("net_") or leaf == "s1":
+    if "__" in node or leaf.startswith("net_"):
         return False
-    if leaf == "t":
-        return thermal and value != 0.0
-    return True
+    return leaf not in ("s1", "t")
 
 
-def nodesets(lines, thermal=False):
+def nodesets(lines):
     """(node, volts) of every stable node; an .ic line that does not parse is an error."""
     kept = []
     seen = 0
@@ -39,7 +34,7 @@ def nodesets(lines, thermal=False):
             raise ValueError(f"line {number}: not an .ic line: {text!r}")
         seen += 1
         node, value = match.group(1), float(match.group(2))
-        if stable(node, value, thermal):
+        if stable(node):
             kept.append((node, value))
     if not kept:
         raise ValueError(f"no stable node among {seen} .ic lines")
@@ -57,9 +52,8 @@ def main():
     parser.add_argument("operating_point")
     parser.add_argument("out")
     parser.add_argument("--corner", required=True)
-    parser.add_argument("--thermal", action="store_true", help="keep the thermal nodes of the units that heat")
     args = parser.parse_args()
-    kept = nodesets(pathlib.Path(args.operating_point).read_text().splitlines(), args.thermal)
+    kept = nodesets(pathlib.Path(args.operating_point).read_text().splitlines())
     write(kept, args.corner, args.out)
     print(f"{args.corner}: {len(kept)} nodesets written to {args.out}")
 

@@ -30,9 +30,3 @@ def test_garbled_line_fails():
 def test_nothing_stable_fails():
     with pytest.raises(ValueError):
         nodeset.nodesets([".ic v(xk.xq.t) = 0"])
-
-
-def test_thermal_keeps_heated_units_only():
-    lines = [".ic v(xk.xtia.xq5p_1.t) = 0.43", ".ic v(xk.xarm.xq1p01.t) = 0", ".ic v(xk.xp) = 1.4"]
-    assert dict(nodeset.nodesets(lines)) == {"xk.xp": 1.4}
-    assert dict(nodeset.nodesets(lines, thermal=True)) == {"xk.xtia.xq5p_1.t": 0.43, "xk.xp": 1.4}
