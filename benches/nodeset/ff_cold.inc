@@ -17,12 +17,12 @@
 .nodeset v(xk.ibp)=0.82357
 .nodeset v(xk.ibd)=0.82357
 .nodeset v(xk.iba)=0.82357
-.nodeset v(xk.ith)=1.85243
+.nodeset v(xk.ith)=1.85183
 .nodeset v(xk.xbias.walk_drain0)=1.87371e-10
 .nodeset v(xk.iwalk)=2.11202
-.nodeset v(xk.xbias.walk0_high)=3.55643e-11
+.nodeset v(xk.xbias.walk0_high)=3.55642e-11
 .nodeset v(xk.xbias.walk_drain1)=9.36855e-11
-.nodeset v(xk.xbias.walk1_high)=3.55643e-11
+.nodeset v(xk.xbias.walk1_high)=3.55642e-11
 .nodeset v(xk.xbias.walk_drain2)=1.72982
 .nodeset v(xk.xbias.walk2_high)=2.75
 .nodeset v(xk.vxr)=1.44452
@@ -32,7 +32,7 @@
 .nodeset v(xk.xbias.xrvxr_top.dt)=0
 .nodeset v(xk.xbias.xrvxr_bottom.dt)=0
 .nodeset v(xk.xbias.top)=1.25784
-.nodeset v(xk.xbias.servo_gate)=0.486361
+.nodeset v(xk.xbias.servo_gate)=0.486327
 .nodeset v(xk.xbias.bottom)=1.06028
 .nodeset v(xk.xbias.tap16)=1.25534
 .nodeset v(xk.xbias.xrladder_a.dt)=0
@@ -54,12 +54,12 @@
 .nodeset v(gain1)=0
 .nodeset v(dvdd)=1.32
 .nodeset v(xk.xbias.gain1_low)=2.75
-.nodeset v(xk.xbias.gain1_high)=3.55643e-11
+.nodeset v(xk.xbias.gain1_high)=3.55641e-11
 .nodeset v(xk.xbias.xshift_gain0.inb)=1.32
 .nodeset v(gain0)=0
 .nodeset v(xk.xbias.gain0_low)=2.75
 .nodeset v(xk.xbias.gain0_high)=3.55642e-11
-.nodeset v(xk.xbias.xshift_walk2.inb)=4.97302e-12
+.nodeset v(xk.xbias.xshift_walk2.inb)=4.97303e-12
 .nodeset v(walk2)=1.32
 .nodeset v(xk.xbias.walk2_low)=3.55642e-11
 .nodeset v(xk.xbias.xshift_walk1.inb)=1.32
@@ -106,145 +106,165 @@
 .nodeset v(xk.xbias.xrreference15.dt)=0
 .nodeset v(xk.xbias.servo_tail)=1.24975
 .nodeset v(xk.xbias.servo_mirror)=1.09657
-.nodeset v(xk.xbias.servo_out)=0.486361
-.nodeset v(xk.xbias.xccomp.1)=0.486361
+.nodeset v(xk.xbias.servo_out)=0.486327
+.nodeset v(xk.xbias.xccomp.1)=0.486327
 .nodeset v(xk.xbias.xrgate.dt)=0
-.nodeset v(xk.xp)=1.44484
-.nodeset v(inp)=0.408356
-.nodeset v(xk.xn)=1.44483
-.nodeset v(inn)=0.408356
-.nodeset v(xk.xquad.xre_p1.dt)=0
-.nodeset v(xk.xquad.xre_n1.dt)=0
-.nodeset v(xk.xquad.xre_n2.dt)=0
-.nodeset v(xk.xquad.xre_p2.dt)=0
-.nodeset v(xk.xquad.xre_p3.dt)=0
-.nodeset v(xk.xquad.xre_n3.dt)=0
-.nodeset v(xk.xquad.xre_n4.dt)=0
-.nodeset v(xk.xquad.xre_p4.dt)=0
-.nodeset v(xk.xquad.xcb_p.1)=1.25775
-.nodeset v(xk.xquad.xcb_n.1)=1.06028
+.nodeset v(xk.xquad.x0.dt)=0
+.nodeset v(xk.xquad.x1.dt)=0
+.nodeset v(xk.xquad.x2.dt)=0
+.nodeset v(xk.xquad.x3.dt)=0
+.nodeset v(xk.xquad.x4.dt)=0
+.nodeset v(xk.xquad.x5.dt)=0
+.nodeset v(xk.xquad.x6.dt)=0
+.nodeset v(xk.xquad.x7.dt)=0
+.nodeset v(xk.xquad.x8.dt)=0
+.nodeset v(xk.xquad.x9.dt)=0
+.nodeset v(xk.xquad.x10.dt)=0
+.nodeset v(xk.xquad.x11.dt)=0
+.nodeset v(xk.xquad.x12.dt)=0
+.nodeset v(xk.xquad.x13.dt)=0
+.nodeset v(xk.xquad.x14.dt)=0
+.nodeset v(xk.xquad.x15.dt)=0
+.nodeset v(xk.xquad.x16.dt)=0
+.nodeset v(xk.xquad.x17.dt)=0
+.nodeset v(xk.xquad.x18.dt)=0
+.nodeset v(xk.xquad.x19.dt)=0
+.nodeset v(xk.xquad.x20.dt)=0
+.nodeset v(xk.xquad.x21.dt)=0
+.nodeset v(xk.xquad.x22.dt)=0
+.nodeset v(xk.xquad.x23.dt)=0
+.nodeset v(xk.xquad.x24.dt)=0
+.nodeset v(xk.xquad.x25.dt)=0
+.nodeset v(xk.xquad.x26.dt)=0
+.nodeset v(xk.xquad.x27.dt)=0
+.nodeset v(xk.xquad.x28.dt)=0
+.nodeset v(xk.xquad.x29.dt)=0
+.nodeset v(xk.xquad.x30.1)=1.06028
+.nodeset v(xk.xquad.x31.1)=1.25775
+.nodeset v(xk.xquad.x32.dt)=0
+.nodeset v(xk.xquad.x33.dt)=0
+.nodeset v(xk.xn)=1.44488
+.nodeset v(inp)=0.408772
+.nodeset v(xk.xp)=1.44489
 .nodeset v(xk.vdum)=0.815265
+.nodeset v(inn)=0.408802
+.nodeset v(xk.xtia.otaout)=1.02892
+.nodeset v(xk.xtia.x0.1)=1.02892
+.nodeset v(xk.xtia.millermid)=1.47605
 .nodeset v(xk.xtia.pbias)=1.83088
-.nodeset v(xk.xtia.coll1p)=1.60665
-.nodeset v(xk.xtia.tail1)=0.604984
-.nodeset v(xk.xtia.coll1n)=1.60672
-.nodeset v(xk.xtia.load1p)=1.9093
-.nodeset v(xk.xtia.load1n)=1.90958
-.nodeset v(xk.xtia.xr1p.dt)=0
-.nodeset v(xk.xtia.xr1n.dt)=0
-.nodeset v(xk.xtia.coll2p)=1.60245
+.nodeset v(xk.xtia.trimtail)=2.34451
+.nodeset v(xk.xtia.tail1)=0.605037
+.nodeset v(xk.xtia.trim)=1.47605
+.nodeset v(xk.tn)=1.87728
+.nodeset v(xk.xtia.x4.dt)=0
 .nodeset v(xk.xtia.tail2)=1.03535
-.nodeset v(xk.xtia.coll2n)=1.60118
-.nodeset v(xk.tp)=1.87799
-.nodeset v(xk.tn)=1.87785
-.nodeset v(xk.xtia.xr2p.dt)=0
-.nodeset v(xk.xtia.xr2n.dt)=0
-.nodeset v(xk.xtia.xccp.1)=1.9093
-.nodeset v(xk.xtia.xccn.1)=1.90958
-.nodeset v(xk.xtia.xrfp.dt)=0
-.nodeset v(xk.xtia.xrfn.dt)=0
-.nodeset v(xk.xtia.xcfp_1.1)=1.44483
-.nodeset v(xk.xtia.xcfp_2.1)=1.44483
-.nodeset v(xk.xtia.xcfn_1.1)=1.44484
-.nodeset v(xk.xtia.xcfn_2.1)=1.44484
-.nodeset v(xk.xtia.sourcep)=2.39192
-.nodeset v(xk.xtia.xrsp.dt)=0
-.nodeset v(xk.xtia.sourcen)=2.39192
-.nodeset v(xk.xtia.xrsn.dt)=0
-.nodeset v(xk.xtia.gate)=1.5167
-.nodeset v(xk.xtia.trimtail)=2.34051
-.nodeset v(xk.xtia.trimsp)=2.25501
-.nodeset v(xk.xtia.xrtp.dt)=0
-.nodeset v(xk.xtia.trimsn)=2.25502
-.nodeset v(xk.xtia.xrtn.dt)=0
-.nodeset v(xk.xtia.trimgate)=1.47266
-.nodeset v(xk.xtia.trimfilter)=1.47267
-.nodeset v(xk.xtia.trimref)=1.47267
-.nodeset v(xk.xtia.replica)=2.29825
-.nodeset v(xk.xtia.xrtr.dt)=0
-.nodeset v(xk.xtia.xrtf.dt)=0
-.nodeset v(xk.xtia.xctf.1)=1.47267
-.nodeset v(xk.xtia.sensep1)=1.50239
-.nodeset v(xk.xtia.xrsense_p1.dt)=0
-.nodeset v(xk.xtia.sensep2)=1.12679
-.nodeset v(xk.xtia.xrsense_p2.dt)=0
-.nodeset v(xk.xtia.offsensep)=0.751193
-.nodeset v(xk.xtia.xrsense_p3.dt)=0
-.nodeset v(xk.xtia.sensep4)=0.375596
-.nodeset v(xk.xtia.xrsense_p4.dt)=0
-.nodeset v(xk.xtia.xrsense_p5.dt)=0
-.nodeset v(xk.xtia.sensen1)=1.50228
-.nodeset v(xk.xtia.xrsense_n1.dt)=0
-.nodeset v(xk.xtia.sensen2)=1.12671
-.nodeset v(xk.xtia.xrsense_n2.dt)=0
-.nodeset v(xk.xtia.offsensen)=0.75114
-.nodeset v(xk.xtia.xrsense_n3.dt)=0
-.nodeset v(xk.xtia.sensen4)=0.37557
-.nodeset v(xk.xtia.xrsense_n4.dt)=0
-.nodeset v(xk.xtia.xrsense_n5.dt)=0
-.nodeset v(xk.xtia.xcsense_p.1)=0.751193
-.nodeset v(xk.xtia.xcsense_n.1)=0.75114
-.nodeset v(xk.xtia.otatail)=2.17006
-.nodeset v(xk.xtia.otasourcep)=1.55517
-.nodeset v(xk.xtia.xrodeg_p.dt)=0
-.nodeset v(xk.xtia.otasourcen)=1.55513
-.nodeset v(xk.xtia.xrodeg_n.dt)=0
-.nodeset v(xk.xtia.otaout)=1.02894
-.nodeset v(xk.xtia.otadiode)=1.06575
-.nodeset v(xk.xtia.mirrord)=0.307904
-.nodeset v(xk.xtia.mirroro)=0.307886
-.nodeset v(xk.xtia.xrol_d.dt)=0
-.nodeset v(xk.xtia.xrol_o.dt)=0
-.nodeset v(xk.xtia.trim)=1.47266
-.nodeset v(xk.xtia.xcint_1.1)=1.02894
-.nodeset v(xk.xtia.millermid)=1.47266
-.nodeset v(xk.xtia.xcint_2.1)=1.02894
-.nodeset v(xk.xtia.xcint_3.1)=1.02894
-.nodeset v(xk.xtia.xcint_4.1)=1.02894
-.nodeset v(xk.xtia.xcint_5.1)=1.02894
-.nodeset v(xk.xtia.xcint_6.1)=1.02894
-.nodeset v(xk.xtia.xcint_7.1)=1.02894
-.nodeset v(xk.xtia.xcint_8.1)=1.02894
-.nodeset v(xk.xtia.xcint_9.1)=1.02894
-.nodeset v(xk.xtia.xcint_10.1)=1.02894
-.nodeset v(xk.xtia.xcint_11.1)=1.02894
-.nodeset v(xk.xtia.xcint_12.1)=1.02894
-.nodeset v(xk.xtia.xcint_13.1)=1.02894
-.nodeset v(xk.xtia.xcint_14.1)=1.02894
-.nodeset v(xk.xtia.xcint_15.1)=1.02894
-.nodeset v(xk.xtia.xcint_16.1)=1.02894
-.nodeset v(xk.xtia.xcint_17.1)=1.02894
-.nodeset v(xk.xtia.xcint_18.1)=1.02894
-.nodeset v(xk.xtia.xrz.dt)=0
-.nodeset v(xk.xtia.trimlow)=1.47266
-.nodeset v(xk.xtia.xrtl.dt)=0
-.nodeset v(xk.xtia.xctl.1)=1.47266
-.nodeset v(xk.xtia.xrtg.dt)=0
-.nodeset v(xk.xtia.sense)=1.44483
-.nodeset v(xk.xtia.xrcp.dt)=0
-.nodeset v(xk.xtia.xrcn.dt)=0
-.nodeset v(xk.xtia.sensegate)=1.44483
-.nodeset v(xk.xtia.xrcg.dt)=0
-.nodeset v(xk.xtia.cmfbdiode)=1.44809
-.nodeset v(xk.xtia.cms1)=0.579437
-.nodeset v(xk.xtia.cms2)=0.579358
-.nodeset v(xk.xtia.xrdm.dt)=0
-.nodeset v(xk.xtia.xcg_1.1)=1.5167
-.nodeset v(xk.xtia.xcg_2.1)=1.5167
-.nodeset v(xk.xtia.xcg_3.1)=1.5167
-.nodeset v(xk.xtia.xcg_4.1)=1.5167
-.nodeset v(xk.xtia.clampbase)=2.06882
-.nodeset v(xk.xtia.clampref)=1.28491
-.nodeset v(xk.xtia.xrdp.dt)=0
-.nodeset v(xk.xtia.xrdn.dt)=0
-.nodeset v(xk.xtia.xccl.1)=2.06882
-.nodeset v(xk.xtia.limitref)=0.314845
-.nodeset v(xk.xtia.limitgate)=0.678308
-.nodeset v(xk.xtia.xrlimit.dt)=0
-.nodeset v(xk.xtia.startpull)=0.00367286
-.nodeset v(xk.xdisc.xccp.1)=1.87799
+.nodeset v(xk.xtia.load1n)=1.90958
+.nodeset v(xk.xtia.coll1n)=1.60672
+.nodeset v(xk.xtia.sourcep)=2.40045
+.nodeset v(xk.xtia.gate)=1.52875
+.nodeset v(xk.xtia.trimsn)=2.25934
+.nodeset v(xk.xtia.trimfilter)=1.47741
+.nodeset v(xk.xtia.cms2)=0.579387
+.nodeset v(xk.xtia.limitgate)=0.676877
+.nodeset v(xk.xtia.x12.1)=1.44488
+.nodeset v(xk.tp)=1.87739
+.nodeset v(xk.xtia.x13.1)=1.02892
+.nodeset v(xk.xtia.x14.1)=1.02892
+.nodeset v(xk.xtia.otadiode)=1.05984
+.nodeset v(xk.xtia.mirrord)=0.304284
+.nodeset v(xk.xtia.coll2n)=1.60112
+.nodeset v(xk.xtia.offsensep)=0.750953
+.nodeset v(xk.xtia.otasourcep)=1.5553
+.nodeset v(xk.xtia.x24.dt)=0
+.nodeset v(xk.xtia.limitref)=0.314847
+.nodeset v(xk.xtia.x25.dt)=0
+.nodeset v(xk.xtia.x26.1)=1.47741
+.nodeset v(xk.xtia.x29.1)=1.02892
+.nodeset v(xk.xtia.x32.dt)=0
+.nodeset v(xk.xtia.trimsp)=2.25873
+.nodeset v(xk.xtia.trimgate)=1.47605
+.nodeset v(xk.xtia.sourcen)=2.40045
+.nodeset v(xk.xtia.coll2p)=1.60238
+.nodeset v(xk.xtia.mirroro)=0.304269
+.nodeset v(xk.xtia.startpull)=0.00367262
+.nodeset v(xk.xtia.sense)=1.44488
+.nodeset v(xk.xtia.otatail)=2.16178
+.nodeset v(xk.xtia.otasourcen)=1.55527
+.nodeset v(xk.xtia.x66.dt)=0
+.nodeset v(xk.xtia.x67.dt)=0
+.nodeset v(xk.xtia.cmfbdiode)=1.44808
+.nodeset v(xk.xtia.sensegate)=1.44488
+.nodeset v(xk.xtia.cms1)=0.579479
+.nodeset v(xk.xtia.x80.1)=1.44489
+.nodeset v(xk.xtia.x84.1)=1.02892
+.nodeset v(xk.xtia.x85.1)=1.02892
+.nodeset v(xk.xtia.trimlow)=1.47605
+.nodeset v(xk.xtia.x88.dt)=0
+.nodeset v(xk.xtia.load1p)=1.9093
+.nodeset v(xk.xtia.x90.dt)=0
+.nodeset v(xk.xtia.x97.1)=1.02892
+.nodeset v(xk.xtia.x98.1)=1.9093
+.nodeset v(xk.xtia.x104.dt)=0
+.nodeset v(xk.xtia.offsensen)=0.750911
+.nodeset v(xk.xtia.x114.dt)=0
+.nodeset v(xk.xtia.x125.dt)=0
+.nodeset v(xk.xtia.x129.dt)=0
+.nodeset v(xk.xtia.x137.dt)=0
+.nodeset v(xk.xtia.x141.dt)=0
+.nodeset v(xk.xtia.clampbase)=2.06978
+.nodeset v(xk.xtia.x143.1)=2.06978
+.nodeset v(xk.xtia.x161.dt)=0
+.nodeset v(xk.xtia.x163.1)=1.02892
+.nodeset v(xk.xtia.x164.1)=1.02892
+.nodeset v(xk.xtia.clampref)=1.28587
+.nodeset v(xk.xtia.x173.dt)=0
+.nodeset v(xk.xtia.coll1p)=1.60665
+.nodeset v(xk.xtia.x177.1)=1.47605
+.nodeset v(xk.xtia.x178.dt)=0
+.nodeset v(xk.xtia.x179.dt)=0
+.nodeset v(xk.xtia.x180.1)=1.02892
+.nodeset v(xk.xtia.x186.1)=1.02892
+.nodeset v(xk.xtia.x195.1)=1.02892
+.nodeset v(xk.xtia.x198.1)=1.52875
+.nodeset v(xk.xtia.x207.dt)=0
+.nodeset v(xk.xtia.x218.1)=1.02892
+.nodeset v(xk.xtia.x220.dt)=0
+.nodeset v(xk.xtia.x236.dt)=0
+.nodeset v(xk.xtia.x238.dt)=0
+.nodeset v(xk.xtia.replica)=2.30303
+.nodeset v(xk.xtia.x244.dt)=0
+.nodeset v(xk.xtia.x247.1)=1.52875
+.nodeset v(xk.xtia.x249.1)=1.02892
+.nodeset v(xk.xtia.x253.1)=1.44488
+.nodeset v(xk.xtia.x254.dt)=0
+.nodeset v(xk.xtia.x264.1)=1.02892
+.nodeset v(xk.xtia.x265.dt)=0
+.nodeset v(xk.xtia.x272.1)=1.90958
+.nodeset v(xk.xtia.x278.1)=1.52875
+.nodeset v(xk.xtia.x279.dt)=0
+.nodeset v(xk.xtia.x281.dt)=0
+.nodeset v(xk.xtia.x282.dt)=0
+.nodeset v(xk.xtia.x284.dt)=0
+.nodeset v(xk.xtia.x292.1)=1.02892
+.nodeset v(xk.xtia.x298.dt)=0
+.nodeset v(xk.xtia.x306.1)=0.750953
+.nodeset v(xk.xtia.x310.dt)=0
+.nodeset v(xk.xtia.x317.dt)=0
+.nodeset v(xk.xtia.x318.1)=1.44489
+.nodeset v(xk.xtia.trimref)=1.47742
+.nodeset v(xk.xtia.x325.dt)=0
+.nodeset v(xk.xtia.x328.1)=1.52875
+.nodeset v(xk.xtia.x332.dt)=0
+.nodeset v(xk.xtia.x333.dt)=0
+.nodeset v(xk.xtia.x336.1)=1.02892
+.nodeset v(xk.xtia.x340.dt)=0
+.nodeset v(xk.xtia.x343.dt)=0
+.nodeset v(xk.xtia.x349.1)=1.02892
+.nodeset v(xk.xtia.x351.1)=0.750911
+.nodeset v(xk.xtia.x363.dt)=0
+.nodeset v(xk.xdisc.xccp.1)=1.87739
 .nodeset v(xk.pip)=1.83459
-.nodeset v(xk.xdisc.xccn.1)=1.87785
+.nodeset v(xk.xdisc.xccn.1)=1.87728
 .nodeset v(xk.pin)=1.83499
 .nodeset v(xk.xdisc.vbp)=1.83489
 .nodeset v(xk.xdisc.xrshp.dt)=0
@@ -323,13 +343,13 @@
 .nodeset v(xk.xpost.xrl2p.dt)=0
 .nodeset v(xk.xpost.xrl2n.dt)=0
 .nodeset v(xk.xarm.xrtp.dt)=0
-.nodeset v(xk.xarm.bn)=1.87301
+.nodeset v(xk.xarm.bn)=1.87244
 .nodeset v(xk.xarm.xrtn.dt)=0
 .nodeset v(xk.xarm.hystgatep)=1.69157
-.nodeset v(xk.xarm.hystsrcp)=0.769345
+.nodeset v(xk.xarm.hystsrcp)=0.769343
 .nodeset v(xk.xarm.hystgaten)=1.69157
-.nodeset v(xk.xarm.hystsrcn)=0.769419
-.nodeset v(xk.xarm.hyst)=0.501938
+.nodeset v(xk.xarm.hystsrcn)=0.769416
+.nodeset v(xk.xarm.hyst)=0.501936
 .nodeset v(xk.xarm.xchp.1)=1.84762
 .nodeset v(xk.xarm.xchn.1)=1.53556
 .nodeset v(xk.xarm.hystmid)=1.69157
@@ -337,15 +357,15 @@
 .nodeset v(xk.xarm.xrhn.dt)=0
 .nodeset v(xk.xarm.xrmp.dt)=0
 .nodeset v(xk.xarm.xrmn.dt)=0
-.nodeset v(xk.xarm.a1n)=2.21138
-.nodeset v(xk.xarm.em1)=1.05812
-.nodeset v(xk.xarm.a1p)=2.01722
+.nodeset v(xk.xarm.a1n)=2.21152
+.nodeset v(xk.xarm.em1)=1.05754
+.nodeset v(xk.xarm.a1p)=2.01714
 .nodeset v(xk.xarm.xrc1.dt)=0
 .nodeset v(xk.xarm.xrl1p.dt)=0
 .nodeset v(xk.xarm.xrl1n.dt)=0
 .nodeset v(xk.xarm.a2n)=2.42758
-.nodeset v(xk.xarm.em2)=1.35836
-.nodeset v(xk.xarm.a2p)=1.99367
+.nodeset v(xk.xarm.em2)=1.3585
+.nodeset v(xk.xarm.a2p)=1.99366
 .nodeset v(xk.xarm.s2)=2.42777
 .nodeset v(xk.xarm.xrc2.dt)=0
 .nodeset v(xk.xarm.xrl2p.dt)=0

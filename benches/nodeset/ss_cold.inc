@@ -17,11 +17,11 @@
 .nodeset v(xk.ibp)=0.895327
 .nodeset v(xk.ibd)=0.895327
 .nodeset v(xk.iba)=0.895327
-.nodeset v(xk.ith)=1.47169
-.nodeset v(xk.xbias.walk_drain0)=1.287e-10
+.nodeset v(xk.ith)=1.47115
+.nodeset v(xk.xbias.walk_drain0)=1.28699e-10
 .nodeset v(xk.iwalk)=1.695
 .nodeset v(xk.xbias.walk0_high)=1.6708e-12
-.nodeset v(xk.xbias.walk_drain1)=6.43497e-11
+.nodeset v(xk.xbias.walk_drain1)=6.43496e-11
 .nodeset v(xk.xbias.walk1_high)=1.6708e-12
 .nodeset v(xk.xbias.walk_drain2)=1.19059
 .nodeset v(xk.xbias.walk2_high)=2.25
@@ -31,8 +31,8 @@
 .nodeset v(xk.xbias.vxr_base)=0.849381
 .nodeset v(xk.xbias.xrvxr_top.dt)=0
 .nodeset v(xk.xbias.xrvxr_bottom.dt)=0
-.nodeset v(xk.xbias.top)=1.26122
-.nodeset v(xk.xbias.servo_gate)=0.389592
+.nodeset v(xk.xbias.top)=1.26121
+.nodeset v(xk.xbias.servo_gate)=0.389535
 .nodeset v(xk.xbias.bottom)=1.0663
 .nodeset v(xk.xbias.tap16)=1.25878
 .nodeset v(xk.xbias.xrladder_a.dt)=0
@@ -43,7 +43,7 @@
 .nodeset v(xk.vcn)=1.0663
 .nodeset v(xk.xbias.slew16_n)=2.25
 .nodeset v(xk.xbias.slew4_n)=2.25
-.nodeset v(xk.xbias.slew1_n)=3.782e-12
+.nodeset v(xk.xbias.slew1_n)=3.78201e-12
 .nodeset v(xk.xbias.select16_n)=2.25
 .nodeset v(xk.xbias.xrslew16.dt)=0
 .nodeset v(xk.xbias.select4_n)=2.25
@@ -59,7 +59,7 @@
 .nodeset v(gain0)=0
 .nodeset v(xk.xbias.gain0_low)=2.25
 .nodeset v(xk.xbias.gain0_high)=1.6708e-12
-.nodeset v(xk.xbias.xshift_walk2.inb)=3.0841e-12
+.nodeset v(xk.xbias.xshift_walk2.inb)=3.08415e-12
 .nodeset v(walk2)=1.08
 .nodeset v(xk.xbias.walk2_low)=1.6708e-12
 .nodeset v(xk.xbias.xshift_walk1.inb)=1.08
@@ -71,7 +71,7 @@
 .nodeset v(xk.xbias.xdecode1.stack)=1.891e-12
 .nodeset v(xk.xbias.xdecode4.stack)=1.57545
 .nodeset v(xk.xbias.replica_emitter)=0.405501
-.nodeset v(xk.xbias.replica_mid)=0.20275
+.nodeset v(xk.xbias.replica_mid)=0.202751
 .nodeset v(xk.xbias.xrreplica_a.dt)=0
 .nodeset v(xk.xbias.xrreplica_b.dt)=0
 .nodeset v(xk.xbias.reference)=0.403718
@@ -106,145 +106,165 @@
 .nodeset v(xk.xbias.xrreference15.dt)=0
 .nodeset v(xk.xbias.servo_tail)=1.32829
 .nodeset v(xk.xbias.servo_mirror)=1.14986
-.nodeset v(xk.xbias.servo_out)=0.389592
-.nodeset v(xk.xbias.xccomp.1)=0.389592
+.nodeset v(xk.xbias.servo_out)=0.389535
+.nodeset v(xk.xbias.xccomp.1)=0.389535
 .nodeset v(xk.xbias.xrgate.dt)=0
-.nodeset v(xk.xp)=1.44998
-.nodeset v(inp)=0.405672
-.nodeset v(xk.xn)=1.44997
-.nodeset v(inn)=0.405672
-.nodeset v(xk.xquad.xre_p1.dt)=0
-.nodeset v(xk.xquad.xre_n1.dt)=0
-.nodeset v(xk.xquad.xre_n2.dt)=0
-.nodeset v(xk.xquad.xre_p2.dt)=0
-.nodeset v(xk.xquad.xre_p3.dt)=0
-.nodeset v(xk.xquad.xre_n3.dt)=0
-.nodeset v(xk.xquad.xre_n4.dt)=0
-.nodeset v(xk.xquad.xre_p4.dt)=0
-.nodeset v(xk.xquad.xcb_p.1)=1.26091
-.nodeset v(xk.xquad.xcb_n.1)=1.0663
+.nodeset v(xk.xquad.x0.dt)=0
+.nodeset v(xk.xquad.x1.dt)=0
+.nodeset v(xk.xquad.x2.dt)=0
+.nodeset v(xk.xquad.x3.dt)=0
+.nodeset v(xk.xquad.x4.dt)=0
+.nodeset v(xk.xquad.x5.dt)=0
+.nodeset v(xk.xquad.x6.dt)=0
+.nodeset v(xk.xquad.x7.dt)=0
+.nodeset v(xk.xquad.x8.dt)=0
+.nodeset v(xk.xquad.x9.dt)=0
+.nodeset v(xk.xquad.x10.dt)=0
+.nodeset v(xk.xquad.x11.dt)=0
+.nodeset v(xk.xquad.x12.dt)=0
+.nodeset v(xk.xquad.x13.dt)=0
+.nodeset v(xk.xquad.x14.dt)=0
+.nodeset v(xk.xquad.x15.dt)=0
+.nodeset v(xk.xquad.x16.dt)=0
+.nodeset v(xk.xquad.x17.dt)=0
+.nodeset v(xk.xquad.x18.dt)=0
+.nodeset v(xk.xquad.x19.dt)=0
+.nodeset v(xk.xquad.x20.dt)=0
+.nodeset v(xk.xquad.x21.dt)=0
+.nodeset v(xk.xquad.x22.dt)=0
+.nodeset v(xk.xquad.x23.dt)=0
+.nodeset v(xk.xquad.x24.dt)=0
+.nodeset v(xk.xquad.x25.dt)=0
+.nodeset v(xk.xquad.x26.dt)=0
+.nodeset v(xk.xquad.x27.dt)=0
+.nodeset v(xk.xquad.x28.dt)=0
+.nodeset v(xk.xquad.x29.dt)=0
+.nodeset v(xk.xquad.x30.1)=1.0663
+.nodeset v(xk.xquad.x31.1)=1.26091
+.nodeset v(xk.xquad.x32.dt)=0
+.nodeset v(xk.xquad.x33.dt)=0
+.nodeset v(xk.xn)=1.45001
+.nodeset v(inp)=0.405905
+.nodeset v(xk.xp)=1.45002
 .nodeset v(xk.vdum)=0.78885
+.nodeset v(inn)=0.405929
+.nodeset v(xk.xtia.otaout)=1.08588
+.nodeset v(xk.xtia.x0.1)=1.08588
+.nodeset v(xk.xtia.millermid)=0.925623
 .nodeset v(xk.xtia.pbias)=1.25381
-.nodeset v(xk.xtia.coll1p)=1.06975
-.nodeset v(xk.xtia.tail1)=0.604254
-.nodeset v(xk.xtia.coll1n)=1.06981
-.nodeset v(xk.xtia.load1p)=1.48189
+.nodeset v(xk.xtia.trimtail)=1.89202
+.nodeset v(xk.xtia.tail1)=0.604294
+.nodeset v(xk.xtia.trim)=0.925623
+.nodeset v(xk.tn)=1.49383
+.nodeset v(xk.xtia.x4.dt)=0
+.nodeset v(xk.xtia.tail2)=0.601351
 .nodeset v(xk.xtia.load1n)=1.48219
-.nodeset v(xk.xtia.xr1p.dt)=0
-.nodeset v(xk.xtia.xr1n.dt)=0
-.nodeset v(xk.xtia.coll2p)=1.07085
-.nodeset v(xk.xtia.tail2)=0.601353
-.nodeset v(xk.xtia.coll2n)=1.06972
-.nodeset v(xk.tp)=1.49439
-.nodeset v(xk.tn)=1.49434
-.nodeset v(xk.xtia.xr2p.dt)=0
-.nodeset v(xk.xtia.xr2n.dt)=0
-.nodeset v(xk.xtia.xccp.1)=1.48189
-.nodeset v(xk.xtia.xccn.1)=1.48219
-.nodeset v(xk.xtia.xrfp.dt)=0
-.nodeset v(xk.xtia.xrfn.dt)=0
-.nodeset v(xk.xtia.xcfp_1.1)=1.44997
-.nodeset v(xk.xtia.xcfp_2.1)=1.44997
-.nodeset v(xk.xtia.xcfn_1.1)=1.44998
-.nodeset v(xk.xtia.xcfn_2.1)=1.44998
-.nodeset v(xk.xtia.sourcep)=1.91424
-.nodeset v(xk.xtia.xrsp.dt)=0
-.nodeset v(xk.xtia.sourcen)=1.91424
-.nodeset v(xk.xtia.xrsn.dt)=0
-.nodeset v(xk.xtia.gate)=0.931055
-.nodeset v(xk.xtia.trimtail)=1.8884
-.nodeset v(xk.xtia.trimsp)=1.81311
-.nodeset v(xk.xtia.xrtp.dt)=0
-.nodeset v(xk.xtia.trimsn)=1.81312
-.nodeset v(xk.xtia.xrtn.dt)=0
-.nodeset v(xk.xtia.trimgate)=0.922398
-.nodeset v(xk.xtia.trimfilter)=0.922402
-.nodeset v(xk.xtia.trimref)=0.922402
-.nodeset v(xk.xtia.replica)=1.84751
-.nodeset v(xk.xtia.xrtr.dt)=0
-.nodeset v(xk.xtia.xrtf.dt)=0
-.nodeset v(xk.xtia.xctf.1)=0.922402
-.nodeset v(xk.xtia.sensep1)=1.19551
-.nodeset v(xk.xtia.xrsense_p1.dt)=0
-.nodeset v(xk.xtia.sensep2)=0.896632
-.nodeset v(xk.xtia.xrsense_p2.dt)=0
-.nodeset v(xk.xtia.offsensep)=0.597755
-.nodeset v(xk.xtia.xrsense_p3.dt)=0
-.nodeset v(xk.xtia.sensep4)=0.298877
-.nodeset v(xk.xtia.xrsense_p4.dt)=0
-.nodeset v(xk.xtia.xrsense_p5.dt)=0
-.nodeset v(xk.xtia.sensen1)=1.19547
-.nodeset v(xk.xtia.xrsense_n1.dt)=0
-.nodeset v(xk.xtia.sensen2)=0.896605
-.nodeset v(xk.xtia.xrsense_n2.dt)=0
-.nodeset v(xk.xtia.offsensen)=0.597737
-.nodeset v(xk.xtia.xrsense_n3.dt)=0
-.nodeset v(xk.xtia.sensen4)=0.298868
-.nodeset v(xk.xtia.xrsense_n4.dt)=0
-.nodeset v(xk.xtia.xrsense_n5.dt)=0
-.nodeset v(xk.xtia.xcsense_p.1)=0.597755
-.nodeset v(xk.xtia.xcsense_n.1)=0.597737
-.nodeset v(xk.xtia.otatail)=2.02521
-.nodeset v(xk.xtia.otasourcep)=1.4831
-.nodeset v(xk.xtia.xrodeg_p.dt)=0
-.nodeset v(xk.xtia.otasourcen)=1.48309
-.nodeset v(xk.xtia.xrodeg_n.dt)=0
-.nodeset v(xk.xtia.otaout)=1.08591
-.nodeset v(xk.xtia.otadiode)=1.09918
-.nodeset v(xk.xtia.mirrord)=0.271428
-.nodeset v(xk.xtia.mirroro)=0.271422
-.nodeset v(xk.xtia.xrol_d.dt)=0
-.nodeset v(xk.xtia.xrol_o.dt)=0
-.nodeset v(xk.xtia.trim)=0.922398
-.nodeset v(xk.xtia.xcint_1.1)=1.08591
-.nodeset v(xk.xtia.millermid)=0.922398
-.nodeset v(xk.xtia.xcint_2.1)=1.08591
-.nodeset v(xk.xtia.xcint_3.1)=1.08591
-.nodeset v(xk.xtia.xcint_4.1)=1.08591
-.nodeset v(xk.xtia.xcint_5.1)=1.08591
-.nodeset v(xk.xtia.xcint_6.1)=1.08591
-.nodeset v(xk.xtia.xcint_7.1)=1.08591
-.nodeset v(xk.xtia.xcint_8.1)=1.08591
-.nodeset v(xk.xtia.xcint_9.1)=1.08591
-.nodeset v(xk.xtia.xcint_10.1)=1.08591
-.nodeset v(xk.xtia.xcint_11.1)=1.08591
-.nodeset v(xk.xtia.xcint_12.1)=1.08591
-.nodeset v(xk.xtia.xcint_13.1)=1.08591
-.nodeset v(xk.xtia.xcint_14.1)=1.08591
-.nodeset v(xk.xtia.xcint_15.1)=1.08591
-.nodeset v(xk.xtia.xcint_16.1)=1.08591
-.nodeset v(xk.xtia.xcint_17.1)=1.08591
-.nodeset v(xk.xtia.xcint_18.1)=1.08591
-.nodeset v(xk.xtia.xrz.dt)=0
-.nodeset v(xk.xtia.trimlow)=0.922398
-.nodeset v(xk.xtia.xrtl.dt)=0
-.nodeset v(xk.xtia.xctl.1)=0.922398
-.nodeset v(xk.xtia.xrtg.dt)=0
-.nodeset v(xk.xtia.sense)=1.44997
-.nodeset v(xk.xtia.xrcp.dt)=0
-.nodeset v(xk.xtia.xrcn.dt)=0
-.nodeset v(xk.xtia.sensegate)=1.44997
-.nodeset v(xk.xtia.xrcg.dt)=0
-.nodeset v(xk.xtia.cmfbdiode)=0.907596
-.nodeset v(xk.xtia.cms1)=0.514995
-.nodeset v(xk.xtia.cms2)=0.514971
-.nodeset v(xk.xtia.xrdm.dt)=0
-.nodeset v(xk.xtia.xcg_1.1)=0.931055
-.nodeset v(xk.xtia.xcg_2.1)=0.931055
-.nodeset v(xk.xtia.xcg_3.1)=0.931055
-.nodeset v(xk.xtia.xcg_4.1)=0.931055
-.nodeset v(xk.xtia.clampbase)=2.08815
-.nodeset v(xk.xtia.clampref)=1.29957
-.nodeset v(xk.xtia.xrdp.dt)=0
-.nodeset v(xk.xtia.xrdn.dt)=0
-.nodeset v(xk.xtia.xccl.1)=2.08815
-.nodeset v(xk.xtia.limitref)=0.325909
-.nodeset v(xk.xtia.limitgate)=0.640927
-.nodeset v(xk.xtia.xrlimit.dt)=0
-.nodeset v(xk.xtia.startpull)=0.00324972
-.nodeset v(xk.xdisc.xccp.1)=1.49439
+.nodeset v(xk.xtia.coll1n)=1.06981
+.nodeset v(xk.xtia.sourcep)=1.9185
+.nodeset v(xk.xtia.gate)=0.937129
+.nodeset v(xk.xtia.trimsn)=1.81696
+.nodeset v(xk.xtia.trimfilter)=0.926589
+.nodeset v(xk.xtia.cms2)=0.514997
+.nodeset v(xk.xtia.limitgate)=0.639686
+.nodeset v(xk.xtia.x12.1)=1.45001
+.nodeset v(xk.tp)=1.49385
+.nodeset v(xk.xtia.x13.1)=1.08588
+.nodeset v(xk.xtia.x14.1)=1.08588
+.nodeset v(xk.xtia.otadiode)=1.09456
+.nodeset v(xk.xtia.mirrord)=0.268679
+.nodeset v(xk.xtia.coll2n)=1.06971
+.nodeset v(xk.xtia.offsensep)=0.59754
+.nodeset v(xk.xtia.otasourcep)=1.48325
+.nodeset v(xk.xtia.x24.dt)=0
+.nodeset v(xk.xtia.limitref)=0.325911
+.nodeset v(xk.xtia.x25.dt)=0
+.nodeset v(xk.xtia.x26.1)=0.926589
+.nodeset v(xk.xtia.x29.1)=1.08588
+.nodeset v(xk.xtia.x32.dt)=0
+.nodeset v(xk.xtia.trimsp)=1.81655
+.nodeset v(xk.xtia.trimgate)=0.925623
+.nodeset v(xk.xtia.sourcen)=1.9185
+.nodeset v(xk.xtia.coll2p)=1.07082
+.nodeset v(xk.xtia.mirroro)=0.268676
+.nodeset v(xk.xtia.startpull)=0.00324954
+.nodeset v(xk.xtia.sense)=1.45001
+.nodeset v(xk.xtia.otatail)=2.01882
+.nodeset v(xk.xtia.otasourcen)=1.48324
+.nodeset v(xk.xtia.x66.dt)=0
+.nodeset v(xk.xtia.x67.dt)=0
+.nodeset v(xk.xtia.cmfbdiode)=0.907595
+.nodeset v(xk.xtia.sensegate)=1.45001
+.nodeset v(xk.xtia.cms1)=0.515026
+.nodeset v(xk.xtia.x80.1)=1.45002
+.nodeset v(xk.xtia.x84.1)=1.08588
+.nodeset v(xk.xtia.x85.1)=1.08588
+.nodeset v(xk.xtia.trimlow)=0.925623
+.nodeset v(xk.xtia.x88.dt)=0
+.nodeset v(xk.xtia.load1p)=1.48189
+.nodeset v(xk.xtia.x90.dt)=0
+.nodeset v(xk.xtia.x97.1)=1.08588
+.nodeset v(xk.xtia.x98.1)=1.48189
+.nodeset v(xk.xtia.x104.dt)=0
+.nodeset v(xk.xtia.offsensen)=0.59753
+.nodeset v(xk.xtia.x114.dt)=0
+.nodeset v(xk.xtia.x125.dt)=0
+.nodeset v(xk.xtia.x129.dt)=0
+.nodeset v(xk.xtia.x137.dt)=0
+.nodeset v(xk.xtia.x141.dt)=0
+.nodeset v(xk.xtia.clampbase)=2.08888
+.nodeset v(xk.xtia.x143.1)=2.08888
+.nodeset v(xk.xtia.x161.dt)=0
+.nodeset v(xk.xtia.x163.1)=1.08588
+.nodeset v(xk.xtia.x164.1)=1.08588
+.nodeset v(xk.xtia.clampref)=1.30031
+.nodeset v(xk.xtia.x173.dt)=0
+.nodeset v(xk.xtia.coll1p)=1.06975
+.nodeset v(xk.xtia.x177.1)=0.925623
+.nodeset v(xk.xtia.x178.dt)=0
+.nodeset v(xk.xtia.x179.dt)=0
+.nodeset v(xk.xtia.x180.1)=1.08588
+.nodeset v(xk.xtia.x186.1)=1.08588
+.nodeset v(xk.xtia.x195.1)=1.08588
+.nodeset v(xk.xtia.x198.1)=0.937129
+.nodeset v(xk.xtia.x207.dt)=0
+.nodeset v(xk.xtia.x218.1)=1.08588
+.nodeset v(xk.xtia.x220.dt)=0
+.nodeset v(xk.xtia.x236.dt)=0
+.nodeset v(xk.xtia.x238.dt)=0
+.nodeset v(xk.xtia.replica)=1.85174
+.nodeset v(xk.xtia.x244.dt)=0
+.nodeset v(xk.xtia.x247.1)=0.937129
+.nodeset v(xk.xtia.x249.1)=1.08588
+.nodeset v(xk.xtia.x253.1)=1.45001
+.nodeset v(xk.xtia.x254.dt)=0
+.nodeset v(xk.xtia.x264.1)=1.08588
+.nodeset v(xk.xtia.x265.dt)=0
+.nodeset v(xk.xtia.x272.1)=1.48219
+.nodeset v(xk.xtia.x278.1)=0.937129
+.nodeset v(xk.xtia.x279.dt)=0
+.nodeset v(xk.xtia.x281.dt)=0
+.nodeset v(xk.xtia.x282.dt)=0
+.nodeset v(xk.xtia.x284.dt)=0
+.nodeset v(xk.xtia.x292.1)=1.08588
+.nodeset v(xk.xtia.x298.dt)=0
+.nodeset v(xk.xtia.x306.1)=0.59754
+.nodeset v(xk.xtia.x310.dt)=0
+.nodeset v(xk.xtia.x317.dt)=0
+.nodeset v(xk.xtia.x318.1)=1.45002
+.nodeset v(xk.xtia.trimref)=0.92659
+.nodeset v(xk.xtia.x325.dt)=0
+.nodeset v(xk.xtia.x328.1)=0.937129
+.nodeset v(xk.xtia.x332.dt)=0
+.nodeset v(xk.xtia.x333.dt)=0
+.nodeset v(xk.xtia.x336.1)=1.08588
+.nodeset v(xk.xtia.x340.dt)=0
+.nodeset v(xk.xtia.x343.dt)=0
+.nodeset v(xk.xtia.x349.1)=1.08588
+.nodeset v(xk.xtia.x351.1)=0.59753
+.nodeset v(xk.xtia.x363.dt)=0
+.nodeset v(xk.xdisc.xccp.1)=1.49385
 .nodeset v(xk.pip)=1.44815
-.nodeset v(xk.xdisc.xccn.1)=1.49434
+.nodeset v(xk.xdisc.xccn.1)=1.49383
 .nodeset v(xk.pin)=1.44856
 .nodeset v(xk.xdisc.vbp)=1.44902
 .nodeset v(xk.xdisc.xrshp.dt)=0
@@ -323,13 +343,13 @@
 .nodeset v(xk.xpost.xrl2p.dt)=0
 .nodeset v(xk.xpost.xrl2n.dt)=0
 .nodeset v(xk.xarm.xrtp.dt)=0
-.nodeset v(xk.xarm.bn)=1.49025
+.nodeset v(xk.xarm.bn)=1.48973
 .nodeset v(xk.xarm.xrtn.dt)=0
 .nodeset v(xk.xarm.hystgatep)=1.31284
-.nodeset v(xk.xarm.hystsrcp)=0.407944
+.nodeset v(xk.xarm.hystsrcp)=0.407942
 .nodeset v(xk.xarm.hystgaten)=1.31284
-.nodeset v(xk.xarm.hystsrcn)=0.408006
-.nodeset v(xk.xarm.hyst)=0.134542
+.nodeset v(xk.xarm.hystsrcn)=0.408004
+.nodeset v(xk.xarm.hyst)=0.134541
 .nodeset v(xk.xarm.xchp.1)=1.44639
 .nodeset v(xk.xarm.xchn.1)=1.17933
 .nodeset v(xk.xarm.hystmid)=1.31284
@@ -337,15 +357,15 @@
 .nodeset v(xk.xarm.xrhn.dt)=0
 .nodeset v(xk.xarm.xrmp.dt)=0
 .nodeset v(xk.xarm.xrmn.dt)=0
-.nodeset v(xk.xarm.a1n)=1.77326
-.nodeset v(xk.xarm.em1)=0.671805
-.nodeset v(xk.xarm.a1p)=1.61948
+.nodeset v(xk.xarm.a1n)=1.77337
+.nodeset v(xk.xarm.em1)=0.671285
+.nodeset v(xk.xarm.a1p)=1.61944
 .nodeset v(xk.xarm.xrc1.dt)=0
 .nodeset v(xk.xarm.xrl1p.dt)=0
 .nodeset v(xk.xarm.xrl1n.dt)=0
 .nodeset v(xk.xarm.a2n)=1.96762
-.nodeset v(xk.xarm.em2)=0.915723
-.nodeset v(xk.xarm.a2p)=1.59027
+.nodeset v(xk.xarm.em2)=0.91583
+.nodeset v(xk.xarm.a2p)=1.59026
 .nodeset v(xk.xarm.s2)=1.96831
 .nodeset v(xk.xarm.xrc2.dt)=0
 .nodeset v(xk.xarm.xrl2p.dt)=0

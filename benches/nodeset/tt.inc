@@ -17,12 +17,12 @@
 .nodeset v(xk.ibp)=0.835927
 .nodeset v(xk.ibd)=0.835927
 .nodeset v(xk.iba)=0.835927
-.nodeset v(xk.ith)=1.63709
+.nodeset v(xk.ith)=1.63652
 .nodeset v(xk.xbias.walk_drain0)=4.43575e-09
 .nodeset v(xk.iwalk)=1.88122
-.nodeset v(xk.xbias.walk0_high)=5.90257e-12
+.nodeset v(xk.xbias.walk0_high)=5.90275e-12
 .nodeset v(xk.xbias.walk_drain1)=2.21788e-09
-.nodeset v(xk.xbias.walk1_high)=5.90257e-12
+.nodeset v(xk.xbias.walk1_high)=5.90275e-12
 .nodeset v(xk.xbias.walk_drain2)=1.4507
 .nodeset v(xk.xbias.walk2_high)=2.5
 .nodeset v(xk.vxr)=1.44886
@@ -32,7 +32,7 @@
 .nodeset v(xk.xbias.xrvxr_top.dt)=0
 .nodeset v(xk.xbias.xrvxr_bottom.dt)=0
 .nodeset v(xk.xbias.top)=1.31594
-.nodeset v(xk.xbias.servo_gate)=0.547704
+.nodeset v(xk.xbias.servo_gate)=0.547654
 .nodeset v(xk.xbias.bottom)=1.059
 .nodeset v(xk.xbias.tap16)=1.31271
 .nodeset v(xk.xbias.xrladder_a.dt)=0
@@ -54,14 +54,14 @@
 .nodeset v(gain1)=0
 .nodeset v(dvdd)=1.2
 .nodeset v(xk.xbias.gain1_low)=2.5
-.nodeset v(xk.xbias.gain1_high)=5.90266e-12
+.nodeset v(xk.xbias.gain1_high)=5.90265e-12
 .nodeset v(xk.xbias.xshift_gain0.inb)=1.2
 .nodeset v(gain0)=0
 .nodeset v(xk.xbias.gain0_low)=2.5
-.nodeset v(xk.xbias.gain0_high)=5.90263e-12
+.nodeset v(xk.xbias.gain0_high)=5.90261e-12
 .nodeset v(xk.xbias.xshift_walk2.inb)=7.0486e-10
 .nodeset v(walk2)=1.2
-.nodeset v(xk.xbias.walk2_low)=5.90243e-12
+.nodeset v(xk.xbias.walk2_low)=5.90261e-12
 .nodeset v(xk.xbias.xshift_walk1.inb)=1.2
 .nodeset v(walk1)=0
 .nodeset v(xk.xbias.walk1_low)=2.5
@@ -97,7 +97,7 @@
 .nodeset v(xk.xbias.xrreference10.dt)=0
 .nodeset v(xk.xbias.reference11)=0.14015
 .nodeset v(xk.xbias.xrreference11.dt)=0
-.nodeset v(xk.xbias.reference12)=0.105113
+.nodeset v(xk.xbias.reference12)=0.105112
 .nodeset v(xk.xbias.xrreference12.dt)=0
 .nodeset v(xk.xbias.reference13)=0.070075
 .nodeset v(xk.xbias.xrreference13.dt)=0
@@ -106,145 +106,165 @@
 .nodeset v(xk.xbias.xrreference15.dt)=0
 .nodeset v(xk.xbias.servo_tail)=1.35845
 .nodeset v(xk.xbias.servo_mirror)=1.12398
-.nodeset v(xk.xbias.servo_out)=0.547704
-.nodeset v(xk.xbias.xccomp.1)=0.547704
+.nodeset v(xk.xbias.servo_out)=0.547654
+.nodeset v(xk.xbias.xccomp.1)=0.547654
 .nodeset v(xk.xbias.xrgate.dt)=0
-.nodeset v(xk.xp)=1.4494
-.nodeset v(inp)=0.527091
-.nodeset v(xk.xn)=1.44939
-.nodeset v(inn)=0.527091
-.nodeset v(xk.xquad.xre_p1.dt)=0
-.nodeset v(xk.xquad.xre_n1.dt)=0
-.nodeset v(xk.xquad.xre_n2.dt)=0
-.nodeset v(xk.xquad.xre_p2.dt)=0
-.nodeset v(xk.xquad.xre_p3.dt)=0
-.nodeset v(xk.xquad.xre_n3.dt)=0
-.nodeset v(xk.xquad.xre_n4.dt)=0
-.nodeset v(xk.xquad.xre_p4.dt)=0
-.nodeset v(xk.xquad.xcb_p.1)=1.31561
-.nodeset v(xk.xquad.xcb_n.1)=1.059
+.nodeset v(xk.xquad.x0.dt)=0
+.nodeset v(xk.xquad.x1.dt)=0
+.nodeset v(xk.xquad.x2.dt)=0
+.nodeset v(xk.xquad.x3.dt)=0
+.nodeset v(xk.xquad.x4.dt)=0
+.nodeset v(xk.xquad.x5.dt)=0
+.nodeset v(xk.xquad.x6.dt)=0
+.nodeset v(xk.xquad.x7.dt)=0
+.nodeset v(xk.xquad.x8.dt)=0
+.nodeset v(xk.xquad.x9.dt)=0
+.nodeset v(xk.xquad.x10.dt)=0
+.nodeset v(xk.xquad.x11.dt)=0
+.nodeset v(xk.xquad.x12.dt)=0
+.nodeset v(xk.xquad.x13.dt)=0
+.nodeset v(xk.xquad.x14.dt)=0
+.nodeset v(xk.xquad.x15.dt)=0
+.nodeset v(xk.xquad.x16.dt)=0
+.nodeset v(xk.xquad.x17.dt)=0
+.nodeset v(xk.xquad.x18.dt)=0
+.nodeset v(xk.xquad.x19.dt)=0
+.nodeset v(xk.xquad.x20.dt)=0
+.nodeset v(xk.xquad.x21.dt)=0
+.nodeset v(xk.xquad.x22.dt)=0
+.nodeset v(xk.xquad.x23.dt)=0
+.nodeset v(xk.xquad.x24.dt)=0
+.nodeset v(xk.xquad.x25.dt)=0
+.nodeset v(xk.xquad.x26.dt)=0
+.nodeset v(xk.xquad.x27.dt)=0
+.nodeset v(xk.xquad.x28.dt)=0
+.nodeset v(xk.xquad.x29.dt)=0
+.nodeset v(xk.xquad.x30.1)=1.059
+.nodeset v(xk.xquad.x31.1)=1.31561
+.nodeset v(xk.xquad.x32.dt)=0
+.nodeset v(xk.xquad.x33.dt)=0
+.nodeset v(xk.xn)=1.44941
+.nodeset v(inp)=0.52729
+.nodeset v(xk.xp)=1.44942
 .nodeset v(xk.vdum)=0.703115
+.nodeset v(inn)=0.527317
+.nodeset v(xk.xtia.otaout)=1.05701
+.nodeset v(xk.xtia.x0.1)=1.05701
+.nodeset v(xk.xtia.millermid)=1.32721
 .nodeset v(xk.xtia.pbias)=1.57571
-.nodeset v(xk.xtia.coll1p)=1.32826
-.nodeset v(xk.xtia.tail1)=0.672902
-.nodeset v(xk.xtia.coll1n)=1.32835
-.nodeset v(xk.xtia.load1p)=1.66402
+.nodeset v(xk.xtia.trimtail)=2.19829
+.nodeset v(xk.xtia.tail1)=0.672925
+.nodeset v(xk.xtia.trim)=1.32721
+.nodeset v(xk.tn)=1.66085
+.nodeset v(xk.xtia.x4.dt)=0
+.nodeset v(xk.xtia.tail2)=0.844399
 .nodeset v(xk.xtia.load1n)=1.66437
-.nodeset v(xk.xtia.xr1p.dt)=0
-.nodeset v(xk.xtia.xr1n.dt)=0
-.nodeset v(xk.xtia.coll2p)=1.32784
-.nodeset v(xk.xtia.tail2)=0.8444
-.nodeset v(xk.xtia.coll2n)=1.32653
-.nodeset v(xk.tp)=1.66138
-.nodeset v(xk.tn)=1.6614
-.nodeset v(xk.xtia.xr2p.dt)=0
-.nodeset v(xk.xtia.xr2n.dt)=0
-.nodeset v(xk.xtia.xccp.1)=1.66402
-.nodeset v(xk.xtia.xccn.1)=1.66437
-.nodeset v(xk.xtia.xrfp.dt)=0
-.nodeset v(xk.xtia.xrfn.dt)=0
-.nodeset v(xk.xtia.xcfp_1.1)=1.44939
-.nodeset v(xk.xtia.xcfp_2.1)=1.44939
-.nodeset v(xk.xtia.xcfn_1.1)=1.4494
-.nodeset v(xk.xtia.xcfn_2.1)=1.4494
-.nodeset v(xk.xtia.sourcep)=2.14177
-.nodeset v(xk.xtia.xrsp.dt)=0
-.nodeset v(xk.xtia.sourcen)=2.14177
-.nodeset v(xk.xtia.xrsn.dt)=0
-.nodeset v(xk.xtia.gate)=1.24779
-.nodeset v(xk.xtia.trimtail)=2.19505
-.nodeset v(xk.xtia.trimsp)=2.11341
-.nodeset v(xk.xtia.xrtp.dt)=0
-.nodeset v(xk.xtia.trimsn)=2.11341
-.nodeset v(xk.xtia.xrtn.dt)=0
-.nodeset v(xk.xtia.trimgate)=1.32433
-.nodeset v(xk.xtia.trimfilter)=1.32433
-.nodeset v(xk.xtia.trimref)=1.32434
-.nodeset v(xk.xtia.replica)=2.13494
-.nodeset v(xk.xtia.xrtr.dt)=0
-.nodeset v(xk.xtia.xrtf.dt)=0
-.nodeset v(xk.xtia.xctf.1)=1.32433
-.nodeset v(xk.xtia.sensep1)=1.32911
-.nodeset v(xk.xtia.xrsense_p1.dt)=0
-.nodeset v(xk.xtia.sensep2)=0.996829
-.nodeset v(xk.xtia.xrsense_p2.dt)=0
-.nodeset v(xk.xtia.offsensep)=0.664552
-.nodeset v(xk.xtia.xrsense_p3.dt)=0
-.nodeset v(xk.xtia.sensep4)=0.332276
-.nodeset v(xk.xtia.xrsense_p4.dt)=0
-.nodeset v(xk.xtia.xrsense_p5.dt)=0
-.nodeset v(xk.xtia.sensen1)=1.32912
-.nodeset v(xk.xtia.xrsense_n1.dt)=0
-.nodeset v(xk.xtia.sensen2)=0.996837
-.nodeset v(xk.xtia.xrsense_n2.dt)=0
-.nodeset v(xk.xtia.offsensen)=0.664558
-.nodeset v(xk.xtia.xrsense_n3.dt)=0
-.nodeset v(xk.xtia.sensen4)=0.332279
-.nodeset v(xk.xtia.xrsense_n4.dt)=0
-.nodeset v(xk.xtia.xrsense_n5.dt)=0
-.nodeset v(xk.xtia.xcsense_p.1)=0.664552
-.nodeset v(xk.xtia.xcsense_n.1)=0.664558
-.nodeset v(xk.xtia.otatail)=2.05474
-.nodeset v(xk.xtia.otasourcep)=1.45172
-.nodeset v(xk.xtia.xrodeg_p.dt)=0
-.nodeset v(xk.xtia.otasourcen)=1.45172
-.nodeset v(xk.xtia.xrodeg_n.dt)=0
-.nodeset v(xk.xtia.otaout)=1.05703
-.nodeset v(xk.xtia.otadiode)=1.05404
-.nodeset v(xk.xtia.mirrord)=0.301922
-.nodeset v(xk.xtia.mirroro)=0.301923
-.nodeset v(xk.xtia.xrol_d.dt)=0
-.nodeset v(xk.xtia.xrol_o.dt)=0
-.nodeset v(xk.xtia.trim)=1.32433
-.nodeset v(xk.xtia.xcint_1.1)=1.05703
-.nodeset v(xk.xtia.millermid)=1.32433
-.nodeset v(xk.xtia.xcint_2.1)=1.05703
-.nodeset v(xk.xtia.xcint_3.1)=1.05703
-.nodeset v(xk.xtia.xcint_4.1)=1.05703
-.nodeset v(xk.xtia.xcint_5.1)=1.05703
-.nodeset v(xk.xtia.xcint_6.1)=1.05703
-.nodeset v(xk.xtia.xcint_7.1)=1.05703
-.nodeset v(xk.xtia.xcint_8.1)=1.05703
-.nodeset v(xk.xtia.xcint_9.1)=1.05703
-.nodeset v(xk.xtia.xcint_10.1)=1.05703
-.nodeset v(xk.xtia.xcint_11.1)=1.05703
-.nodeset v(xk.xtia.xcint_12.1)=1.05703
-.nodeset v(xk.xtia.xcint_13.1)=1.05703
-.nodeset v(xk.xtia.xcint_14.1)=1.05703
-.nodeset v(xk.xtia.xcint_15.1)=1.05703
-.nodeset v(xk.xtia.xcint_16.1)=1.05703
-.nodeset v(xk.xtia.xcint_17.1)=1.05703
-.nodeset v(xk.xtia.xcint_18.1)=1.05703
-.nodeset v(xk.xtia.xrz.dt)=0
-.nodeset v(xk.xtia.trimlow)=1.32433
-.nodeset v(xk.xtia.xrtl.dt)=0
-.nodeset v(xk.xtia.xctl.1)=1.32433
-.nodeset v(xk.xtia.xrtg.dt)=0
-.nodeset v(xk.xtia.sense)=1.44939
-.nodeset v(xk.xtia.xrcp.dt)=0
-.nodeset v(xk.xtia.xrcn.dt)=0
-.nodeset v(xk.xtia.sensegate)=1.44939
-.nodeset v(xk.xtia.xrcg.dt)=0
+.nodeset v(xk.xtia.coll1n)=1.32835
+.nodeset v(xk.xtia.sourcep)=2.14493
+.nodeset v(xk.xtia.gate)=1.25236
+.nodeset v(xk.xtia.trimsn)=2.11689
+.nodeset v(xk.xtia.trimfilter)=1.32819
+.nodeset v(xk.xtia.cms2)=0.575217
+.nodeset v(xk.xtia.limitgate)=0.690867
+.nodeset v(xk.xtia.x12.1)=1.44941
+.nodeset v(xk.tp)=1.66081
+.nodeset v(xk.xtia.x13.1)=1.05701
+.nodeset v(xk.xtia.x14.1)=1.05701
+.nodeset v(xk.xtia.otadiode)=1.04835
+.nodeset v(xk.xtia.mirrord)=0.298417
+.nodeset v(xk.xtia.coll2n)=1.32648
+.nodeset v(xk.xtia.offsensep)=0.664323
+.nodeset v(xk.xtia.otasourcep)=1.45168
+.nodeset v(xk.xtia.x24.dt)=0
+.nodeset v(xk.xtia.limitref)=0.353212
+.nodeset v(xk.xtia.x25.dt)=0
+.nodeset v(xk.xtia.x26.1)=1.32819
+.nodeset v(xk.xtia.x29.1)=1.05701
+.nodeset v(xk.xtia.x32.dt)=0
+.nodeset v(xk.xtia.trimsp)=2.11649
+.nodeset v(xk.xtia.trimgate)=1.32721
+.nodeset v(xk.xtia.sourcen)=2.14493
+.nodeset v(xk.xtia.coll2p)=1.32779
+.nodeset v(xk.xtia.mirroro)=0.298421
+.nodeset v(xk.xtia.startpull)=0.00461418
+.nodeset v(xk.xtia.sense)=1.44941
+.nodeset v(xk.xtia.otatail)=2.04654
+.nodeset v(xk.xtia.otasourcen)=1.45169
+.nodeset v(xk.xtia.x66.dt)=0
+.nodeset v(xk.xtia.x67.dt)=0
 .nodeset v(xk.xtia.cmfbdiode)=1.14806
-.nodeset v(xk.xtia.cms1)=0.575316
-.nodeset v(xk.xtia.cms2)=0.575204
-.nodeset v(xk.xtia.xrdm.dt)=0
-.nodeset v(xk.xtia.xcg_1.1)=1.24779
-.nodeset v(xk.xtia.xcg_2.1)=1.24779
-.nodeset v(xk.xtia.xcg_3.1)=1.24779
-.nodeset v(xk.xtia.xcg_4.1)=1.24779
-.nodeset v(xk.xtia.clampbase)=1.99899
-.nodeset v(xk.xtia.clampref)=1.29487
-.nodeset v(xk.xtia.xrdp.dt)=0
-.nodeset v(xk.xtia.xrdn.dt)=0
-.nodeset v(xk.xtia.xccl.1)=1.99899
-.nodeset v(xk.xtia.limitref)=0.353211
-.nodeset v(xk.xtia.limitgate)=0.692203
-.nodeset v(xk.xtia.xrlimit.dt)=0
-.nodeset v(xk.xtia.startpull)=0.00461431
-.nodeset v(xk.xdisc.xccp.1)=1.66138
+.nodeset v(xk.xtia.sensegate)=1.44941
+.nodeset v(xk.xtia.cms1)=0.575334
+.nodeset v(xk.xtia.x80.1)=1.44942
+.nodeset v(xk.xtia.x84.1)=1.05701
+.nodeset v(xk.xtia.x85.1)=1.05701
+.nodeset v(xk.xtia.trimlow)=1.32721
+.nodeset v(xk.xtia.x88.dt)=0
+.nodeset v(xk.xtia.load1p)=1.66402
+.nodeset v(xk.xtia.x90.dt)=0
+.nodeset v(xk.xtia.x97.1)=1.05701
+.nodeset v(xk.xtia.x98.1)=1.66402
+.nodeset v(xk.xtia.x104.dt)=0
+.nodeset v(xk.xtia.offsensen)=0.664339
+.nodeset v(xk.xtia.x114.dt)=0
+.nodeset v(xk.xtia.x125.dt)=0
+.nodeset v(xk.xtia.x129.dt)=0
+.nodeset v(xk.xtia.x137.dt)=0
+.nodeset v(xk.xtia.x141.dt)=0
+.nodeset v(xk.xtia.clampbase)=1.99988
+.nodeset v(xk.xtia.x143.1)=1.99988
+.nodeset v(xk.xtia.x161.dt)=0
+.nodeset v(xk.xtia.x163.1)=1.05701
+.nodeset v(xk.xtia.x164.1)=1.05701
+.nodeset v(xk.xtia.clampref)=1.29577
+.nodeset v(xk.xtia.x173.dt)=0
+.nodeset v(xk.xtia.coll1p)=1.32826
+.nodeset v(xk.xtia.x177.1)=1.32721
+.nodeset v(xk.xtia.x178.dt)=0
+.nodeset v(xk.xtia.x179.dt)=0
+.nodeset v(xk.xtia.x180.1)=1.05701
+.nodeset v(xk.xtia.x186.1)=1.05701
+.nodeset v(xk.xtia.x195.1)=1.05701
+.nodeset v(xk.xtia.x198.1)=1.25236
+.nodeset v(xk.xtia.x207.dt)=0
+.nodeset v(xk.xtia.x218.1)=1.05701
+.nodeset v(xk.xtia.x220.dt)=0
+.nodeset v(xk.xtia.x236.dt)=0
+.nodeset v(xk.xtia.x238.dt)=0
+.nodeset v(xk.xtia.replica)=2.13882
+.nodeset v(xk.xtia.x244.dt)=0
+.nodeset v(xk.xtia.x247.1)=1.25236
+.nodeset v(xk.xtia.x249.1)=1.05701
+.nodeset v(xk.xtia.x253.1)=1.44941
+.nodeset v(xk.xtia.x254.dt)=0
+.nodeset v(xk.xtia.x264.1)=1.05701
+.nodeset v(xk.xtia.x265.dt)=0
+.nodeset v(xk.xtia.x272.1)=1.66437
+.nodeset v(xk.xtia.x278.1)=1.25236
+.nodeset v(xk.xtia.x279.dt)=0
+.nodeset v(xk.xtia.x281.dt)=0
+.nodeset v(xk.xtia.x282.dt)=0
+.nodeset v(xk.xtia.x284.dt)=0
+.nodeset v(xk.xtia.x292.1)=1.05701
+.nodeset v(xk.xtia.x298.dt)=0
+.nodeset v(xk.xtia.x306.1)=0.664323
+.nodeset v(xk.xtia.x310.dt)=0
+.nodeset v(xk.xtia.x317.dt)=0
+.nodeset v(xk.xtia.x318.1)=1.44942
+.nodeset v(xk.xtia.trimref)=1.32819
+.nodeset v(xk.xtia.x325.dt)=0
+.nodeset v(xk.xtia.x328.1)=1.25236
+.nodeset v(xk.xtia.x332.dt)=0
+.nodeset v(xk.xtia.x333.dt)=0
+.nodeset v(xk.xtia.x336.1)=1.05701
+.nodeset v(xk.xtia.x340.dt)=0
+.nodeset v(xk.xtia.x343.dt)=0
+.nodeset v(xk.xtia.x349.1)=1.05701
+.nodeset v(xk.xtia.x351.1)=0.664339
+.nodeset v(xk.xtia.x363.dt)=0
+.nodeset v(xk.xdisc.xccp.1)=1.66081
 .nodeset v(xk.pip)=1.61031
-.nodeset v(xk.xdisc.xccn.1)=1.6614
+.nodeset v(xk.xdisc.xccn.1)=1.66085
 .nodeset v(xk.pin)=1.61082
 .nodeset v(xk.xdisc.vbp)=1.61131
 .nodeset v(xk.xdisc.xrshp.dt)=0
@@ -270,7 +290,7 @@
 .nodeset v(xk.xdisc.sop)=0.90063
 .nodeset v(xk.xdisc.vi)=1.3907
 .nodeset v(xk.xdisc.son)=0.900446
-.nodeset v(xk.xdisc.otat)=0.568653
+.nodeset v(xk.xdisc.otat)=0.568654
 .nodeset v(xk.xdisc.xrsop.dt)=0
 .nodeset v(xk.xdisc.xrson.dt)=0
 .nodeset v(xk.xdisc.xcint.1)=2.5
@@ -323,13 +343,13 @@
 .nodeset v(xk.xpost.xrl2p.dt)=0
 .nodeset v(xk.xpost.xrl2n.dt)=0
 .nodeset v(xk.xarm.xrtp.dt)=0
-.nodeset v(xk.xarm.bn)=1.65727
+.nodeset v(xk.xarm.bn)=1.65672
 .nodeset v(xk.xarm.xrtn.dt)=0
 .nodeset v(xk.xarm.hystgatep)=1.4722
-.nodeset v(xk.xarm.hystsrcp)=0.601262
+.nodeset v(xk.xarm.hystsrcp)=0.60126
 .nodeset v(xk.xarm.hystgaten)=1.4722
-.nodeset v(xk.xarm.hystsrcn)=0.601324
-.nodeset v(xk.xarm.hyst)=0.398612
+.nodeset v(xk.xarm.hystsrcn)=0.601322
+.nodeset v(xk.xarm.hyst)=0.39861
 .nodeset v(xk.xarm.xchp.1)=1.62069
 .nodeset v(xk.xarm.xchn.1)=1.32376
 .nodeset v(xk.xarm.hystmid)=1.4722
@@ -337,21 +357,21 @@
 .nodeset v(xk.xarm.xrhn.dt)=0
 .nodeset v(xk.xarm.xrmp.dt)=0
 .nodeset v(xk.xarm.xrmn.dt)=0
-.nodeset v(xk.xarm.a1n)=1.95529
-.nodeset v(xk.xarm.em1)=0.916017
-.nodeset v(xk.xarm.a1p)=1.80864
+.nodeset v(xk.xarm.a1n)=1.9554
+.nodeset v(xk.xarm.em1)=0.915463
+.nodeset v(xk.xarm.a1p)=1.80858
 .nodeset v(xk.xarm.xrc1.dt)=0
 .nodeset v(xk.xarm.xrl1p.dt)=0
 .nodeset v(xk.xarm.xrl1n.dt)=0
-.nodeset v(xk.xarm.a2n)=2.18512
-.nodeset v(xk.xarm.em2)=1.16335
-.nodeset v(xk.xarm.a2p)=1.76979
+.nodeset v(xk.xarm.a2n)=2.18513
+.nodeset v(xk.xarm.em2)=1.16346
+.nodeset v(xk.xarm.a2p)=1.76977
 .nodeset v(xk.xarm.s2)=2.18755
 .nodeset v(xk.xarm.xrc2.dt)=0
 .nodeset v(xk.xarm.xrl2p.dt)=0
 .nodeset v(xk.xarm.xrl2n.dt)=0
 .nodeset v(xk.xarm.a3n)=2.41689
-.nodeset v(xk.xarm.em3)=1.39255
+.nodeset v(xk.xarm.em3)=1.39256
 .nodeset v(xk.xarm.a3p)=2.09575
 .nodeset v(xk.xarm.xrl3p.dt)=0
 .nodeset v(xk.xarm.xrl3n.dt)=0
