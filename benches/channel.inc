@@ -28,5 +28,3 @@ cwire_n inn 0 1p
 * TDC input load
 cload_p outp 0 150f
 cload_n outn 0 150f
-
-.include benches/nodeset.inc

@@ -4,6 +4,7 @@
 .include benches/trim.inc
 .include benches/channel.inc
 .include benches/supplies.inc
+.include benches/nodeset.inc
 .save v(outp) v(outn) v(xk.xdisc.vi) v(xk.xdisc.di)
 .save v(xk.xp) v(xk.xn) v(xk.xtia.clampbase) v(xk.xtia.limitgate)
 

@@ -4,6 +4,7 @@
 .include benches/trim.inc
 .include benches/channel.inc
 .include benches/supplies.inc
+.include benches/nodeset.inc
 
 .control
 * Take the ss_cold nodesets below 0 C

@@ -4,6 +4,7 @@
 .include benches/trim.inc
 .include benches/channel.inc
 .include benches/supplies.inc
+.include benches/nodeset.inc
 .save v(xk.tp) v(xk.tn)
 
 .control

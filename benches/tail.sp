@@ -4,6 +4,7 @@
 .include benches/trim.inc
 .include benches/channel.inc
 .include benches/supplies.inc
+.include benches/nodeset.inc
 
 * test current into the post's tail node, AC only
 itail 0 xk.xpost.tail2 dc 0 ac 1

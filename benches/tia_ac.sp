@@ -4,6 +4,7 @@
 .include benches/trim.inc
 .include benches/channel.inc
 .include benches/supplies.inc
+.include benches/nodeset.inc
 iac inn inp dc 0 ac 1
 
 * TP and TN keep the channel's estimated wire load here as well as the

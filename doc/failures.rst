@@ -576,8 +576,8 @@ Every operating point of the whole channel still fails Newton from the
 start and needs 1300 to 1600 iterations of dynamic gmin stepping, 13 to
 17 s of CPU (scratch ``op`` decks of the channel at tt, ss_hot, ss_cold and
 ff_cold, ``rusage all``, 2026-12-21). It is about a quarter of the CI's CPU
-time. The runs below narrowed it down; the last paragraph gives the cause
-found, which no circuit change in the present cells removes yet.
+time. The runs below narrowed it down; the last paragraphs give the cause
+and the fix.
 
 - Self-heating is not the cause: with it off in every HBT Newton still
   fails (1485 iterations). Neither is a floating node: 1 uS from every
@@ -628,7 +628,7 @@ samples, and none stays:
 The benches were shortened instead ("Echo breakpoints set the time
 step"), which cut their CPU time without touching the operating point.
 
-Cause found: HBTs at zero bias, and the thermal nodes at ss_hot. A single
+Cause: HBTs at zero bias, and self-heating at 85 C. A single
 npn13G2 from the kit with its base and emitter at 0 V never converges by
 Newton: with 1 V on the collector it takes 139 iterations of gmin
 stepping (232 with self-heating off), and 1000 Newton iterations
@@ -645,34 +645,40 @@ one device, ``rusage``, 2026-12-21)::
     v1 c 0 1
     xq1 c 0 0 0 npn13G2 Nx=1
 
-The channel has 40 such devices: the 36 dummies of the quad's ring and the
+The channel had 40 such devices: the 36 dummies of the quad's ring and the
 four end dummies of the TIA's rows, each with all terminals on VSS. Every
 other HBT carries at least 10 pA with VBE above 0.35 V at tt (``show q``
 at the operating point). This is why the nodeset of every node failed
-above. With the dummies given a small forward bias (their base and
-collector on one net fed by 1 uA, diagnosis only) and a nodeset of the
-593 named circuit nodes written from a nominal operating point at the same
-corner, a mismatch sample's operating point converges by Newton in 17 to
-21 iterations at tt, ss_cold and ff_cold, and in 46 at code 10 from the
-code 00 set, in 4.2 to 5.7 s of CPU against about 15 s. At ss_hot the
-same set still fails; it converges in 22 to 24 iterations only when the
-nodeset also holds every HBT's thermal node, the zero ones of the units
-without self-heating included, and then takes 12 to 14 s, because ngspice
-spends time in proportion to nodesets times nodes in each iteration that
-holds them. A set from another corner makes it slower than none (1494 and
-1562 iterations, 24 and 27 s). KLU with the biased dummies still met a
-singular matrix in 7 of 20 mc samples at tt.
+above: with the dummies unbiased, a nodeset of every node at its converged
+value still went to gmin stepping (1360 iterations), and with them biased
+it converged in 14. From zero, biased dummies alone change nothing (1445
+iterations), because the high-gain loops still need gmin stepping, as the
+shunt scan above shows.
 
-Without the nodeset the biased dummies change nothing (1445 iterations):
-from zero the high-gain loops still need gmin stepping, as the shunt scan
-above shows. So the fix needs both a bias for the dummies in the quad's
-and the TIA's layout, from a bias output or from chains of diode-connected
-dummies, and a nodeset for each corner written by a generator from the
-cells that land. That would save about 10 s in each operating point at tt,
-ss_cold and ff_cold and 1 to 3 s at ss_hot, about 2,500 of the 17,747 CPU
-seconds of the last CI run. It is not built yet: the quad's and the TIA's
-dummy wiring and their LVS, the bias source and the nodeset generator are
-the next work on the CI budget.
+Fix: every dummy now has its collector and emitter on VSS and its base on
+VDUM, which the dummy-bias cell feeds with about 1 uA through a 2 MOhm
+rhigh resistor from VDD (0.60 to 0.82 V over the corners, 25 nA a dummy),
+drawn in both layouts. Each deck includes a nodeset from the nominal
+operating point of its corner (``make nodesets``, ``kulta/nodeset.py``:
+the 389 named circuit nodes, without the pieces of extracted nets or the
+HBTs' substrate and thermal nodes). A mismatch sample's operating point at
+tt now converges by Newton in 16 iterations, 3.1 s of CPU against 16.3 s
+(op deck of mc at tt, sample 1, 2026-12-21). The solution is the same:
+on the schematics at tt, the mc transient with and without the nodeset
+stopped at the same crossing within 1e-16 s. The
+nodesets must be written again after a change to the cells or the
+extraction: a set from another circuit or another corner makes the
+operating point slower than none (1494 and 1562 iterations, 24 and 27 s).
+
+ss_hot keeps gmin stepping. At 85 C a single self-heating HBT fed with a
+base current needs 257 to 378 iterations and gives the NaN message, where
+it needs 10 to 18 at 27 C: the first Newton step from the kit's initial
+junction voltages drives its thermal node to NaN. A set that also held the
+thermal node of every unit that heats converged for the nominal point, but
+6 of 8 mismatch samples still went to gmin stepping, each then slower
+(about 80 s a run against 40) because ngspice spends time in proportion to
+nodesets times nodes in each iteration that holds them. KLU with the
+biased dummies still met a singular matrix in 7 of 20 mc samples at tt.
 
 Delay sigma at ss_hot has no dominant block
 -------------------------------------------

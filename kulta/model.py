@@ -48,6 +48,7 @@ HARNESS = """.param amp=0 echo_start=1n gain1_code=0 gain0_code=0
 .include {root}/benches/trim.inc
 .include {root}/benches/channel.inc
 .include {root}/benches/supplies.inc
+.include {root}/benches/nodeset.inc
 """
 
 

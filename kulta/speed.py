@@ -20,6 +20,7 @@ DECK = """* KULTA transient speed
 .include benches/trim.inc
 .include benches/channel.inc
 .include benches/supplies.inc
+.include benches/nodeset.inc
 .options {options}
 .save v(outp) v(outn)
 .control

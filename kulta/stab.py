@@ -42,6 +42,7 @@ HARNESS = """
 .include {root}/benches/trim.inc
 .include {root}/benches/channel.inc
 .include {root}/benches/supplies.inc
+.include {root}/benches/nodeset.inc
 """
 
 
