@@ -55,12 +55,15 @@ long-record: extract
 	signoff sim $(CONFIG) ac --corner tt --out build/long_record/ac
 	$(PYTHON) -m kulta.record --model build/long_record/model/spec/model/tt --ac build/long_record/ac/spec/ac/tt --out build/long_record/record
 
-# Write the nodesets of tt, ss_cold and ff_cold from their nominal operating
-# points; rerun after any change to the cells or the extraction
+# Write the nodesets of tt, ss_cold and ff_cold at every gain code from their
+# nominal operating points; rerun after any change to the cells or the
+# extraction
 nodesets: extract
 	for corner in tt ss_cold ff_cold; do \
-	  signoff sim $(CONFIG) nodeset --corner $$corner --out build/nodeset/$$corner && \
-	  $(PYTHON) -m kulta.nodeset build/nodeset/$$corner/spec/nodeset/$$corner/operating_point.ic benches/nodeset/$$corner.inc --corner $$corner || exit 1; \
+	  signoff sim $(CONFIG) nodeset --corner $$corner --out build/nodeset/$$corner || exit 1; \
+	  for code in 00 01 10 11; do \
+	    $(PYTHON) -m kulta.nodeset build/nodeset/$$corner/spec/nodeset/$$corner/operating_point_$$code.ic benches/nodeset/$${corner}_$$code.inc --corner "$$corner, code $$code" || exit 1; \
+	  done; \
 	done
 
 # Write the echo shape

@@ -60,6 +60,9 @@ tran 20p 60n 0 100p
 write echo36_00.raw $terminals
 
 * code changes 00 to 10 and 10 to 00, without an echo, each from its settled state
+* 2 us after the change at 100 ns: the largest VCE and the smallest quad VCE
+* come within 0.7 us of it at every corner, and nothing later exceeds them
+* (5.1 us runs of the clean-clone CI run of commit 7d17b1c)
 alterparam amp=0
 alterparam gain1_next=1
 alterparam gain1_at=100n
@@ -69,13 +72,13 @@ alterparam gain1_at=100n
 * and the run stops with "timestep too small".
 reset
 option trtol=1
-tran 1n 5.1u 0 5n
+tran 1n 2.1u 0 5n
 write step_00_10.raw $terminals
 alterparam gain1_code=1
 alterparam gain1_next=0
 reset
 option trtol=1
-tran 1n 5.1u 0 5n
+tran 1n 2.1u 0 5n
 write step_10_00.raw $terminals
 .endc
 .end

@@ -1,6 +1,8 @@
 * KULTA channel under its control register
 .include cells/kulta.sp
 .param amp=5u echo_start=41.2u
+* the register leaves reset at code 00, whose nodesets start the operating point
+.param gain1_code=0 gain0_code=0
 .include benches/trim.inc
 .include benches/supplies.inc
 .include benches/echo.inc

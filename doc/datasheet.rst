@@ -947,13 +947,14 @@ layout yet and are simulated as schematics with estimated wire loads.
      - Arrangement
    * - quad
      - 170.4 x 180.7 um
-     - 10 x 10 npn13G2 units with the outer ring as dummies, each straight
-       unit with a crossed twin on the same collector stub and track, emitter
-       resistors interdigitated
+     - 10 x 10 npn13G2 units with the outer ring as dummies (bases on a
+       Metal2 VDUM rail), each straight unit with a crossed twin on the same
+       collector stub and track, emitter resistors interdigitated
    * - tia
-     - 1701 x 378 um
+     - 1701 x 379 um
      - signal path mirror-symmetric about a vertical axis, both stages as
-       common-centroid rows between dummies, Rf and Cf interdigitated ABBA
+       common-centroid rows between dummies (bases on a VDUM track), Rf and
+       Cf interdigitated ABBA
 
 .. figure:: quad_layout.png
 

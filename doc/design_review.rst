@@ -267,13 +267,12 @@ review of the drawn core.
      - serious
      - A breakpoint-free echo, 25 ps steps in the delay benches, transients
        stopped at the crossing, and fewer operating points in settle. The
-       operating point still needs about 1,400 gmin-stepping iterations.
-       Its cause: a kit HBT at zero bias never converges by Newton, and the
-       40 dummies of the quad and the TIA sit at zero bias; with them
-       biased and a nodeset per corner, scratch operating points converge
-       in about 20 iterations (doc/failures.rst). Not built yet. Not met:
-       the 10,000 CPU seconds (17,747 s in the clean-clone CI run of commit
-       7d17b1c).
+       gmin stepping came from the 40 dummies of the quad and the TIA at
+       zero bias, where a kit HBT never converges by Newton: their bases
+       now sit on VDUM from the dummy-bias cell, and each deck starts from
+       a nodeset of its corner (``make nodesets``), so an operating point
+       at tt, ss_cold and ff_cold converges in about 16 Newton iterations.
+       ss_hot keeps gmin stepping (self-heating at 85 C, doc/failures.rst).
      - CPU time and table in the README; ``make speed``
    * - F4
      - post_saturation was judged on a smaller echo than the largest of

@@ -680,6 +680,15 @@ thermal node of every unit that heats converged for the nominal point, but
 nodesets times nodes in each iteration that holds them. KLU with the
 biased dummies still met a singular matrix in 7 of 20 mc samples at tt.
 
+Start-up took the nodesets as its initial state
+-----------------------------------------------
+With the nodesets included in the channel harness, the start-up transient
+at tt stopped with timestep too small at 1.25 ps (ngspice names a bias
+replica HBT). That transient runs with ``uic`` from 0 V supplies, and
+ngspice then starts the nodes at their nodeset values, with the supplies
+still at zero. Each deck that solves an operating point now includes
+``benches/nodeset.inc`` itself, and the start-up deck does not.
+
 Delay sigma at ss_hot has no dominant block
 -------------------------------------------
 The TIA's end dummies and start-up devices re-drew the TIA's mismatch, and

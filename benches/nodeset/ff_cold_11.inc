@@ -1,10 +1,10 @@
-* Nodesets at ff_cold, written by kulta/nodeset.py (make nodesets)
+* Nodesets at ff_cold, code 11, written by kulta/nodeset.py (make nodesets)
 .nodeset v(xk.xbias.core_gate)=1.6968
 .nodeset v(xk.xbias.core_left_gate)=1.6968
 .nodeset v(xk.xbias.xrcore_gate.dt)=0
 .nodeset v(xk.xbias.core_cascode)=1.70186
 .nodeset v(vdd)=2.75
-.nodeset v(xk.xbias.core_base)=0.805289
+.nodeset v(xk.xbias.core_base)=0.805288
 .nodeset v(xk.xbias.core_collector)=0.805244
 .nodeset v(xk.xbias.core_emitter)=0.071224
 .nodeset v(xk.xbias.core_mid)=0.035612
@@ -20,9 +20,9 @@
 .nodeset v(xk.ith)=1.85183
 .nodeset v(xk.xbias.walk_drain0)=1.87371e-10
 .nodeset v(xk.iwalk)=2.11202
-.nodeset v(xk.xbias.walk0_high)=3.55642e-11
-.nodeset v(xk.xbias.walk_drain1)=9.36855e-11
-.nodeset v(xk.xbias.walk1_high)=3.55642e-11
+.nodeset v(xk.xbias.walk0_high)=3.55643e-11
+.nodeset v(xk.xbias.walk_drain1)=9.36854e-11
+.nodeset v(xk.xbias.walk1_high)=3.55643e-11
 .nodeset v(xk.xbias.walk_drain2)=1.72982
 .nodeset v(xk.xbias.walk2_high)=2.75
 .nodeset v(xk.vxr)=1.44452
@@ -31,47 +31,47 @@
 .nodeset v(xk.xbias.vxr_base)=0.844372
 .nodeset v(xk.xbias.xrvxr_top.dt)=0
 .nodeset v(xk.xbias.xrvxr_bottom.dt)=0
-.nodeset v(xk.xbias.top)=1.25784
-.nodeset v(xk.xbias.servo_gate)=0.486327
-.nodeset v(xk.xbias.bottom)=1.06028
-.nodeset v(xk.xbias.tap16)=1.25534
+.nodeset v(xk.xbias.top)=1.2438
+.nodeset v(xk.xbias.servo_gate)=0.472087
+.nodeset v(xk.xbias.bottom)=1.04633
+.nodeset v(xk.xbias.tap16)=1.24129
 .nodeset v(xk.xbias.xrladder_a.dt)=0
-.nodeset v(xk.xbias.tap4)=1.24768
+.nodeset v(xk.xbias.tap4)=1.23364
 .nodeset v(xk.xbias.xrladder_b.dt)=0
 .nodeset v(xk.xbias.xrladder_c.dt)=0
-.nodeset v(xk.vcp)=1.25775
-.nodeset v(xk.vcn)=1.06028
-.nodeset v(xk.xbias.slew16_n)=2.75
+.nodeset v(xk.vcp)=1.24375
+.nodeset v(xk.vcn)=1.24125
+.nodeset v(xk.xbias.slew16_n)=6.12748e-10
 .nodeset v(xk.xbias.slew4_n)=2.75
-.nodeset v(xk.xbias.slew1_n)=1.20754e-09
-.nodeset v(xk.xbias.select16_n)=2.75
+.nodeset v(xk.xbias.slew1_n)=2.75
+.nodeset v(xk.xbias.select16_n)=6.12748e-10
 .nodeset v(xk.xbias.xrslew16.dt)=0
 .nodeset v(xk.xbias.select4_n)=2.75
 .nodeset v(xk.xbias.xrslew4.dt)=0
-.nodeset v(xk.xbias.select1_n)=1.20754e-09
+.nodeset v(xk.xbias.select1_n)=2.75
 .nodeset v(xk.xbias.xrslew1.dt)=0
-.nodeset v(xk.xbias.xshift_gain1.inb)=1.32
-.nodeset v(gain1)=0
+.nodeset v(xk.xbias.xshift_gain1.inb)=4.97296e-12
+.nodeset v(gain1)=1.32
 .nodeset v(dvdd)=1.32
-.nodeset v(xk.xbias.gain1_low)=2.75
-.nodeset v(xk.xbias.gain1_high)=3.55641e-11
-.nodeset v(xk.xbias.xshift_gain0.inb)=1.32
-.nodeset v(gain0)=0
-.nodeset v(xk.xbias.gain0_low)=2.75
-.nodeset v(xk.xbias.gain0_high)=3.55642e-11
-.nodeset v(xk.xbias.xshift_walk2.inb)=4.97303e-12
+.nodeset v(xk.xbias.gain1_low)=3.55642e-11
+.nodeset v(xk.xbias.gain1_high)=2.75
+.nodeset v(xk.xbias.xshift_gain0.inb)=4.97296e-12
+.nodeset v(gain0)=1.32
+.nodeset v(xk.xbias.gain0_low)=3.55642e-11
+.nodeset v(xk.xbias.gain0_high)=2.75
+.nodeset v(xk.xbias.xshift_walk2.inb)=4.97296e-12
 .nodeset v(walk2)=1.32
-.nodeset v(xk.xbias.walk2_low)=3.55642e-11
+.nodeset v(xk.xbias.walk2_low)=3.55641e-11
 .nodeset v(xk.xbias.xshift_walk1.inb)=1.32
 .nodeset v(walk1)=0
 .nodeset v(xk.xbias.walk1_low)=2.75
 .nodeset v(xk.xbias.xshift_walk0.inb)=1.32
 .nodeset v(walk0)=0
 .nodeset v(xk.xbias.walk0_low)=2.75
-.nodeset v(xk.xbias.xdecode1.stack)=6.03771e-10
-.nodeset v(xk.xbias.xdecode4.stack)=2.12523
-.nodeset v(xk.xbias.replica_emitter)=0.40813
-.nodeset v(xk.xbias.replica_mid)=0.204065
+.nodeset v(xk.xbias.xdecode1.stack)=0.00411785
+.nodeset v(xk.xbias.xdecode4.stack)=1.41687e-12
+.nodeset v(xk.xbias.replica_emitter)=0.408173
+.nodeset v(xk.xbias.replica_mid)=0.204086
 .nodeset v(xk.xbias.xrreplica_a.dt)=0
 .nodeset v(xk.xbias.xrreplica_b.dt)=0
 .nodeset v(xk.xbias.reference)=0.405958
@@ -104,10 +104,10 @@
 .nodeset v(xk.xbias.reference14)=0.0270639
 .nodeset v(xk.xbias.xrreference14.dt)=0
 .nodeset v(xk.xbias.xrreference15.dt)=0
-.nodeset v(xk.xbias.servo_tail)=1.24975
-.nodeset v(xk.xbias.servo_mirror)=1.09657
-.nodeset v(xk.xbias.servo_out)=0.486327
-.nodeset v(xk.xbias.xccomp.1)=0.486327
+.nodeset v(xk.xbias.servo_tail)=1.24977
+.nodeset v(xk.xbias.servo_mirror)=1.09661
+.nodeset v(xk.xbias.servo_out)=0.472087
+.nodeset v(xk.xbias.xccomp.1)=0.472087
 .nodeset v(xk.xbias.xrgate.dt)=0
 .nodeset v(xk.xquad.x0.dt)=0
 .nodeset v(xk.xquad.x1.dt)=0
@@ -139,37 +139,37 @@
 .nodeset v(xk.xquad.x27.dt)=0
 .nodeset v(xk.xquad.x28.dt)=0
 .nodeset v(xk.xquad.x29.dt)=0
-.nodeset v(xk.xquad.x30.1)=1.06028
-.nodeset v(xk.xquad.x31.1)=1.25775
+.nodeset v(xk.xquad.x30.1)=1.24125
+.nodeset v(xk.xquad.x31.1)=1.24375
 .nodeset v(xk.xquad.x32.dt)=0
 .nodeset v(xk.xquad.x33.dt)=0
 .nodeset v(xk.xn)=1.44488
-.nodeset v(inp)=0.408772
+.nodeset v(inp)=0.408708
 .nodeset v(xk.xp)=1.44489
 .nodeset v(xk.vdum)=0.815265
-.nodeset v(inn)=0.408802
-.nodeset v(xk.xtia.otaout)=1.02892
-.nodeset v(xk.xtia.x0.1)=1.02892
-.nodeset v(xk.xtia.millermid)=1.47605
+.nodeset v(inn)=0.408737
+.nodeset v(xk.xtia.otaout)=1.02891
+.nodeset v(xk.xtia.x0.1)=1.02891
+.nodeset v(xk.xtia.millermid)=1.47733
 .nodeset v(xk.xtia.pbias)=1.83088
-.nodeset v(xk.xtia.trimtail)=2.34451
-.nodeset v(xk.xtia.tail1)=0.605037
-.nodeset v(xk.xtia.trim)=1.47605
+.nodeset v(xk.xtia.trimtail)=2.34515
+.nodeset v(xk.xtia.tail1)=0.605038
+.nodeset v(xk.xtia.trim)=1.47733
 .nodeset v(xk.tn)=1.87728
 .nodeset v(xk.xtia.x4.dt)=0
 .nodeset v(xk.xtia.tail2)=1.03535
 .nodeset v(xk.xtia.load1n)=1.90958
 .nodeset v(xk.xtia.coll1n)=1.60672
-.nodeset v(xk.xtia.sourcep)=2.40045
-.nodeset v(xk.xtia.gate)=1.52875
-.nodeset v(xk.xtia.trimsn)=2.25934
+.nodeset v(xk.xtia.sourcep)=2.40052
+.nodeset v(xk.xtia.gate)=1.52885
+.nodeset v(xk.xtia.trimsn)=2.25969
 .nodeset v(xk.xtia.trimfilter)=1.47741
 .nodeset v(xk.xtia.cms2)=0.579387
 .nodeset v(xk.xtia.limitgate)=0.676877
 .nodeset v(xk.xtia.x12.1)=1.44488
 .nodeset v(xk.tp)=1.87739
-.nodeset v(xk.xtia.x13.1)=1.02892
-.nodeset v(xk.xtia.x14.1)=1.02892
+.nodeset v(xk.xtia.x13.1)=1.02891
+.nodeset v(xk.xtia.x14.1)=1.02891
 .nodeset v(xk.xtia.otadiode)=1.05984
 .nodeset v(xk.xtia.mirrord)=0.304284
 .nodeset v(xk.xtia.coll2n)=1.60112
@@ -179,11 +179,11 @@
 .nodeset v(xk.xtia.limitref)=0.314847
 .nodeset v(xk.xtia.x25.dt)=0
 .nodeset v(xk.xtia.x26.1)=1.47741
-.nodeset v(xk.xtia.x29.1)=1.02892
+.nodeset v(xk.xtia.x29.1)=1.02891
 .nodeset v(xk.xtia.x32.dt)=0
-.nodeset v(xk.xtia.trimsp)=2.25873
-.nodeset v(xk.xtia.trimgate)=1.47605
-.nodeset v(xk.xtia.sourcen)=2.40045
+.nodeset v(xk.xtia.trimsp)=2.25965
+.nodeset v(xk.xtia.trimgate)=1.47733
+.nodeset v(xk.xtia.sourcen)=2.40052
 .nodeset v(xk.xtia.coll2p)=1.60238
 .nodeset v(xk.xtia.mirroro)=0.304269
 .nodeset v(xk.xtia.startpull)=0.00367262
@@ -196,13 +196,13 @@
 .nodeset v(xk.xtia.sensegate)=1.44488
 .nodeset v(xk.xtia.cms1)=0.579479
 .nodeset v(xk.xtia.x80.1)=1.44489
-.nodeset v(xk.xtia.x84.1)=1.02892
-.nodeset v(xk.xtia.x85.1)=1.02892
-.nodeset v(xk.xtia.trimlow)=1.47605
+.nodeset v(xk.xtia.x84.1)=1.02891
+.nodeset v(xk.xtia.x85.1)=1.02891
+.nodeset v(xk.xtia.trimlow)=1.47733
 .nodeset v(xk.xtia.x88.dt)=0
 .nodeset v(xk.xtia.load1p)=1.9093
 .nodeset v(xk.xtia.x90.dt)=0
-.nodeset v(xk.xtia.x97.1)=1.02892
+.nodeset v(xk.xtia.x97.1)=1.02891
 .nodeset v(xk.xtia.x98.1)=1.9093
 .nodeset v(xk.xtia.x104.dt)=0
 .nodeset v(xk.xtia.offsensen)=0.750911
@@ -214,52 +214,52 @@
 .nodeset v(xk.xtia.clampbase)=2.06978
 .nodeset v(xk.xtia.x143.1)=2.06978
 .nodeset v(xk.xtia.x161.dt)=0
-.nodeset v(xk.xtia.x163.1)=1.02892
-.nodeset v(xk.xtia.x164.1)=1.02892
+.nodeset v(xk.xtia.x163.1)=1.02891
+.nodeset v(xk.xtia.x164.1)=1.02891
 .nodeset v(xk.xtia.clampref)=1.28587
 .nodeset v(xk.xtia.x173.dt)=0
 .nodeset v(xk.xtia.coll1p)=1.60665
-.nodeset v(xk.xtia.x177.1)=1.47605
+.nodeset v(xk.xtia.x177.1)=1.47733
 .nodeset v(xk.xtia.x178.dt)=0
 .nodeset v(xk.xtia.x179.dt)=0
-.nodeset v(xk.xtia.x180.1)=1.02892
-.nodeset v(xk.xtia.x186.1)=1.02892
-.nodeset v(xk.xtia.x195.1)=1.02892
-.nodeset v(xk.xtia.x198.1)=1.52875
+.nodeset v(xk.xtia.x180.1)=1.02891
+.nodeset v(xk.xtia.x186.1)=1.02891
+.nodeset v(xk.xtia.x195.1)=1.02891
+.nodeset v(xk.xtia.x198.1)=1.52885
 .nodeset v(xk.xtia.x207.dt)=0
-.nodeset v(xk.xtia.x218.1)=1.02892
+.nodeset v(xk.xtia.x218.1)=1.02891
 .nodeset v(xk.xtia.x220.dt)=0
 .nodeset v(xk.xtia.x236.dt)=0
 .nodeset v(xk.xtia.x238.dt)=0
 .nodeset v(xk.xtia.replica)=2.30303
 .nodeset v(xk.xtia.x244.dt)=0
-.nodeset v(xk.xtia.x247.1)=1.52875
-.nodeset v(xk.xtia.x249.1)=1.02892
+.nodeset v(xk.xtia.x247.1)=1.52885
+.nodeset v(xk.xtia.x249.1)=1.02891
 .nodeset v(xk.xtia.x253.1)=1.44488
 .nodeset v(xk.xtia.x254.dt)=0
-.nodeset v(xk.xtia.x264.1)=1.02892
+.nodeset v(xk.xtia.x264.1)=1.02891
 .nodeset v(xk.xtia.x265.dt)=0
 .nodeset v(xk.xtia.x272.1)=1.90958
-.nodeset v(xk.xtia.x278.1)=1.52875
+.nodeset v(xk.xtia.x278.1)=1.52885
 .nodeset v(xk.xtia.x279.dt)=0
 .nodeset v(xk.xtia.x281.dt)=0
 .nodeset v(xk.xtia.x282.dt)=0
 .nodeset v(xk.xtia.x284.dt)=0
-.nodeset v(xk.xtia.x292.1)=1.02892
+.nodeset v(xk.xtia.x292.1)=1.02891
 .nodeset v(xk.xtia.x298.dt)=0
 .nodeset v(xk.xtia.x306.1)=0.750953
 .nodeset v(xk.xtia.x310.dt)=0
 .nodeset v(xk.xtia.x317.dt)=0
 .nodeset v(xk.xtia.x318.1)=1.44489
-.nodeset v(xk.xtia.trimref)=1.47742
+.nodeset v(xk.xtia.trimref)=1.47741
 .nodeset v(xk.xtia.x325.dt)=0
-.nodeset v(xk.xtia.x328.1)=1.52875
+.nodeset v(xk.xtia.x328.1)=1.52885
 .nodeset v(xk.xtia.x332.dt)=0
 .nodeset v(xk.xtia.x333.dt)=0
-.nodeset v(xk.xtia.x336.1)=1.02892
+.nodeset v(xk.xtia.x336.1)=1.02891
 .nodeset v(xk.xtia.x340.dt)=0
 .nodeset v(xk.xtia.x343.dt)=0
-.nodeset v(xk.xtia.x349.1)=1.02892
+.nodeset v(xk.xtia.x349.1)=1.02891
 .nodeset v(xk.xtia.x351.1)=0.750911
 .nodeset v(xk.xtia.x363.dt)=0
 .nodeset v(xk.xdisc.xccp.1)=1.87739
@@ -327,7 +327,7 @@
 .nodeset v(xk.xpost.tail1)=1.0349
 .nodeset v(xk.xpost.tail2)=1.08844
 .nodeset v(xk.xpost.an)=1.95632
-.nodeset v(xk.xpost.emp)=1.03764
+.nodeset v(xk.xpost.emp)=1.03763
 .nodeset v(xk.xpost.ap)=1.95584
 .nodeset v(xk.xpost.emn)=1.03768
 .nodeset v(xk.xpost.xrep.dt)=0
@@ -383,8 +383,8 @@
 .nodeset v(xk.xarm.xrsrcn.dt)=0
 .nodeset v(xk.xdummy.xrfeed.dt)=0
 .nodeset v(gain1_step)=0
-.nodeset v(gain1_drive)=0
-.nodeset v(gain0_drive)=0
+.nodeset v(gain1_drive)=1.32
+.nodeset v(gain0_drive)=1.32
 .nodeset v(walk2_drive)=1.32
 .nodeset v(walk1_drive)=0
 .nodeset v(walk0_drive)=0

@@ -1,4 +1,4 @@
-* Nodesets at ss_cold, written by kulta/nodeset.py (make nodesets)
+* Nodesets at ss_cold, code 11, written by kulta/nodeset.py (make nodesets)
 .nodeset v(xk.xbias.core_gate)=1.13112
 .nodeset v(xk.xbias.core_left_gate)=1.13112
 .nodeset v(xk.xbias.xrcore_gate.dt)=0
@@ -18,10 +18,10 @@
 .nodeset v(xk.ibd)=0.895327
 .nodeset v(xk.iba)=0.895327
 .nodeset v(xk.ith)=1.47115
-.nodeset v(xk.xbias.walk_drain0)=1.28699e-10
+.nodeset v(xk.xbias.walk_drain0)=1.287e-10
 .nodeset v(xk.iwalk)=1.695
 .nodeset v(xk.xbias.walk0_high)=1.6708e-12
-.nodeset v(xk.xbias.walk_drain1)=6.43496e-11
+.nodeset v(xk.xbias.walk_drain1)=6.43497e-11
 .nodeset v(xk.xbias.walk1_high)=1.6708e-12
 .nodeset v(xk.xbias.walk_drain2)=1.19059
 .nodeset v(xk.xbias.walk2_high)=2.25
@@ -31,35 +31,35 @@
 .nodeset v(xk.xbias.vxr_base)=0.849381
 .nodeset v(xk.xbias.xrvxr_top.dt)=0
 .nodeset v(xk.xbias.xrvxr_bottom.dt)=0
-.nodeset v(xk.xbias.top)=1.26121
-.nodeset v(xk.xbias.servo_gate)=0.389535
-.nodeset v(xk.xbias.bottom)=1.0663
-.nodeset v(xk.xbias.tap16)=1.25878
+.nodeset v(xk.xbias.top)=1.24674
+.nodeset v(xk.xbias.servo_gate)=0.37497
+.nodeset v(xk.xbias.bottom)=1.0519
+.nodeset v(xk.xbias.tap16)=1.24428
 .nodeset v(xk.xbias.xrladder_a.dt)=0
-.nodeset v(xk.xbias.tap4)=1.25125
+.nodeset v(xk.xbias.tap4)=1.23676
 .nodeset v(xk.xbias.xrladder_b.dt)=0
 .nodeset v(xk.xbias.xrladder_c.dt)=0
-.nodeset v(xk.vcp)=1.26091
-.nodeset v(xk.vcn)=1.0663
-.nodeset v(xk.xbias.slew16_n)=2.25
+.nodeset v(xk.vcp)=1.24657
+.nodeset v(xk.vcn)=1.24413
+.nodeset v(xk.xbias.slew16_n)=-2.72372e-11
 .nodeset v(xk.xbias.slew4_n)=2.25
-.nodeset v(xk.xbias.slew1_n)=3.78201e-12
-.nodeset v(xk.xbias.select16_n)=2.25
+.nodeset v(xk.xbias.slew1_n)=2.25
+.nodeset v(xk.xbias.select16_n)=-2.72372e-11
 .nodeset v(xk.xbias.xrslew16.dt)=0
 .nodeset v(xk.xbias.select4_n)=2.25
 .nodeset v(xk.xbias.xrslew4.dt)=0
-.nodeset v(xk.xbias.select1_n)=3.78201e-12
+.nodeset v(xk.xbias.select1_n)=2.25
 .nodeset v(xk.xbias.xrslew1.dt)=0
-.nodeset v(xk.xbias.xshift_gain1.inb)=1.08
-.nodeset v(gain1)=0
+.nodeset v(xk.xbias.xshift_gain1.inb)=3.08407e-12
+.nodeset v(gain1)=1.08
 .nodeset v(dvdd)=1.08
-.nodeset v(xk.xbias.gain1_low)=2.25
-.nodeset v(xk.xbias.gain1_high)=1.6708e-12
-.nodeset v(xk.xbias.xshift_gain0.inb)=1.08
-.nodeset v(gain0)=0
-.nodeset v(xk.xbias.gain0_low)=2.25
-.nodeset v(xk.xbias.gain0_high)=1.6708e-12
-.nodeset v(xk.xbias.xshift_walk2.inb)=3.08415e-12
+.nodeset v(xk.xbias.gain1_low)=1.6708e-12
+.nodeset v(xk.xbias.gain1_high)=2.25
+.nodeset v(xk.xbias.xshift_gain0.inb)=3.08407e-12
+.nodeset v(gain0)=1.08
+.nodeset v(xk.xbias.gain0_low)=1.6708e-12
+.nodeset v(xk.xbias.gain0_high)=2.25
+.nodeset v(xk.xbias.xshift_walk2.inb)=3.08402e-12
 .nodeset v(walk2)=1.08
 .nodeset v(xk.xbias.walk2_low)=1.6708e-12
 .nodeset v(xk.xbias.xshift_walk1.inb)=1.08
@@ -68,10 +68,10 @@
 .nodeset v(xk.xbias.xshift_walk0.inb)=1.08
 .nodeset v(walk0)=0
 .nodeset v(xk.xbias.walk0_low)=2.25
-.nodeset v(xk.xbias.xdecode1.stack)=1.891e-12
-.nodeset v(xk.xbias.xdecode4.stack)=1.57545
-.nodeset v(xk.xbias.replica_emitter)=0.405501
-.nodeset v(xk.xbias.replica_mid)=0.202751
+.nodeset v(xk.xbias.xdecode1.stack)=0.00225818
+.nodeset v(xk.xbias.xdecode4.stack)=9.41807e-13
+.nodeset v(xk.xbias.replica_emitter)=0.405636
+.nodeset v(xk.xbias.replica_mid)=0.202818
 .nodeset v(xk.xbias.xrreplica_a.dt)=0
 .nodeset v(xk.xbias.xrreplica_b.dt)=0
 .nodeset v(xk.xbias.reference)=0.403718
@@ -104,10 +104,10 @@
 .nodeset v(xk.xbias.reference14)=0.0269145
 .nodeset v(xk.xbias.xrreference14.dt)=0
 .nodeset v(xk.xbias.xrreference15.dt)=0
-.nodeset v(xk.xbias.servo_tail)=1.32829
-.nodeset v(xk.xbias.servo_mirror)=1.14986
-.nodeset v(xk.xbias.servo_out)=0.389535
-.nodeset v(xk.xbias.xccomp.1)=0.389535
+.nodeset v(xk.xbias.servo_tail)=1.32836
+.nodeset v(xk.xbias.servo_mirror)=1.15002
+.nodeset v(xk.xbias.servo_out)=0.37497
+.nodeset v(xk.xbias.xccomp.1)=0.37497
 .nodeset v(xk.xbias.xrgate.dt)=0
 .nodeset v(xk.xquad.x0.dt)=0
 .nodeset v(xk.xquad.x1.dt)=0
@@ -139,30 +139,30 @@
 .nodeset v(xk.xquad.x27.dt)=0
 .nodeset v(xk.xquad.x28.dt)=0
 .nodeset v(xk.xquad.x29.dt)=0
-.nodeset v(xk.xquad.x30.1)=1.0663
-.nodeset v(xk.xquad.x31.1)=1.26091
+.nodeset v(xk.xquad.x30.1)=1.24413
+.nodeset v(xk.xquad.x31.1)=1.24657
 .nodeset v(xk.xquad.x32.dt)=0
 .nodeset v(xk.xquad.x33.dt)=0
 .nodeset v(xk.xn)=1.45001
-.nodeset v(inp)=0.405905
+.nodeset v(inp)=0.405961
 .nodeset v(xk.xp)=1.45002
 .nodeset v(xk.vdum)=0.78885
-.nodeset v(inn)=0.405929
+.nodeset v(inn)=0.405983
 .nodeset v(xk.xtia.otaout)=1.08588
 .nodeset v(xk.xtia.x0.1)=1.08588
-.nodeset v(xk.xtia.millermid)=0.925623
+.nodeset v(xk.xtia.millermid)=0.926537
 .nodeset v(xk.xtia.pbias)=1.25381
-.nodeset v(xk.xtia.trimtail)=1.89202
+.nodeset v(xk.xtia.trimtail)=1.89247
 .nodeset v(xk.xtia.tail1)=0.604294
-.nodeset v(xk.xtia.trim)=0.925623
+.nodeset v(xk.xtia.trim)=0.926537
 .nodeset v(xk.tn)=1.49383
 .nodeset v(xk.xtia.x4.dt)=0
 .nodeset v(xk.xtia.tail2)=0.601351
 .nodeset v(xk.xtia.load1n)=1.48219
 .nodeset v(xk.xtia.coll1n)=1.06981
-.nodeset v(xk.xtia.sourcep)=1.9185
-.nodeset v(xk.xtia.gate)=0.937129
-.nodeset v(xk.xtia.trimsn)=1.81696
+.nodeset v(xk.xtia.sourcep)=1.91845
+.nodeset v(xk.xtia.gate)=0.937059
+.nodeset v(xk.xtia.trimsn)=1.81722
 .nodeset v(xk.xtia.trimfilter)=0.926589
 .nodeset v(xk.xtia.cms2)=0.514997
 .nodeset v(xk.xtia.limitgate)=0.639686
@@ -181,9 +181,9 @@
 .nodeset v(xk.xtia.x26.1)=0.926589
 .nodeset v(xk.xtia.x29.1)=1.08588
 .nodeset v(xk.xtia.x32.dt)=0
-.nodeset v(xk.xtia.trimsp)=1.81655
-.nodeset v(xk.xtia.trimgate)=0.925623
-.nodeset v(xk.xtia.sourcen)=1.9185
+.nodeset v(xk.xtia.trimsp)=1.81719
+.nodeset v(xk.xtia.trimgate)=0.926536
+.nodeset v(xk.xtia.sourcen)=1.91845
 .nodeset v(xk.xtia.coll2p)=1.07082
 .nodeset v(xk.xtia.mirroro)=0.268676
 .nodeset v(xk.xtia.startpull)=0.00324954
@@ -198,7 +198,7 @@
 .nodeset v(xk.xtia.x80.1)=1.45002
 .nodeset v(xk.xtia.x84.1)=1.08588
 .nodeset v(xk.xtia.x85.1)=1.08588
-.nodeset v(xk.xtia.trimlow)=0.925623
+.nodeset v(xk.xtia.trimlow)=0.926536
 .nodeset v(xk.xtia.x88.dt)=0
 .nodeset v(xk.xtia.load1p)=1.48189
 .nodeset v(xk.xtia.x90.dt)=0
@@ -219,13 +219,13 @@
 .nodeset v(xk.xtia.clampref)=1.30031
 .nodeset v(xk.xtia.x173.dt)=0
 .nodeset v(xk.xtia.coll1p)=1.06975
-.nodeset v(xk.xtia.x177.1)=0.925623
+.nodeset v(xk.xtia.x177.1)=0.926536
 .nodeset v(xk.xtia.x178.dt)=0
 .nodeset v(xk.xtia.x179.dt)=0
 .nodeset v(xk.xtia.x180.1)=1.08588
 .nodeset v(xk.xtia.x186.1)=1.08588
 .nodeset v(xk.xtia.x195.1)=1.08588
-.nodeset v(xk.xtia.x198.1)=0.937129
+.nodeset v(xk.xtia.x198.1)=0.937059
 .nodeset v(xk.xtia.x207.dt)=0
 .nodeset v(xk.xtia.x218.1)=1.08588
 .nodeset v(xk.xtia.x220.dt)=0
@@ -233,14 +233,14 @@
 .nodeset v(xk.xtia.x238.dt)=0
 .nodeset v(xk.xtia.replica)=1.85174
 .nodeset v(xk.xtia.x244.dt)=0
-.nodeset v(xk.xtia.x247.1)=0.937129
+.nodeset v(xk.xtia.x247.1)=0.937059
 .nodeset v(xk.xtia.x249.1)=1.08588
 .nodeset v(xk.xtia.x253.1)=1.45001
 .nodeset v(xk.xtia.x254.dt)=0
 .nodeset v(xk.xtia.x264.1)=1.08588
 .nodeset v(xk.xtia.x265.dt)=0
 .nodeset v(xk.xtia.x272.1)=1.48219
-.nodeset v(xk.xtia.x278.1)=0.937129
+.nodeset v(xk.xtia.x278.1)=0.937059
 .nodeset v(xk.xtia.x279.dt)=0
 .nodeset v(xk.xtia.x281.dt)=0
 .nodeset v(xk.xtia.x282.dt)=0
@@ -253,7 +253,7 @@
 .nodeset v(xk.xtia.x318.1)=1.45002
 .nodeset v(xk.xtia.trimref)=0.92659
 .nodeset v(xk.xtia.x325.dt)=0
-.nodeset v(xk.xtia.x328.1)=0.937129
+.nodeset v(xk.xtia.x328.1)=0.937059
 .nodeset v(xk.xtia.x332.dt)=0
 .nodeset v(xk.xtia.x333.dt)=0
 .nodeset v(xk.xtia.x336.1)=1.08588
@@ -358,7 +358,7 @@
 .nodeset v(xk.xarm.xrmp.dt)=0
 .nodeset v(xk.xarm.xrmn.dt)=0
 .nodeset v(xk.xarm.a1n)=1.77337
-.nodeset v(xk.xarm.em1)=0.671285
+.nodeset v(xk.xarm.em1)=0.671284
 .nodeset v(xk.xarm.a1p)=1.61944
 .nodeset v(xk.xarm.xrc1.dt)=0
 .nodeset v(xk.xarm.xrl1p.dt)=0
@@ -383,8 +383,8 @@
 .nodeset v(xk.xarm.xrsrcn.dt)=0
 .nodeset v(xk.xdummy.xrfeed.dt)=0
 .nodeset v(gain1_step)=0
-.nodeset v(gain1_drive)=0
-.nodeset v(gain0_drive)=0
+.nodeset v(gain1_drive)=1.08
+.nodeset v(gain0_drive)=1.08
 .nodeset v(walk2_drive)=1.08
 .nodeset v(walk1_drive)=0
 .nodeset v(walk0_drive)=0

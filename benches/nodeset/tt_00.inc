@@ -1,4 +1,4 @@
-* Nodesets at tt, written by kulta/nodeset.py (make nodesets)
+* Nodesets at tt, code 00, written by kulta/nodeset.py (make nodesets)
 .nodeset v(xk.xbias.core_gate)=1.42859
 .nodeset v(xk.xbias.core_left_gate)=1.42859
 .nodeset v(xk.xbias.xrcore_gate.dt)=0
@@ -20,9 +20,9 @@
 .nodeset v(xk.ith)=1.63652
 .nodeset v(xk.xbias.walk_drain0)=4.43575e-09
 .nodeset v(xk.iwalk)=1.88122
-.nodeset v(xk.xbias.walk0_high)=5.90275e-12
+.nodeset v(xk.xbias.walk0_high)=5.90272e-12
 .nodeset v(xk.xbias.walk_drain1)=2.21788e-09
-.nodeset v(xk.xbias.walk1_high)=5.90275e-12
+.nodeset v(xk.xbias.walk1_high)=5.90272e-12
 .nodeset v(xk.xbias.walk_drain2)=1.4507
 .nodeset v(xk.xbias.walk2_high)=2.5
 .nodeset v(xk.vxr)=1.44886
@@ -54,14 +54,14 @@
 .nodeset v(gain1)=0
 .nodeset v(dvdd)=1.2
 .nodeset v(xk.xbias.gain1_low)=2.5
-.nodeset v(xk.xbias.gain1_high)=5.90265e-12
+.nodeset v(xk.xbias.gain1_high)=5.90264e-12
 .nodeset v(xk.xbias.xshift_gain0.inb)=1.2
 .nodeset v(gain0)=0
 .nodeset v(xk.xbias.gain0_low)=2.5
-.nodeset v(xk.xbias.gain0_high)=5.90261e-12
+.nodeset v(xk.xbias.gain0_high)=5.90259e-12
 .nodeset v(xk.xbias.xshift_walk2.inb)=7.0486e-10
 .nodeset v(walk2)=1.2
-.nodeset v(xk.xbias.walk2_low)=5.90261e-12
+.nodeset v(xk.xbias.walk2_low)=5.90258e-12
 .nodeset v(xk.xbias.xshift_walk1.inb)=1.2
 .nodeset v(walk1)=0
 .nodeset v(xk.xbias.walk1_low)=2.5
