@@ -659,9 +659,11 @@ Fix: every dummy now has its collector and emitter on VSS and its base on
 VDUM, which the dummy-bias cell feeds with about 1 uA through a 2 MOhm
 rhigh resistor from VDD (0.60 to 0.82 V over the corners, 25 nA a dummy),
 drawn in both layouts. Each deck includes a nodeset from the nominal
-operating point of its corner (``make nodesets``, ``kulta/nodeset.py``:
-the 389 named circuit nodes, without the pieces of extracted nets or the
-HBTs' substrate and thermal nodes). A mismatch sample's operating point at
+operating point of its corner and gain code (``make nodesets``,
+``kulta/nodeset.py``: the 389 named circuit nodes, without the pieces of
+extracted nets or the HBTs' substrate and thermal nodes). A set for code 00
+alone was not enough: from it the operating point at code 01 fell back on
+gmin stepping at tt and took 31 s. A mismatch sample's operating point at
 tt now converges by Newton in 16 iterations, 3.1 s of CPU against 16.3 s
 (op deck of mc at tt, sample 1, 2026-12-21). The solution is the same:
 on the schematics at tt, the mc transient with and without the nodeset
