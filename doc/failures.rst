@@ -699,7 +699,10 @@ delay_sigma at ss_hot went from 5.19 to 5.94 ps and then 5.66 ps, with
 signoff/kulta.toml mc`` with 20 samples, 2026-12-21). The split by block and
 device class (doc/delay_split.rst) shows four shares of 2 to 4 ps: the TIA's
 MOS devices and passives, the PTAT core's HBTs, and the HBTs of the post
-and the discriminator. The row stays listed with its best figure.
+and the discriminator. Biasing the dummies changed the order in which the
+TIA's extraction lists its devices, which re-draws the TIA again: 4.03,
+6.89, 3.64 and 2.98 ps (clean-clone CI run of commit 0220fc4). The row
+stays listed with its best figure.
 
 Register clock counted twice in co-simulation
 ---------------------------------------------
