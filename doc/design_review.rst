@@ -249,9 +249,10 @@ review of the drawn core.
        turns on with the supply; a held current in the discriminator's dump
        cascode, so EMD never floats; degenerated hysteresis steering in the
        arm, so its loop through the high-pass stays near a gain of 3. The
-       post's TAIL2 has no common-mode peak at any corner. Open: start-up at
-       tt still stops at the arm's release, 25.0 us, while the TIA output
-       drifts through the threshold.
+       post's TAIL2 has no common-mode peak at any corner. Start-up at tt
+       and ff_cold, which still stopped at the arm's release and during the
+       ramp, runs through with the time step held to the truncation error
+       (trtol=1) there.
      - startup, headroom and settle at every corner; tail bench;
        doc/failures.rst
    * - F2

@@ -682,6 +682,22 @@ thermal node of every unit that heats converged for the nominal point, but
 nodesets times nodes in each iteration that holds them. KLU with the
 biased dummies still met a singular matrix in 7 of 20 mc samples at tt.
 
+Start-up stopped at tt and ff_cold
+----------------------------------
+The start-up transient stopped with timestep too small at tt, 25.0 us in,
+while the arm released as the TIA output decayed through about 22 mV, and
+at ff_cold, 7.8 us in, while the TIA output swung back through zero during
+the ramp. The same stall, at the same TIA output, stopped the settle bench
+at tt when its tolerance was put back to the default (scratch copy of its
+run folder, 2026-12-21). Three circuit changes (the X-source gate clamp, the
+start-up pull-down and the degenerated arm steering) each moved it but none
+removed it. The settle and headroom benches already hold the time step to
+the truncation error with ``trtol=1``, and with it start-up now runs
+through at tt (7.89 us) and ff_cold (14.66 us); ``trtol=3`` still stopped
+at both. At ss_cold the same tolerance ran over 13 minutes, against 2.4 with
+the default, so the deck sets ``trtol=1`` only above 2.3 V, which is tt and
+ff_cold (``signoff sim`` of startup at each corner, 2026-12-21).
+
 Start-up took the nodesets as its initial state
 -----------------------------------------------
 With the nodesets included in the channel harness, the start-up transient

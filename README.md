@@ -105,7 +105,7 @@ Run: `signoff run signoff/kulta.toml` on 2026-12-21, with the quad and the TIA e
 
 From the same run's folders: delay_sigma is 4.03, 6.89, 3.64 and 2.98 ps at tt, ss_hot, ss_cold and ff_cold (sample sigma over 20 samples each), so the row is met except at ss_hot. Start-up settles 7.35 and 7.29 us after the ramp at ss_hot and ss_cold; at tt and ff_cold the start-up transient stops in ngspice (next paragraph), and signoff then reports the row as not measured at every corner. The headroom rows and offset_settle have figures at every corner and are met. weak_echo_yield is 20 of 20, tia_offset has a sigma of 2.29 mV over 20 samples, and the worst walk_mismatch sample is 21.7 ps. The model's walk curve lies within 5.0 ps of the transistors' at tt, and it gave a crossing at all 200 amplitudes at every corner. The control register passed its bench and reset test, and the flow routed it with no violation and 0.48 and 0.20 ns of hold slack at the slow and fast corners. In the whole channel with the register in the loop the 5 uA echo gave one correct pulse, the TIA output was within 0.0005 mV of its settled value when busy fell, and no code moved in the shot window. The dummy bias re-drew the TIA's mismatch (its extraction lists the devices in a new order), so the mismatch rows moved from the run of commit 7d17b1c: delay_sigma from 3.87, 5.66, 3.62 and 2.97 ps, tia_offset from 1.55 mV and weak_echo_yield from 19 of 20.
 
-Walk over every band (2 to 600 uA, all three gains) under mismatch, `make walk-mismatch` (`signoff sim signoff/kulta.toml walk --corner tt --samples 10` with the extracted core, 2026-12-21, outside CI, on the cells of commit 18bfffc): 13.9 to 26.4 ps over the 10 samples (sigma 4.6 ps), every sample within the 35 ps limit, against 16.7 ps without mismatch. The run before, on the cells before the TIA's fingers were merged in simulation, gave 14.0 to 27.8 ps.
+Walk over every band (2 to 600 uA, all three gains) under mismatch, `make walk-mismatch` (`signoff sim signoff/kulta.toml walk --corner tt --samples 10` with the extracted core, 2026-12-21, outside CI, on the cells of commit 9c52798): 13.7 to 26.4 ps over the 10 samples (sigma 4.67 ps), every sample within the 35 ps limit, against 16.6 ps without mismatch. The run before, on the cells of commit 18bfffc with the dummies unbiased, gave 13.9 to 26.4 ps.
 
 A blank cell was not measured, either because the row is judged at fewer corners or because its bench stopped there. The open rows: delay_sigma at ss_hot (6.89 ps against 5; the spread splits into four shares of 2 to 4 ps, `doc/delay_split.rst`), and start-up, which stops with "timestep too small" at tt at 25.0 us, while the arm releases as the TIA output decays through its threshold after the ramp, and at ff_cold at 7.8 us, while the TIA output swings back through zero during the ramp; ngspice now names a post-amplifier HBT at both. Both are Newton divergences (`doc/failures.rst`).
 
