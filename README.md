@@ -107,7 +107,7 @@ From the same run's folders: delay_sigma is 4.03, 6.89, 3.64 and 2.98 ps at tt, 
 
 Walk over every band (2 to 600 uA, all three gains) under mismatch, `make walk-mismatch` (`signoff sim signoff/kulta.toml walk --corner tt --samples 10` with the extracted core, 2026-12-21, outside CI, on the cells of commit 9c52798): 13.7 to 26.4 ps over the 10 samples (sigma 4.67 ps), every sample within the 35 ps limit, against 16.6 ps without mismatch. The run before, on the cells of commit 18bfffc with the dummies unbiased, gave 13.9 to 26.4 ps.
 
-A blank cell was not measured, either because the row is judged at fewer corners or because its bench stopped there. The open rows: delay_sigma at ss_hot (6.89 ps against 5; the spread splits into four shares of 2 to 4 ps, `doc/delay_split.rst`), and start-up, which stops with "timestep too small" at tt at 25.0 us, while the arm releases as the TIA output decays through its threshold after the ramp, and at ff_cold at 7.8 us, while the TIA output swings back through zero during the ramp; ngspice now names a post-amplifier HBT at both. Both are Newton divergences (`doc/failures.rst`).
+A blank cell was not measured, either because the row is judged at fewer corners or because its bench stopped there. The open row is delay_sigma at ss_hot (6.89 ps against 5; the spread splits into four shares of 2 to 4 ps, `doc/delay_split.rst`).
 
 ## Layout
 
