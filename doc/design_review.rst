@@ -274,6 +274,8 @@ review of the drawn core.
        a nodeset of its corner (``make nodesets``), so an operating point
        at tt, ss_cold and ff_cold converges in about 16 Newton iterations.
        ss_hot keeps gmin stepping (self-heating at 85 C, doc/failures.rst).
+       The whole CI run takes 11,141 CPU seconds (clean-clone run of commit
+       47e741e), within 12,000 but not within 10,000.
      - CPU time and table in the README; ``make speed``
    * - F4
      - post_saturation was judged on a smaller echo than the largest of

@@ -52,7 +52,7 @@ The photocurrent leaves the anode, so the echo current flows into INP and out of
 
 ## Results
 
-Every figure below is from the clean-clone CI run of commit 0220fc4 (`/usr/bin/time -v bash .ci/run` with an empty HOME, CI=true, 2026-12-21). Its `signoff run signoff/kulta.toml` simulated the quad (resistance and capacitance) and the TIA (capacitance, its MOS fingers merged) extracted from their layouts, and the bias, post-amplifier, discriminator, arm and dummy bias as transistor-level schematics with estimated wire loads on the nets between blocks. The model rows come from the Verilog-A model, fitted by the model bench at each corner from transistor runs of the same netlist. The logic rows come from Icarus Verilog and the flow rows from the stock OpenROAD flow. The rows are the specification's, held at four corners: tt (2.5 V, 27 C), ss_hot (2.25 V, 85 C), ss_cold (2.25 V, -40 C) and ff_cold (2.75 V, -40 C), followed by the project's own rows. Rows with mismatch give the statistic of their fixed-seed samples, or the worst sample. Rows that are not met are listed, with their reasons, in `signoff/pending`. The datasheet (`doc/datasheet.rst`) gives the same figures per corner with their sources, and its curves.
+Every figure below is from the clean-clone CI run of commit 47e741e (`/usr/bin/time -v bash .ci/run` with an empty HOME, CI=true, 2026-12-21). Its `signoff run signoff/kulta.toml` simulated the quad (resistance and capacitance) and the TIA (capacitance, its MOS fingers merged) extracted from their layouts, and the bias, post-amplifier, discriminator, arm and dummy bias as transistor-level schematics with estimated wire loads on the nets between blocks. The model rows come from the Verilog-A model, fitted by the model bench at each corner from transistor runs of the same netlist. The logic rows come from Icarus Verilog and the flow rows from the stock OpenROAD flow. The rows are the specification's, held at four corners: tt (2.5 V, 27 C), ss_hot (2.25 V, 85 C), ss_cold (2.25 V, -40 C) and ff_cold (2.75 V, -40 C), followed by the project's own rows. Rows with mismatch give the statistic of their fixed-seed samples, or the worst sample. Rows that are not met are listed, with their reasons, in `signoff/pending`. The datasheet (`doc/datasheet.rst`) gives the same figures per corner with their sources, and its curves.
 
 <!-- results: written by `make report` (kulta/report.py) -->
 Run: `signoff run signoff/kulta.toml` on 2026-12-21, with the quad and the TIA extracted from their layouts and the other blocks as schematics. Where a row has several samples at a corner, the cell holds the worst. A blank cell was not measured at that corner.
@@ -79,7 +79,7 @@ Run: `signoff run signoff/kulta.toml` on 2026-12-21, with the quad and the TIA e
 | offset_loop | at least 45 | deg | 90.14 | 87.25 | 94.74 | 92.93 |
 | post_loop | at least 45 | deg | 79.46 | 80.64 | 79.22 | 79.2 |
 | bias_loop | at least 45 | deg | 82.1 | 83.71 | 83.28 | 81.04 |
-| startup | at most 20 | us |  |  |  |  |
+| startup | at most 20 | us | 7.893 | 7.345 | 7.292 | 14.66 |
 | model_walk | at most 10 | ps | 5.043 |  |  |  |
 | model_points | at least 200 |  | 200 | 200 | 200 | 200 |
 | jitter | at most 30 | ps | 22.41 | 19.66 | 18.67 | 26.23 |
@@ -103,7 +103,7 @@ Run: `signoff run signoff/kulta.toml` on 2026-12-21, with the quad and the TIA e
 | register_hold | at most 0 |  | 0 |  |  |  |
 <!-- end of results -->
 
-From the same run's folders: delay_sigma is 4.03, 6.89, 3.64 and 2.98 ps at tt, ss_hot, ss_cold and ff_cold (sample sigma over 20 samples each), so the row is met except at ss_hot. Start-up settles 7.35 and 7.29 us after the ramp at ss_hot and ss_cold; at tt and ff_cold the start-up transient stops in ngspice (next paragraph), and signoff then reports the row as not measured at every corner. The headroom rows and offset_settle have figures at every corner and are met. weak_echo_yield is 20 of 20, tia_offset has a sigma of 2.29 mV over 20 samples, and the worst walk_mismatch sample is 21.7 ps. The model's walk curve lies within 5.0 ps of the transistors' at tt, and it gave a crossing at all 200 amplitudes at every corner. The control register passed its bench and reset test, and the flow routed it with no violation and 0.48 and 0.20 ns of hold slack at the slow and fast corners. In the whole channel with the register in the loop the 5 uA echo gave one correct pulse, the TIA output was within 0.0005 mV of its settled value when busy fell, and no code moved in the shot window. The dummy bias re-drew the TIA's mismatch (its extraction lists the devices in a new order), so the mismatch rows moved from the run of commit 7d17b1c: delay_sigma from 3.87, 5.66, 3.62 and 2.97 ps, tia_offset from 1.55 mV and weak_echo_yield from 19 of 20.
+From the same run's folders: delay_sigma is 4.03, 6.89, 3.64 and 2.98 ps at tt, ss_hot, ss_cold and ff_cold (sample sigma over 20 samples each), so the row is met except at ss_hot. Start-up settles 7.89, 7.35, 7.29 and 14.66 us after the ramp at tt, ss_hot, ss_cold and ff_cold. The headroom rows and offset_settle have figures at every corner and are met. weak_echo_yield is 20 of 20, tia_offset has a sigma of 2.29 mV over 20 samples, and the worst walk_mismatch sample is 21.7 ps. The model's walk curve lies within 5.0 ps of the transistors' at tt, and it gave a crossing at all 200 amplitudes at every corner. The control register passed its bench and reset test, and the flow routed it with no violation and 0.48 and 0.20 ns of hold slack at the slow and fast corners. In the whole channel with the register in the loop the 5 uA echo gave one correct pulse, the TIA output was within 0.0005 mV of its settled value when busy fell, and no code moved in the shot window. The dummy bias re-drew the TIA's mismatch (its extraction lists the devices in a new order), so the mismatch rows moved from the run of commit 7d17b1c: delay_sigma from 3.87, 5.66, 3.62 and 2.97 ps, tia_offset from 1.55 mV and weak_echo_yield from 19 of 20.
 
 Walk over every band (2 to 600 uA, all three gains) under mismatch, `make walk-mismatch` (`signoff sim signoff/kulta.toml walk --corner tt --samples 10` with the extracted core, 2026-12-21, outside CI, on the cells of commit 9c52798): 13.7 to 26.4 ps over the 10 samples (sigma 4.67 ps), every sample within the 35 ps limit, against 16.6 ps without mismatch. The run before, on the cells of commit 18bfffc with the dummies unbiased, gave 13.9 to 26.4 ps.
 
@@ -215,36 +215,36 @@ During start-up the TIA's X-source gate is held within one PMOS threshold of the
 
 ## Run time
 
-The CI run must fit a 2-core machine's two hours: at most 12,000 CPU seconds for the whole run with the model, the flow and the planted faults (user time of `bash .ci/run`). The clean-clone CI run of commit 0220fc4 (`/usr/bin/time -v bash .ci/run` with an empty HOME, CI=true, 2026-12-21, 8 cores) used 11,397 s of user time and 101 s of system time, 11,498 CPU seconds in all, in 32 min 17 s of wall time, so it meets that bound. The tighter target of 10,000 s for the whole run is not met, and ss_hot is where most of the rest goes: every operating point there still needs gmin stepping (attempt 5 below). The run passed: 149 tests, SIGNOFF OPEN for the channel (only delay_sigma and start-up fail, both on the pending list; the arm, register and ladder faults caught), SIGNOFF PASS for the quad (its dummy-column fault caught by LVS) and for the TIA.
+The CI run must fit a 2-core machine's two hours: at most 12,000 CPU seconds for the whole run with the model, the flow and the planted faults (user time of `bash .ci/run`). The clean-clone CI run of commit 47e741e (`/usr/bin/time -v bash .ci/run` with an empty HOME, CI=true, 2026-12-21, 8 cores) used 11,046 s of user time and 94 s of system time, 11,141 CPU seconds in all, in 31 min 47 s of wall time, so it meets that bound; the run of commit 0220fc4 before the start-up change used 11,498 s. The tighter target of 10,000 s for the whole run is not met, and ss_hot is where most of the rest goes: every operating point there still needs gmin stepping (attempt 5 below). The run passed: 149 tests, SIGNOFF OPEN for the channel (only delay_sigma fails, on the pending list; the arm, register and ladder faults caught), SIGNOFF PASS for the quad (its dummy-column fault caught by LVS) and for the TIA.
 
 The clean-clone CI run of commit 7d17b1c, before the dummies were biased and the nodesets added, used 17,646 s of user time and 101 s of system time, 17,747 CPU seconds, in 48 min 13 s.
 
-The table gives the seconds of each bench's runs in the run of commit 0220fc4, summed over corners and samples, from each run folder's first and last file (`python3 -m kulta.cputime`). These are wall seconds of runs that shared the 8 cores, so they read above their CPU time. The planted faults add 156 s (arm threshold, the pulse bench at tt), 4 s (register) and 202 s (ladder tap, the model bench at tt).
+The table gives the seconds of each bench's runs in the run of commit 47e741e, summed over corners and samples, from each run folder's first and last file (`python3 -m kulta.cputime`). These are wall seconds of runs that shared the 8 cores, so they read above their CPU time. The planted faults add 167 s (arm threshold, the pulse bench at tt), 4 s (register) and 228 s (ladder tap, the model bench at tt).
 
 | Bench | Runs | Seconds |
 |---|---|---|
-| ac | 4 | 154 |
-| flow | 1 | 129 |
-| gainstep | 4 | 299 |
-| headroom | 4 | 1116 |
-| jitter | 4 | 150 |
-| linearity | 4 | 187 |
-| logic | 1 | 5 |
-| mc | 80 | 2287 |
-| model | 4 | 687 |
-| offset | 20 | 59 |
+| ac | 4 | 163 |
+| flow | 1 | 110 |
+| gainstep | 4 | 304 |
+| headroom | 4 | 1027 |
+| jitter | 4 | 114 |
+| linearity | 4 | 160 |
+| logic | 1 | 4 |
+| mc | 80 | 2220 |
+| model | 4 | 584 |
+| offset | 20 | 47 |
 | power | 1 | 8 |
-| pulse | 4 | 448 |
-| pulse2 | 20 | 290 |
+| pulse | 4 | 486 |
+| pulse2 | 20 | 221 |
 | quad_offset | 10 | 496 |
 | ratios | 10 | 91 |
-| register | 1 | 112 |
-| settle | 8 | 904 |
-| stab | 4 | 264 |
-| startup | 4 | 511 |
-| walk | 4 | 1460 |
-| walk_gain1 | 10 | 1079 |
-| total | | 10737 |
+| register | 1 | 108 |
+| settle | 8 | 718 |
+| stab | 4 | 267 |
+| startup | 4 | 625 |
+| walk | 4 | 1477 |
+| walk_gain1 | 10 | 1076 |
+| total | | 10308 |
 
 Five attempts at the budget, with what each saved:
 
@@ -252,7 +252,7 @@ Five attempts at the budget, with what each saved:
 2. A breakpoint-free echo source, a 25 ps step in the benches that measure a delay, transients that stop at the output's crossing, and two operating points instead of four in settle (`doc/failures.rst`, "Echo breakpoints set the time step"): about 29 % of the bench time in single runs at tt (table below). The whole CI run went from about 27,000 s of CPU (451 minutes, a clean-clone run of commit 2ffc240 on a partly busy machine) to 18,656 s, with the TIA's new devices and the arm's resistors added in between.
 3. The operating point: Newton fails from the start in every run, and dynamic gmin stepping takes 1300 to 1600 iterations, 13 to 17 s of CPU each, in about 375 operating points, so about a quarter of the run. Nodesets, shunt conductances, self-heating off and bias-side circuit changes were tried and none removed it (`doc/failures.rst`, "Operating point needs gmin stepping"). Nothing was saved.
 4. Solver changes for the operating point (2026-12-21, scratch decks at tt and mc at tt with 20 samples): KLU in place of Sparse cut one mc run from 23.4 to 16.3 s of CPU, but 7 of 20 mc samples then found no operating point; an operating point written once and given back as `.ic` or with `uic`, and the stepping options `itl2`, `gminfactor` and `gmin`, saved nothing that held (`doc/failures.rst`, same section). Nothing was saved.
-5. The cause of the gmin stepping (2026-12-21): a kit HBT at zero bias never converges by Newton, and the channel had 40 of them, the dummies of the quad's ring and of the TIA's rows with every terminal on VSS. Their bases now take about 25 nA each from the dummy-bias cell, and each deck starts its operating point from a nodeset of its corner and gain code (`make nodesets`). An operating point at tt, ss_cold and ff_cold converges in about 16 Newton iterations, 3 s of CPU against 16 s; ss_hot keeps gmin stepping, because at 85 C the first Newton step drives a self-heating HBT's temperature to NaN (`doc/failures.rst`, same section). The headroom bench's code-change transients now end 2 us after the change. The whole CI run went from 17,747 to 11,498 CPU seconds (the runs of commits 7d17b1c and 0220fc4).
+5. The cause of the gmin stepping (2026-12-21): a kit HBT at zero bias never converges by Newton, and the channel had 40 of them, the dummies of the quad's ring and of the TIA's rows with every terminal on VSS. Their bases now take about 25 nA each from the dummy-bias cell, and each deck starts its operating point from a nodeset of its corner and gain code (`make nodesets`). An operating point at tt, ss_cold and ff_cold converges in about 16 Newton iterations, 3 s of CPU against 16 s; ss_hot keeps gmin stepping, because at 85 C the first Newton step drives a self-heating HBT's temperature to NaN (`doc/failures.rst`, same section). The headroom bench's code-change transients now end 2 us after the change. The whole CI run went from 17,747 to 11,498 CPU seconds (the runs of commits 7d17b1c and 0220fc4), and to 11,141 s with start-up measured at every corner (commit 47e741e).
 
 The single-run comparison of attempt 2, at tt, commit 2ffc240 (before) against the changed benches (after), on the 8-core machine while other simulations ran (`signoff sim signoff/kulta.toml BENCH --corner tt -j 1`, 2026-12-21; the mc run before was `-j 2`), in user CPU seconds from `/usr/bin/time`:
 
