@@ -120,7 +120,7 @@ The matched core is drawn by one KLayout Python script, `layout/core.py`, which 
 
 The dummies of both cells have collector and emitter on VSS and the base on VDUM, which `cells/dmybias.sp` feeds with about 1 uA through 2 MOhm from VDD (0.60 to 0.82 V over the corners). A dummy with every terminal on VSS sat at zero bias, where the kit's HBT never converges by Newton, and forced gmin stepping in every operating point (`doc/failures.rst`, "Operating point needs gmin stepping").
 
-Every row of `signoff/kulta.toml` simulates the extracted quad (resistance and capacitance) and the extracted TIA (capacitance), which replace the estimated wire loads on XP, XN, VCP and VCN. Magic gives every finger of a MOS device as a device of its own, 295 in the TIA; `make extract` merges each set of parallel fingers back into one device of ng fingers with the summed drain and source areas and keeps every capacitor (`kulta/merge.py`), and the configuration's `extracted` key hands that netlist to signoff, whose LVS matches it to the schematic. In an extracted cell the stability bench finds each loop's break point by the nets of the named schematic device, and opens every finger of it. The quad's planted layout fault turns the left dummy column into live units, which LVS catches. A longer crossed collector route cannot be caught by any extracted row, because signoff extracts no wire resistance in the routes to an npn13G2 terminal, and that item stands on the pending list with a `tool:` reason. In its place, `layout/routes.py` (run by `make layout`) reads the written GDS, traces each live unit's collector route through its Metal2 stub, its Metal3 row track and the Metal4 trunk to the X bar, names the nets from the drawn labels, and fails when the mean straight and crossed routes to one X node differ by more than 0.5 %. It prints 46.12 um for both to XP and 47.52 um for both to XN. `tests/test_routes.py` applies `tests/faults/quad_route_slip.patch` to a copy (the second cross-quad row typed as a copy of the first, which LVS still matches) and expects the check to fail, as it does with 36.07 against 56.17 um.
+Every row of `signoff/kulta.toml` simulates the extracted quad (resistance and capacitance) and the extracted TIA (capacitance), which replace the estimated wire loads on XP, XN, VCP and VCN. Magic gives every finger of a MOS device as a device of its own, 299 in the TIA; `make extract` merges each set of parallel fingers back into one device of ng fingers with the summed drain and source areas and keeps every capacitor (`kulta/merge.py`), and the configuration's `extracted` key hands that netlist to signoff, whose LVS matches it to the schematic. In an extracted cell the stability bench finds each loop's break point by the nets of the named schematic device, and opens every finger of it. The quad's planted layout fault turns the left dummy column into live units, which LVS catches. A longer crossed collector route cannot be caught by any extracted row, because signoff extracts no wire resistance in the routes to an npn13G2 terminal, and that item stands on the pending list with a `tool:` reason. In its place, `layout/routes.py` (run by `make layout`) reads the written GDS, traces each live unit's collector route through its Metal2 stub, its Metal3 row track and the Metal4 trunk to the X bar, names the nets from the drawn labels, and fails when the mean straight and crossed routes to one X node differ by more than 0.5 %. It prints 46.12 um for both to XP and 47.52 um for both to XN. `tests/test_routes.py` applies `tests/faults/quad_route_slip.patch` to a copy (the second cross-quad row typed as a copy of the first, which LVS still matches) and expects the check to fail, as it does with 36.07 against 56.17 um.
 
 ![quad layout](doc/quad_layout.png)
 ![TIA layout](doc/tia_layout.png)
