@@ -70,7 +70,8 @@ Pins
      - photodiode input, echo current into INP and out of INN
    * - OUTP, OUTN
      - output
-     - CML from VDD, at least 0.4 V differential into 150 fF per side
+     - CML from VDD, at least 0.4 V peak-to-peak differential (OUTP - OUTN
+       from its low to its high state) into 150 fF per side
      - OUTP - OUTN rises at the timing point and falls when the arming
        comparator releases
    * - GAIN[1:0]
@@ -84,11 +85,11 @@ Pins
        offset-null loop
    * - VDD
      - supply
-     - 2.25 to 2.75 V
+     - 2.25 to 2.75 V, ramped from 0 V over at least 10 us
      - analog supply
    * - DVDD
      - supply
-     - 1.08 to 1.32 V
+     - 1.08 to 1.32 V, ramped from 0 V over at least 10 us
      - code pin level and supply of kulta_ctrl
    * - VSS
      - ground
@@ -145,7 +146,9 @@ gain_in and walk_in to its outputs on every clock. Busy is high in both
 windows, and the outputs hold while it is high. It stays high from the end of
 a window until pending codes have been copied and have settled. When a shot
 arrives while the register is idle, it takes priority over copying, and the
-codes are copied after its window.
+codes are copied after its window. Hold rst_n low until VDD and DVDD have been
+in range for 20 us, the startup row's limit, because at power-up the offset
+loop needs longer than the settle window.
 
 Key parameters
 --------------
@@ -230,7 +233,7 @@ is taken.
      - reported
      - extracted core
      - reported
-   * - Delay sigma at 20 uA under mismatch
+   * - Delay sigma at 20 uA at gain 1 (code 00) under mismatch
      - 2.978
      - 4.034
      - 6.888
@@ -259,7 +262,7 @@ is taken.
      - 2.5
      - 2.75
      - V
-     - operating range
+     - operating range, ramped from 0 V over at least 10 us
      - corners run: tt, ss_hot, ss_cold, ff_cold
      - covered
    * - Supply DVDD
@@ -267,7 +270,7 @@ is taken.
      - 1.2
      - 1.32
      - V
-     - operating range
+     - operating range, ramped from 0 V over at least 10 us
      - corners run: tt, ss_hot, ss_cold, ff_cold
      - covered
    * - Temperature
@@ -851,8 +854,8 @@ Row definitions
   to the TIA output.
 - bandwidth: small-signal -3 dB bandwidth at gain 1 at the TIA output (extracted
   core).
-- delay_sigma: channel delay sigma at 20 uA peak input under fixed-seed
-  mismatch.
+- delay_sigma: channel delay sigma at 20 uA peak input at gain 1 (code 00) under
+  fixed-seed mismatch.
 - power: supply power from VDD and DVDD, idle, taken from a transient.
 - vce_max: largest collector-emitter voltage of any HBT, idle and during 600 uA
   echoes at gain 1/16 and at gain 1.

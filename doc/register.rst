@@ -41,9 +41,11 @@ settle       2048 cycles   reset, or a copied code (20.48 us)
 ============ ============= ============================================
 
 Reset sets GAIN to 10 (gain 1/16) and WALK to 000 and starts a settle
-window. While idle, the register compares gain_in and walk_in with its
-outputs on each rising edge, and when they differ it copies both and starts
-a settle window.
+window. Hold rst_n low until VDD and DVDD have been in range for 20 us, the
+startup row's limit, because at power-up the offset loop needs longer than
+the settle window. While idle, the register compares gain_in and walk_in
+with its outputs on each rising edge, and when they differ it copies both
+and starts a settle window.
 
 Drive shot high for one clock cycle to start a shot window. If shot stays
 high, a new shot window starts on the first idle edge after each one ends.

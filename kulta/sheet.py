@@ -25,7 +25,7 @@ KEY_ROWS = [
     ("Bandwidth at gain 1 (-3 dB)", "bandwidth"),
     ("Gain at code 01 relative to code 00", "gain_ratio_4"),
     ("Gain at code 10 relative to code 00", "gain_ratio_16"),
-    ("Delay sigma at 20 uA under mismatch", "delay_sigma"),
+    ("Delay sigma at 20 uA at gain 1 (code 00) under mismatch", "delay_sigma"),
     ("Supply power, idle", "power"),
     ("Jitter at 20 uA", "jitter"),
 ]
@@ -255,14 +255,16 @@ def key_section(name, rows_by_name, found, extracted, items, stretch):
     if not present:
         raise ValueError("the run holds no figure at any corner")
     definitions = kit.corners()
-    for label, unit, pick in (
-        ("Supply VDD", "V", lambda corner: corner["vdd"]),
-        ("Supply DVDD", "V", lambda corner: corner["params"]["dvdd"]),
-        ("Temperature", "C", lambda corner: corner["temp"]),
+    # the supplies ramp from 0 V as in the start-up testbench
+    ramped = "operating range, ramped from 0 V over at least 10 us"
+    for label, unit, pick, limit in (
+        ("Supply VDD", "V", lambda corner: corner["vdd"], ramped),
+        ("Supply DVDD", "V", lambda corner: corner["params"]["dvdd"], ramped),
+        ("Temperature", "C", lambda corner: corner["temp"], "operating range"),
     ):
         settings = [pick(definitions[corner]) for corner in present]
         typical = fmt(pick(definitions["tt"])) if "tt" in present else "missing"
-        table.append([label, fmt(min(settings)), typical, fmt(max(settings)), unit, "operating range",
+        table.append([label, fmt(min(settings)), typical, fmt(max(settings)), unit, limit,
                       "corners run: " + ", ".join(present), "covered"])
     lines += list_table(["Parameter", "Min", "Typ", "Max", "Unit", "Limit", "Source", "Status"], table)
     return lines

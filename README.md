@@ -43,11 +43,11 @@ The photocurrent leaves the anode, so the echo current flows into INP and out of
 | Pin | Direction | Level | Function |
 |---|---|---|---|
 | INP, INN | input | DC-coupled, 0.35 to 0.7 V | photodiode input; echo current flows into INP and out of INN |
-| OUTP, OUTN | output | CML from VDD, at least 0.4 V differential into 150 fF per side | OUTP - OUTN rises at the timing point and falls when the arming comparator releases |
+| OUTP, OUTN | output | CML from VDD, at least 0.4 V peak-to-peak differential (OUTP - OUTN from its low to its high state) into 150 fF per side | OUTP - OUTN rises at the timing point and falls when the arming comparator releases |
 | GAIN[1:0] | input | DVDD CMOS | 00 gain 1, 01 gain 1/4, 10 and 11 gain 1/16 |
 | WALK[2:0] | input | DVDD CMOS | walk compensation code |
-| VDD | supply | 2.25 to 2.75 V | analog supply |
-| DVDD | supply | 1.08 to 1.32 V | code pin level |
+| VDD | supply | 2.25 to 2.75 V, ramped from 0 V over at least 10 us | analog supply |
+| DVDD | supply | 1.08 to 1.32 V, ramped from 0 V over at least 10 us | code pin level |
 | VSS | ground | | |
 
 ## Results
