@@ -935,7 +935,7 @@ layout yet and are simulated as schematics with estimated wire loads.
        Metal2 VDUM rail), each straight unit with a crossed twin on the same
        collector stub and track, emitter resistors interdigitated
    * - tia
-     - 1701 x 379 um
+     - 1717 x 379 um
      - signal path mirror-symmetric about a vertical axis, both stages as
        common-centroid rows between dummies (bases on a VDUM track), Rf and
        Cf interdigitated ABBA

@@ -764,3 +764,14 @@ parameter, on post inputs continued in a straight line for 400 ps, and the
 characterisation echoes span 2.1 to 33 uA at gain 1. The walk curves then
 differed by at most 5.2 ps (`signoff sim signoff/kulta.toml model --corner tt`,
 2026-12-21).
+
+Mirror units beyond the latch-up tie distance
+---------------------------------------------
+A KLayout region measurement on the TIA's GDS found the upper 2 um of all
+sixteen 20/20 um NMOS mirror units of the offset integrator more than 20 um
+from a substrate tie (LU.b). Each unit's only tie lay under its sources, and
+the kit's deck passed it because it flags an active only when the whole of
+it is out of reach. The fix ties each unit up its left side and over the
+top of its finger; the same measurement then left no part of an N+ or P+
+active over 20 um from its tie in either cell, and DRC and LVS passed
+(`signoff run signoff/tia.toml --only drc,lvs`, 2026-12-24).

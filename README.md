@@ -116,7 +116,9 @@ The matched core is drawn by one KLayout Python script, `layout/core.py`, which 
 | Cell | Size | Arrangement | Own row |
 |---|---|---|---|
 | quad | 170.4 x 180.7 um | 10 x 10 npn13G2 units, the outer ring dummies with their bases on a Metal2 VDUM rail; each straight unit has a crossed twin on the same collector stub and track; emitter resistors interdigitated P N N P P N N P; base bypasses beside the array | quad_delay_step, the change of the TIA output's 50 % point between 5 uA at gain 1 and 80 uA at gain 1/16, at most 10 ps |
-| tia | 1701 x 379 um | signal path mirror-symmetric about a vertical axis; stage 1 and stage 2 each as one common-centroid row of 8 units (p n n p n p p n, one end unit per side) between two dummies, whose bases take VDUM from a track of their own; Rf and Cf interdigitated ABBA; the integrator and CMFB capacitors as MIM arrays at the two ends | tia_zt, transimpedance at gain 1, at least 20 kOhm; tia_bw, bandwidth 130 to 250 MHz |
+| tia | 1717 x 379 um | signal path mirror-symmetric about a vertical axis; stage 1 and stage 2 each as one common-centroid row of 8 units (p n n p n p p n, one end unit per side) between two dummies, whose bases take VDUM from a track of their own; Rf and Cf interdigitated ABBA; the integrator and CMFB capacitors as MIM arrays at the two ends | tia_zt, transimpedance at gain 1, at least 20 kOhm; tia_bw, bandwidth 130 to 250 MHz |
+
+Every MOS device has its body tie under its sources. A PMOS device with fingers taller than 16 um has a second well tie up its left side, and each 20/20 um NMOS mirror unit of the offset integrator a substrate tie up its left side and over the top of its finger, so that no part of an active lies more than 20 um from a tie (the latch-up rule LU.b). The kit's deck flags an active only when the whole of it lies beyond that distance; a KLayout region measurement run on the written GDS of both cells, which sizes the ties by 20 um and subtracts them from the N+ active outside NWell and the P+ active inside it, left no part over. It is not part of CI.
 
 The dummies of both cells have collector and emitter on VSS and the base on VDUM, which `cells/dmybias.sp` feeds with about 1 uA through 2 MOhm from VDD (0.60 to 0.82 V over the corners). A dummy with every terminal on VSS sat at zero bias, where the kit's HBT never converges by Newton, and forced gmin stepping in every operating point (`doc/failures.rst`, "Operating point needs gmin stepping").
 
