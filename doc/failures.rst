@@ -717,7 +717,9 @@ device class (doc/delay_split.rst) shows four shares of 2 to 4 ps: the TIA's
 MOS devices and passives, the PTAT core's HBTs, and the HBTs of the post
 and the discriminator. Biasing the dummies changed the order in which the
 TIA's extraction lists its devices, which re-draws the TIA again: 4.03,
-6.89, 3.64 and 2.98 ps (clean-clone CI run of commit 0220fc4). The row
+6.89, 3.64 and 2.98 ps (clean-clone CI run of commit 0220fc4). The
+substrate ties over the TIA's mirror units re-drew it once more: 4.07,
+5.33, 3.37 and 3.22 ps (clean-clone CI run of commit a6ca3f7). The row
 stays listed with its best figure.
 
 Register clock counted twice in co-simulation

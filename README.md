@@ -52,34 +52,34 @@ The photocurrent leaves the anode, so the echo current flows into INP and out of
 
 ## Results
 
-Every figure below is from the clean-clone CI run of commit 47e741e (`/usr/bin/time -v bash .ci/run` with an empty HOME, CI=true, 2026-12-21). Its `signoff run signoff/kulta.toml` simulated the quad (resistance and capacitance) and the TIA (capacitance, its MOS fingers merged) extracted from their layouts, and the bias, post-amplifier, discriminator, arm and dummy bias as transistor-level schematics with estimated wire loads on the nets between blocks. The model rows come from the Verilog-A model, fitted by the model bench at each corner from transistor runs of the same netlist. The logic rows come from Icarus Verilog and the flow rows from the stock OpenROAD flow. The rows are the specification's, held at four corners: tt (2.5 V, 27 C), ss_hot (2.25 V, 85 C), ss_cold (2.25 V, -40 C) and ff_cold (2.75 V, -40 C), followed by the project's own rows. Rows with mismatch give the statistic of their fixed-seed samples, or the worst sample. Rows that are not met are listed, with their reasons, in `signoff/pending`. The datasheet (`doc/datasheet.rst`) gives the same figures per corner with their sources, and its curves.
+Every figure below is from the clean-clone CI run of commit a6ca3f7 (`/usr/bin/time -v bash .ci/run` in a clone beside the working copy, with an empty HOME, CI=true, 2026-12-24). Its `signoff run signoff/kulta.toml` simulated the quad (resistance and capacitance) and the TIA (capacitance, its MOS fingers merged) extracted from their layouts, and the bias, post-amplifier, discriminator, arm and dummy bias as transistor-level schematics with estimated wire loads on the nets between blocks. The model rows come from the Verilog-A model, fitted by the model bench at each corner from transistor runs of the same netlist. The logic rows come from Icarus Verilog and the flow rows from the stock OpenROAD flow. The rows are the specification's, held at four corners: tt (2.5 V, 27 C), ss_hot (2.25 V, 85 C), ss_cold (2.25 V, -40 C) and ff_cold (2.75 V, -40 C), followed by the project's own rows. Rows with mismatch give the statistic of their fixed-seed samples, or the worst sample. Rows that are not met are listed, with their reasons, in `signoff/pending`. The datasheet (`doc/datasheet.rst`) gives the same figures per corner with their sources, and its curves.
 
 <!-- results: written by `make report` (kulta/report.py) -->
-Run: `signoff run signoff/kulta.toml` on 2026-12-21, with the quad and the TIA extracted from their layouts and the other blocks as schematics. Where a row has several samples at a corner, the cell holds the worst. A blank cell was not measured at that corner.
+Run: `signoff run signoff/kulta.toml` on 2026-12-24, with the quad and the TIA extracted from their layouts and the other blocks as schematics. Where a row has several samples at a corner, the cell holds the worst. A blank cell was not measured at that corner.
 
 | Row | Limit | Unit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|---|
 | function_tt | at least 4 |  | 4 |  |  |  |
 | function | at least 4 |  | 4 | 4 | 4 | 4 |
-| delay_step | at most 10 | ps | 2.799 | 2.046 | 3.704 | 4.82 |
+| delay_step | at most 10 | ps | 2.799 | 2.047 | 3.704 | 4.82 |
 | gain_ratio_4 | reported |  | 0.2198 | 0.2213 | 0.2077 | 0.2186 |
 | gain_ratio_16 | reported |  | 0.05468 | 0.05501 | 0.05139 | 0.05454 |
 | walk | at most 35 | ps | 16.57 | 12.5 | 26.47 | 21.08 |
 | noise | at most 10 | pA/rtHz | 8.69 | 8.573 | 7.627 | 8.825 |
 | transimpedance | at least 20 | kOhm | 23.27 | 25.69 | 25.25 | 20.86 |
 | bandwidth | 130 to 250 | MHz | 192.3 | 151.6 | 151.7 | 233.2 |
-| delay_sigma | at most 5 | ps | 4.034 | 6.888 | 3.638 | 2.978 |
+| delay_sigma | at most 5 | ps | 4.067 | 5.326 | 3.372 | 3.222 |
 | power | at most 60 | mW | 35.12 |  |  |  |
-| vce_max | at most 1.5 | V | 1.345 | 1.26 | 1.368 | 1.438 |
+| vce_max | at most 1.5 | V | 1.345 | 1.259 | 1.368 | 1.438 |
 | quad_vce | at least 0.5 | V | 0.6598 | 0.538 | 0.8012 | 0.7978 |
 | emitter_current | at most 1 | % | 0.003544 | 0.01072 | 0.01354 | 0.01761 |
 | input_bias | at least 600 | uA | 1508 | 1350 | 1279 | 1690 |
 | tia_loop | at least 45 | deg | 59.99 | 62.3 | 62.1 | 59.22 |
 | cmfb_loop | at least 45 | deg | 80.11 | 84.69 | 83.22 | 77.64 |
-| offset_loop | at least 45 | deg | 90.14 | 87.25 | 94.74 | 92.93 |
+| offset_loop | at least 45 | deg | 90.12 | 87.24 | 94.72 | 92.92 |
 | post_loop | at least 45 | deg | 79.46 | 80.64 | 79.22 | 79.2 |
 | bias_loop | at least 45 | deg | 82.1 | 83.71 | 83.28 | 81.04 |
-| startup | at most 20 | us | 7.893 | 7.345 | 7.292 | 14.66 |
+| startup | at most 20 | us | 7.893 | 7.345 | 7.291 | 14.66 |
 | model_walk | at most 10 | ps | 5.043 |  |  |  |
 | model_points | at least 200 |  | 200 | 200 | 200 | 200 |
 | jitter | at most 30 | ps | 22.41 | 19.66 | 18.67 | 26.23 |
@@ -88,26 +88,26 @@ Run: `signoff run signoff/kulta.toml` on 2026-12-21, with the quad and the TIA e
 | flow_route | at most 0 |  | 0 |  |  |  |
 | flow_slack_slow | at least 0 | ns | 0.4805 |  |  |  |
 | flow_slack_fast | at least 0 | ns | 0.2029 |  |  |  |
-| weak_echo_yield | at least 0.9 |  | 1 |  |  |  |
-| tia_compression | at most 0.3 | % | 0.193 | 0.2291 | 0.2939 | 0.08811 |
-| offset_settle | at most 2 | mV | 0.02209 | 0.1509 | 0.1795 | 0.001848 |
-| tia_offset | at most 3 | mV | 2.288 |  |  |  |
+| weak_echo_yield | at least 0.9 |  | 0.95 |  |  |  |
+| tia_compression | at most 0.3 | % | 0.193 | 0.2292 | 0.2938 | 0.08812 |
+| offset_settle | at most 2 | mV | 0.02186 | 0.15 | 0.1792 | 0.001864 |
+| tia_offset | at most 3 | mV | 1.985 |  |  |  |
 | post_saturation | at most 0.4 | V | 0.2746 | 0.2574 | 0.2992 | 0.292 |
-| walk_mismatch | at most 35 | ps | 21.75 |  |  |  |
-| quad_offset_walk | at most 35 | ps | 8.091 |  |  |  |
+| walk_mismatch | at most 35 | ps | 21.59 |  |  |  |
+| quad_offset_walk | at most 35 | ps | 7.776 |  |  |  |
 | quad_offset_vce | at most 1.5 | V | 1.261 |  |  |  |
-| gain_ratio_4_spread | reported |  | 0.04146 |  |  |  |
-| gain_ratio_16_spread | reported |  | 0.1705 |  |  |  |
+| gain_ratio_4_spread | reported |  | 0.04144 |  |  |  |
+| gain_ratio_16_spread | reported |  | 0.1704 |  |  |  |
 | register_pulse | at least 1 |  | 1 |  |  |  |
-| register_settle | at most 2 | mV | 0.0004533 |  |  |  |
+| register_settle | at most 2 | mV | 0.0004553 |  |  |  |
 | register_hold | at most 0 |  | 0 |  |  |  |
 <!-- end of results -->
 
-From the same run's folders: delay_sigma is 4.03, 6.89, 3.64 and 2.98 ps at tt, ss_hot, ss_cold and ff_cold (sample sigma over 20 samples each), so the row is met except at ss_hot. Start-up settles 7.89, 7.35, 7.29 and 14.66 us after the ramp at tt, ss_hot, ss_cold and ff_cold. The headroom rows and offset_settle have figures at every corner and are met. weak_echo_yield is 20 of 20, tia_offset has a sigma of 2.29 mV over 20 samples, and the worst walk_mismatch sample is 21.7 ps. The model's walk curve lies within 5.0 ps of the transistors' at tt, and it gave a crossing at all 200 amplitudes at every corner. The control register passed its bench and reset test, and the flow routed it with no violation and 0.48 and 0.20 ns of hold slack at the slow and fast corners. In the whole channel with the register in the loop the 5 uA echo gave one correct pulse, the TIA output was within 0.0005 mV of its settled value when busy fell, and no code moved in the shot window. The dummy bias re-drew the TIA's mismatch (its extraction lists the devices in a new order), so the mismatch rows moved from the run of commit 7d17b1c: delay_sigma from 3.87, 5.66, 3.62 and 2.97 ps, tia_offset from 1.55 mV and weak_echo_yield from 19 of 20.
+From the same run's folders: delay_sigma is 4.07, 5.33, 3.37 and 3.22 ps at tt, ss_hot, ss_cold and ff_cold (sample sigma over 20 samples each), so the row is met except at ss_hot. Start-up settles 7.89, 7.35, 7.29 and 14.66 us after the ramp at tt, ss_hot, ss_cold and ff_cold. The headroom rows and offset_settle have figures at every corner and are met. weak_echo_yield is 19 of 20, tia_offset has a sigma of 1.99 mV over 20 samples, and the worst walk_mismatch sample is 21.6 ps. The model's walk curve lies within 5.0 ps of the transistors' at tt, and it gave a crossing at all 200 amplitudes at every corner. The control register passed its bench and reset test, and the flow routed it with no violation and 0.48 and 0.20 ns of hold slack at the slow and fast corners. In the whole channel with the register in the loop the 5 uA echo gave one correct pulse, the TIA output was within 0.0005 mV of its settled value when busy fell, and no code moved in the shot window. The substrate ties over the TIA's mirror units re-drew the TIA's mismatch (its extraction lists the same devices in a new order), so the mismatch rows moved from the clean-clone CI run of commit 47e741e: delay_sigma from 4.03, 6.89, 3.64 and 2.98 ps, tia_offset from 2.29 mV, weak_echo_yield from 20 of 20 the worst walk_mismatch sample from 21.7 ps and the worst quad_offset_walk sample from 8.09 ps. Of the rows without mismatch, offset_settle moved by up to 1 % and register_settle by 0.4 %, and the others by at most 0.1 % in the table's digits.
 
 Walk over every band (2 to 600 uA, all three gains) under mismatch, `make walk-mismatch` (`signoff sim signoff/kulta.toml walk --corner tt --samples 10` with the extracted core, 2026-12-21, outside CI, on the cells of commit 9c52798): 13.7 to 26.4 ps over the 10 samples (sigma 4.67 ps), every sample within the 35 ps limit, against 16.6 ps without mismatch. The run before, on the cells of commit 18bfffc with the dummies unbiased, gave 13.9 to 26.4 ps.
 
-A blank cell was not measured, either because the row is judged at fewer corners or because its bench stopped there. The open row is delay_sigma at ss_hot (6.89 ps against 5; the spread splits into four shares of 2 to 4 ps, `doc/delay_split.rst`).
+A blank cell was not measured, either because the row is judged at fewer corners or because its bench stopped there. The open row is delay_sigma at ss_hot (5.33 ps against 5; the spread splits into four shares of 2 to 4 ps, `doc/delay_split.rst`).
 
 ## Layout
 
@@ -217,7 +217,7 @@ During start-up the TIA's X-source gate is held within one PMOS threshold of the
 
 ## Run time
 
-The CI run must fit a 2-core machine's two hours: at most 12,000 CPU seconds for the whole run with the model, the flow and the planted faults (user time of `bash .ci/run`). The clean-clone CI run of commit 47e741e (`/usr/bin/time -v bash .ci/run` with an empty HOME, CI=true, 2026-12-21, 8 cores) used 11,046 s of user time and 94 s of system time, 11,141 CPU seconds in all, in 31 min 47 s of wall time, so it meets that bound; the run of commit 0220fc4 before the start-up change used 11,498 s. The clean-clone run of the documents-only commit 9e0a34d (`time bash .ci/run` with an empty HOME, CI=true, 2026-12-21) used 11,340 s of user time and 98 s of system time in 32 min 20 s of wall time, with the same verdicts. The clean-clone run of the documents-only commit 3b5ce63 (`/usr/bin/time -v bash .ci/run` with an empty HOME, CI=true, 2026-12-22, 8 cores of a 2.60 GHz Xeon) used 4,313 s of user time and 30 s of system time, 4,343 CPU seconds in all, in 11 min 55 s of wall time, with the same verdicts and the same figures on the same cells and benches. A clone of commit 5e730b4 beside the working copy (`time bash .ci/run` with an empty HOME, CI=true, 2026-12-22), where signoff also compared the locked limits (lock PASS), used 4,518 s of user time and 31 s of system time in 12 min 28 s of wall time, with the same verdicts. The CPU time of one commit thus moves with the machine by a factor of about 2.6, and the tighter target of 10,000 s for the whole run is met only on the faster machine of 2026-12-22. ss_hot is where most of the time goes: every operating point there still needs gmin stepping (attempt 5 below). The run passed: 149 tests, SIGNOFF OPEN for the channel (only delay_sigma fails, on the pending list; the arm, register and ladder faults caught), SIGNOFF PASS for the quad (its dummy-column fault caught by LVS) and for the TIA.
+The CI run must fit a 2-core machine's two hours: at most 12,000 CPU seconds for the whole run with the model, the flow and the planted faults (user time of `bash .ci/run`). The clean-clone CI run of commit 47e741e (`/usr/bin/time -v bash .ci/run` with an empty HOME, CI=true, 2026-12-21, 8 cores) used 11,046 s of user time and 94 s of system time, 11,141 CPU seconds in all, in 31 min 47 s of wall time, so it meets that bound; the run of commit 0220fc4 before the start-up change used 11,498 s. The clean-clone run of the documents-only commit 9e0a34d (`time bash .ci/run` with an empty HOME, CI=true, 2026-12-21) used 11,340 s of user time and 98 s of system time in 32 min 20 s of wall time, with the same verdicts. The clean-clone run of the documents-only commit 3b5ce63 (`/usr/bin/time -v bash .ci/run` with an empty HOME, CI=true, 2026-12-22, 8 cores of a 2.60 GHz Xeon) used 4,313 s of user time and 30 s of system time, 4,343 CPU seconds in all, in 11 min 55 s of wall time, with the same verdicts and the same figures on the same cells and benches. A clone of commit 5e730b4 beside the working copy (`time bash .ci/run` with an empty HOME, CI=true, 2026-12-22), where signoff also compared the locked limits (lock PASS), used 4,518 s of user time and 31 s of system time in 12 min 28 s of wall time, with the same verdicts. The clean-clone CI run of commit a6ca3f7, which adds the substrate ties over the TIA's mirror units, in a clone beside the working copy (`/usr/bin/time -v bash .ci/run` with an empty HOME, CI=true, 2026-12-24, 8 cores), used 5,447 s of user time and 62 s of system time, 5,509 CPU seconds in all, in 15 min 19 s of wall time, with the same verdicts (lock PASS). The CPU time of one commit thus moves with the machine by a factor of about 2.6, and the tighter target of 10,000 s for the whole run is met only on the faster machine of 2026-12-22. ss_hot is where most of the time goes: every operating point there still needs gmin stepping (attempt 5 below). The run passed: 149 tests, SIGNOFF OPEN for the channel (only delay_sigma fails, on the pending list; the arm, register and ladder faults caught), SIGNOFF PASS for the quad (its dummy-column fault caught by LVS) and for the TIA.
 
 The clean-clone CI run of commit 7d17b1c, before the dummies were biased and the nodesets added, used 17,646 s of user time and 101 s of system time, 17,747 CPU seconds, in 48 min 13 s.
 
