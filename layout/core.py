@@ -504,11 +504,11 @@ def mos_module(layout, name, model, width, length, fingers, drain, gate, source,
         if finger > 16:
             draw.place("ntap1", {"w": "1u", "l": f"{finger + 3.0:.2f}u"}, tap_left - 1.0, -3.0)
     elif finger > 16:
-        # The same holds for the N+ active and the substrate tie. A long
-        # gate (the 20/20 um mirror units) puts the upper drain corners
-        # over 20 um from a side tie too, so the tie closes over the top
-        # of the fingers, above the drain strap, and reaches the lower tap
-        # up the left side
+        # The same holds for the N+ active and the substrate tie. Beside
+        # a long gate (the 20/20 um mirror units) a left tie alone leaves
+        # the right of the active's top over 20 um away, so the tie also
+        # closes over the top of the fingers, above the drain strap, and
+        # reaches the lower tap up the left side
         draw.place("ptap1", {"w": "1u", "l": f"{top + 4.0:.2f}u"}, tap_left - 1.0, -3.0)
         draw.place("ptap1", {"w": f"{active_right - tap_left + 1.0:.2f}u", "l": "1u"}, tap_left - 1.0, top + 1.0)
         # Fill the Metal1 notch where the two ties meet
