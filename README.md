@@ -217,7 +217,7 @@ During start-up the TIA's X-source gate is held within one PMOS threshold of the
 
 ## Run time
 
-The CI run must fit a 2-core machine's two hours: at most 12,000 CPU seconds for the whole run with the model, the flow and the planted faults (user time of `bash .ci/run`). The clean-clone CI run of commit 47e741e (`/usr/bin/time -v bash .ci/run` with an empty HOME, CI=true, 2026-12-21, 8 cores) used 11,046 s of user time and 94 s of system time, 11,141 CPU seconds in all, in 31 min 47 s of wall time, so it meets that bound; the run of commit 0220fc4 before the start-up change used 11,498 s. The clean-clone run of the documents-only commit 9e0a34d (`time bash .ci/run` with an empty HOME, CI=true, 2026-12-21) used 11,340 s of user time and 98 s of system time in 32 min 20 s of wall time, with the same verdicts. The clean-clone run of the documents-only commit 3b5ce63 (`/usr/bin/time -v bash .ci/run` with an empty HOME, CI=true, 2026-12-22, 8 cores of a 2.60 GHz Xeon) used 4,313 s of user time and 30 s of system time, 4,343 CPU seconds in all, in 11 min 55 s of wall time, with the same verdicts and the same figures on the same cells and benches. A clone of commit 5e730b4 beside the working copy (`time bash .ci/run` with an empty HOME, CI=true, 2026-12-22), where signoff also compared the locked limits (lock PASS), used 4,518 s of user time and 31 s of system time in 12 min 28 s of wall time, with the same verdicts. The clean-clone CI run of commit a6ca3f7, which adds the substrate ties over the TIA's mirror units, in a clone beside the working copy (`/usr/bin/time -v bash .ci/run` with an empty HOME, CI=true, 2026-12-24, 8 cores), used 5,447 s of user time and 62 s of system time, 5,509 CPU seconds in all, in 15 min 19 s of wall time, with the same verdicts (lock PASS). The CPU time of one commit thus moves with the machine by a factor of about 2.6, and the tighter target of 10,000 s for the whole run is met only on the faster machine of 2026-12-22. ss_hot is where most of the time goes: every operating point there still needs gmin stepping (attempt 5 below). The run passed: 149 tests, SIGNOFF OPEN for the channel (only delay_sigma fails, on the pending list; the arm, register and ladder faults caught), SIGNOFF PASS for the quad (its dummy-column fault caught by LVS) and for the TIA.
+The CI run must fit a 2-core machine's two hours: at most 12,000 CPU seconds for the whole run with the model, the flow and the planted faults (user time of `bash .ci/run`). The clean-clone CI run of commit 47e741e (`/usr/bin/time -v bash .ci/run` with an empty HOME, CI=true, 2026-12-21, 8 cores) used 11,046 s of user time and 94 s of system time, 11,141 CPU seconds in all, in 31 min 47 s of wall time, so it meets that bound; the run of commit 0220fc4 before the start-up change used 11,498 s. The clean-clone run of the documents-only commit 9e0a34d (`time bash .ci/run` with an empty HOME, CI=true, 2026-12-21) used 11,340 s of user time and 98 s of system time in 32 min 20 s of wall time, with the same verdicts. The clean-clone run of the documents-only commit 3b5ce63 (`/usr/bin/time -v bash .ci/run` with an empty HOME, CI=true, 2026-12-22, 8 cores of a 2.60 GHz Xeon) used 4,313 s of user time and 30 s of system time, 4,343 CPU seconds in all, in 11 min 55 s of wall time, with the same verdicts and the same figures on the same cells and benches. A clone of commit 5e730b4 beside the working copy (`time bash .ci/run` with an empty HOME, CI=true, 2026-12-22), where signoff also compared the locked limits (lock PASS), used 4,518 s of user time and 31 s of system time in 12 min 28 s of wall time, with the same verdicts. The clean-clone CI run of commit a6ca3f7, which adds the substrate ties over the TIA's mirror units, in a clone beside the working copy (`/usr/bin/time -v bash .ci/run` with an empty HOME, CI=true, 2026-12-24, 8 cores), used 5,447 s of user time and 62 s of system time, 5,509 CPU seconds in all, in 15 min 19 s of wall time, with the same verdicts (lock PASS). A clean clone of commit 02b6bfc beside the working copy (`time bash .ci/run` with an empty HOME, CI=true, 2026-12-24) used 4,982 s of user time and 60 s of system time in 14 min 4 s of wall time, with the same verdicts and a results table identical to the one above. The CPU time of one commit thus moves with the machine by a factor of about 2.6, and the tighter target of 10,000 s for the whole run is met only on the faster machine of 2026-12-22. ss_hot is where most of the time goes: every operating point there still needs gmin stepping (attempt 5 below). The run passed: 149 tests, SIGNOFF OPEN for the channel (only delay_sigma fails, on the pending list; the arm, register and ladder faults caught), SIGNOFF PASS for the quad (its dummy-column fault caught by LVS) and for the TIA.
 
 The clean-clone CI run of commit 7d17b1c, before the dummies were biased and the nodesets added, used 17,646 s of user time and 101 s of system time, 17,747 CPU seconds, in 48 min 13 s.
 
